@@ -1,0 +1,26 @@
+* conv: Saccade-Sigma converts a -6 dBFS sine at fs/512 through a 1 kOhm source (whole macro, transistors)
+* Figures (by meas/conv.py): track_err_pct, bitstream and input through the same sinc3 filter, aligned,
+* rms, % of the 1.8 V span; headroom_v, least distance of any integrator output to either rail; and
+* dac_moves, the number of times d changed while phi2 or a d·phi2 gate was high (issue 4, case 1).
+.include $ROOT/spice/integ1.spice
+.include $ROOT/spice/integ2.spice
+.include $ROOT/spice/saccade.spice
+.param tclk=500n tpd=1u vdd0={vdd} tramp=1n tpd2=1 tpd3=1 tcs=1 clkstop=0
+.param uin=0 ucm=0 refcm=0 refdm=0.9 trim=0
+* coherent: one period in 512 cycles, -6 dBFS = 0.45 V differential amplitude
+.param fin={1/(512*tclk)} ua=0.45
+.include $ROOT/benches/macro.inc
+* 16 wake cycles to RDY, then 512 cycles and a few more for the sampling edges
+.param tstop={tpd + 18*tclk + 516*tclk}
+.tran 2n {tstop} 0 5n
+.control
+save v(bs) v(rdy) v(vdd) v(inp_s) v(inn_s) v(xdut.p1) v(xdut.p2) v(xdut.dp2) v(xdut.np2) v(xdut.d)
++ v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata conv.dat v(bs) v(rdy) v(vdd) v(inp_s) v(inn_s) v(xdut.p1) v(xdut.p2) v(xdut.dp2) v(xdut.np2) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.endc
+.end

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Generate cells/ota1.sch and cells/ota2.sch (xschem, lab_pin style) from one device list.
+
+Run from the repository root: python3 cells/gen/ota.py [--out DIR] [JSON overrides]
+The .sch files are generated: edit this file, not them. It writes them with cells/gen/xsch.py. Every device carries the reason for its size."""
+import json
+import sys
+
+sys.dont_write_bytecode = True   # write nothing beside the generators but their outputs
+from xsch import Sch, Grid  # noqa: E402
+
+
+class Ota:
+    """An xsch.Sch placed down columns of 14, with the OTA's transmission gates and inverters."""
+    def __init__(s):
+        s.sch = Sch('cells/gen/ota.py'); s.g = Grid(0, 0, 420, 160, 14, down=True)
+    def newcol(s): s.g.newline()
+    def fet(s, model, name, W, L, nf, D, G, S, B, why, mult=1):
+        x, y = s.g.next()
+        s.sch.fet(model, name, x, y, D, G, S, B, W, L, why, nf=nf, mult=mult)
+    def nfet(s, *a, model='nfet_01v8', mult=1): s.fet(model, *a, mult=mult)
+    def pfet(s, *a, model='pfet_01v8', mult=1): s.fet(model, *a, mult=mult)
+    def mim(s, name, W, L, c0, c1, why):
+        x, y = s.g.next()
+        s.sch.mim(name, x, y, c0, c1, W, L, why)
+    def capa(s, name, value, p, m, why='estimated wire load'):
+        x, y = s.g.next()
+        s.sch.capa(name, x, y, p, m, value, why)
+    def tg(s, name, a, b, g, gb, why, wn=1, wp=0.42):
+        """low-Vt transmission gate a<->b, on when g=1"""
+        s.nfet(name + 'N', wn, 0.15, 1, a, g, b, 'VSS', why, model='nfet_01v8_lvt')
+        s.pfet(name + 'P', wp, 0.35, 1, a, gb, b, 'VDD', 'PMOS half of the gate above', model='pfet_01v8_lvt')
+    def inv(s, name, a, y, why):
+        s.pfet(name + 'P', 1, 0.15, 1, y, a, 'VDD', 'VDD', why)
+        s.nfet(name + 'N', 0.5, 0.15, 1, y, a, 'VSS', 'VSS', 'NMOS half of the inverter above')
+    def port(s, kind, net): s.sch.port(kind, net, -400, 40 * len(s.sch.ports))
+    def text(s, t, x, y, size=0.3): s.sch.text(t, x, y, size)
+
+def ota(name, P):
+    s = Ota()
+    ports = ['VDD', 'VSS', 'INP', 'INN', 'OUTP', 'OUTN', 'VCMREF', 'VBP', 'VBPC',
+             'P1', 'P1B', 'P2', 'P2B', 'PRE', 'PREB', 'PD']
+    if P['trim']:
+        ports += ['T0', 'T1', 'T2', 'T3', 'T4', 'T5', 'T6', 'TS']
+    for p in ports:
+        s.port('iopin' if p in ('VDD', 'VSS') else ('opin' if p in ('OUTP', 'OUTN') else 'ipin'), p)
+    for i, t in enumerate(P['header']):
+        s.text(t, -400, -400 + 30 * i)
+    u = P['tail_units']
+    W3, L3 = P['load']
+    k6 = P['m6_units']
+    i3 = 1.25 * u / 2          # current of one load device (half of one side)
+    i2 = k6 * i3               # second-stage current per side
+    # ---------------- first stage ----------------
+    s.pfet('MT1', 2, 2, 1, 'TC', 'VBP', 'VDD', 'VDD',
+           f'tail: {u} unit stacks (W=2 L=2) of the VBP/VBPC convention, one instance, mult={u} (the kit bins on total W: mult keeps the unit bin) = {2.5*u:g} uA', mult=u)
+    s.pfet('MT2', 2, 0.5, 1, 'TAIL', 'VBPC', 'TC', 'VDD',
+           'tail cascode, unit W=2 L=0.5, mult as MT1: stack saturated to VDD-0.35 V', mult=u)
+    W1, L1, nf1 = P['pair']
+    s.pfet('M1', W1, L1, nf1, 'X1', 'INP', 'TAIL', 'VDD',
+           f'input pair: W*L={W1*L1:g} um2 (offset, 1/f); L={L1:g}: ro of the lvt pair sets the 1st-stage gain (gds 5.4 uS at L=0.6, 1.4 uS at L=1.5); W/L={W1/L1:.0f} puts {1.25*u:g} uA in weak inversion (gm/Id~20); well at VDD: body effect lifts the source to ~0.96 V (0.81 ff 85 C, 1.14 ss -40 C) above the X nodes at ~0.6 V', model='pfet_01v8_lvt')
+    s.pfet('M2', W1, L1, nf1, 'X2', 'INN', 'TAIL', 'VDD', 'input pair, other half (common-centroid in layout)', model='pfet_01v8_lvt')
+    why3 = (f'split active load, {i3:g} uA each: gate at the own node = CM diode (defines X CM), gate at the other node cancels it for DM (high DM gain); '
+            f'W/L={W3/L3:g} at L={L3:g}: moderate inversion puts X CM at Vgs ~0.63 V (0.58 ff 85 C, 0.69 ss -40 C), leaving the pair >= 0.23 V Vsd; also the mirror unit of M6')
+    s.nfet('M3A', W3, L3, 1, 'X1', 'X1', 'VSS', 'VSS', why3)
+    s.nfet('M3B', W3, L3, 1, 'X1', 'X2', 'VSS', 'VSS', 'split load, cross half (DM cancels the diode half)')
+    s.nfet('M4A', W3, L3, 1, 'X2', 'X2', 'VSS', 'VSS', 'split load, mirror of M3A')
+    s.nfet('M4B', W3, L3, 1, 'X2', 'X1', 'VSS', 'VSS', 'split load, mirror of M3B')
+    s.capa('CW1', '5f', 'X1', 'VSS'); s.capa('CW2', '5f', 'X2', 'VSS'); s.capa('CW3', '5f', 'TAIL', 'VSS')
+    s.newcol()
+    # ---------------- second stage ----------------
+    s.nfet('M6A', W3, L3, 1, 'OUTP', 'X1', 'VSS', 'VSS',
+           f'2nd stage common source: mult={k6} of the load unit (same W, L, bin), gate on the X node the loads bias: a {k6}:1 mirror of one load device = {i2:g} uA over process and temperature; gm6 ~{i2*21/1000:.2f} mS puts the 2nd pole above 2x GBW', mult=k6)
+    s.nfet('M6B', W3, L3, 1, 'OUTN', 'X2', 'VSS', 'VSS', '2nd stage, other side', mult=k6)
+    W7, L7 = P['m7']
+    k7 = int(round(i2 / 2.5))
+    s.pfet('M7A', W7, L7, 1, 'OUTP', 'CMC', 'VDD', 'VDD',
+           f'2nd stage PMOS source: mult={k7} of the W={W7} L={L7} unit at 2.5 uA each; long L for ro (gain), Vsd >= 0.45 V at outputs up to 1.21 V and VDD 1.7 V; gate = CMFB control CMC', mult=k7)
+    s.pfet('M7B', W7, L7, 1, 'OUTN', 'CMC', 'VDD', 'VDD', 'PMOS source, other side', mult=k7)
+    s.nfet('M6R1', W3, L3, 1, 'VPR', 'X1', 'VSS', 'VSS',
+           'CMFB reference replica: one M6 unit on X1 (the current of one M6 unit, whatever the X CM and the trim sinks make it)')
+    s.nfet('M6R2', W3, L3, 1, 'VPR', 'X2', 'VSS', 'VSS', 'replica, one M6 unit on X2: X1 and X2 together sense X CM only')
+    s.pfet('MRP3', W7, L7, 1, 'VPR', 'VPR', 'VDD', 'VDD',
+           f'CMFB reference diode: 2 M7 units carry 2 M6 units, so CMC = VPR makes M7 (x{k7}) carry exactly M6 (x{k6}): output CM = VCMREF + (CMC - VPR)', mult=2)
+    s.pfet('MPD5', 1, 0.15, 1, 'VPR', 'PDB', 'VDD', 'VDD', 'PD: CMFB reference line to VDD')
+    s.capa('CW12', '5f', 'VPR', 'VSS')
+    Wz, Lz = P['rz']
+    Cw, Cl = P['cc']
+    s.nfet('MZA', Wz, Lz, 1, 'X1', 'VDD', 'ZA', 'VSS',
+           'Miller nulling device in triode (gate at VDD, X at ~0.6 V): ~1.5-3 kOhm over corners, > 1/gm6 ~0.8 kOhm moves the RHP zero into the LHP; W=2.5 L=0.5 balances ss -40 C (R high: Rz*Cx pole) against ff 85 C (R low: zero moves out); W=2 rang 16-23 % at ss -40 C')
+    s.mim('CCA', Cw, Cl, 'ZA', 'OUTP', f'Miller cap {Cw*Cl*2/1000:.2f} pF: GBW = gm1/(2 pi Cc), SR = Itail/Cc; sized for PM in phi1 (feedback ~0.95, light load): small-step overshoot 33 % at 0.8 pF, 1-5 % over corners at 1.25 pF with W=2.5 nulling; bottom plate on the low-Z output')
+    s.nfet('MZB', Wz, Lz, 1, 'X2', 'VDD', 'ZB', 'VSS', 'nulling device, other side')
+    s.mim('CCB', Cw, Cl, 'ZB', 'OUTN', 'Miller cap, other side')
+    bp = f'{Cw*Cl*2*0.1:.0f}f'
+    s.capa('CW4', bp, 'OUTP', 'VSS', 'estimated wire load: MIM bottom plate ~10% of Cc + output wiring')
+    s.capa('CW5', bp, 'OUTN', 'VSS', 'estimated wire load: MIM bottom plate ~10% of Cc + output wiring')
+    s.newcol()
+    # ---------------- output CMFB ----------------
+    cs, cr = P['cmfb']
+    s.mim('CSP', cs[0], cs[1], 'CMC', 'OUTP', 'CMFB sense cap: CMC follows output CM; charge set by the refresh caps to VCMREF - VPR')
+    s.mim('CSN', cs[0], cs[1], 'CMC', 'OUTN', 'CMFB sense cap, other side')
+    s.mim('CRP', cr[0], cr[1], 'RTP', 'RBP', 'CMFB refresh cap: a fraction of the sense cap, few-cycle convergence, small kick')
+    s.mim('CRN', cr[0], cr[1], 'RTN', 'RBN', 'CMFB refresh cap, other side')
+    s.tg('SR1', 'RBP', 'VCMREF', 'P2', 'P2B', 'phi2: refresh cap to VCMREF / VPR (low-Vt TG: nodes 0.3..1.4 V; n 1/0.15 and p 0.42/0.35 carry equal channel charge, so injection cancels)')
+    s.tg('SR2', 'RTP', 'VPR', 'P2', 'P2B', 'phi2: control side to VPR')
+    s.tg('SR3', 'RBN', 'VCMREF', 'P2', 'P2B', 'phi2, other side')
+    s.tg('SR4', 'RTN', 'VPR', 'P2', 'P2B', 'phi2, other side')
+    s.tg('SR5', 'RBP', 'OUTP', 'P1', 'P1B', 'phi1: refresh cap across the sense cap (output settled, not integrating)')
+    s.tg('SR6', 'RTP', 'CMC', 'P1', 'P1B', 'phi1: control side to CMC')
+    s.tg('SR7', 'RBN', 'OUTN', 'P1', 'P1B', 'phi1, other side')
+    s.tg('SR8', 'RTN', 'CMC', 'P1', 'P1B', 'phi1, other side')
+    s.capa('CW7', f'{cs[0]*cs[1]*2*0.1*2:.0f}f', 'CMC', 'VSS', 'estimated wire load on CMC (gate line)')
+    s.capa('CW8', f'{cr[0]*cr[1]*2*0.1:.0f}f', 'RBP', 'VSS', 'estimated wire load: refresh cap bottom plate ~10%')
+    s.capa('CW9', f'{cr[0]*cr[1]*2*0.1:.0f}f', 'RBN', 'VSS', 'estimated wire load: refresh cap bottom plate ~10%')
+    s.newcol()
+    # ---------------- preset and power-down ----------------
+    s.tg('SP1', 'CMC', 'VPR', 'PRE', 'PREB', 'PRE: CMFB control side to its reference VPR')
+    s.tg('SP2', 'OUTP', 'VCMREF', 'PRE', 'PREB', 'PRE: CMFB sense side to VCMREF')
+    s.tg('SP3', 'OUTN', 'VCMREF', 'PRE', 'PREB', 'PRE: CMFB sense side to VCMREF')
+    s.inv('IPD', 'PD', 'PDB', 'own inverter: PD -> PDB (minimum size, static)')
+    s.pfet('MPD1', 0.42, 1, 1, 'CMC', 'PDB', 'VDD', 'VDD', 'PD: CMC (PMOS source gates) to VDD, 2nd stage off; L=1: its off-leakage at ff 85 C would drain the floating CMC (L=0.15 moved the CM 16 mV)')
+    if P['trim']:
+        s.nfet('MPD3', 1, 0.15, 1, 'VN', 'PD', 'VSS', 'VSS', 'PD: trim sink gate line to VSS')
+        s.nfet('MPD4', 1, 0.15, 1, 'VCASN', 'PD', 'VSS', 'VSS', 'PD: trim cascode gate line to VSS')
+        s.newcol()
+        # ---------------- trim DAC ----------------
+        Wf, Lf = P['finger']; nref = P['nref']
+        s.pfet('MTR1', 2, 2, 1, 'TR1', 'VBP', 'VDD', 'VDD', 'trim reference: one unit stack, a copy of 1/4 of the tail, so LSB tracks gm1')
+        s.pfet('MTR2', 2, 0.5, 1, 'VN', 'VBPC', 'TR1', 'VDD', 'unit stack cascode')
+        s.nfet('MRC', P['casc'][0], P['casc'][1], 1, 'VN', 'VCASN', 'RSR', 'VSS',
+               'reference cascode (wide-swing): same device as MCP/MCN so RSR sits at the sinks drain level')
+        s.nfet('MR', Wf, Lf, 1, 'RSR', 'VN', 'VSS', 'VSS',
+               f'reference sink: {nref} unit fingers (W={Wf} L={Lf}, mult={nref}) carry 2.5 uA -> 1 finger = LSB ~{2500/nref:.1f} nA', mult=nref)
+        s.pfet('MCB1', 1, 2, 1, 'CB1', 'VBP', 'VDD', 'VDD', 'half unit stack (1.25 uA) for the cascode bias')
+        s.pfet('MCB2', 1, 0.5, 1, 'VCASN', 'VBPC', 'CB1', 'VDD', 'half unit stack cascode')
+        s.nfet('MCB', P['cb'][0], P['cb'][1], 1, 'VCASN', 'VCASN', 'VSS', 'VSS',
+               'cascode bias diode: narrow/long so VCASN = Vgs(cascode) + ~0.15 V, sinks stay saturated')
+        s.nfet('MCP', P['casc'][0], P['casc'][1], 1, 'X1', 'GCP', 'SK', 'VSS',
+               'sign steer + cascode to X1 (TS=0: sink pulls X1, OUTP up, Vos up); gate VCASN or VSS')
+        s.nfet('MCN', P['casc'][0], P['casc'][1], 1, 'X2', 'GCN', 'SK', 'VSS', 'sign steer + cascode to X2 (TS=1)')
+        s.inv('ITS', 'TS', 'TSB', 'own inverter for the sign bit')
+        s.nfet('MGP1', 0.5, 0.15, 1, 'VCASN', 'TSB', 'GCP', 'VSS', 'pass VCASN to GCP when TS=0')
+        s.nfet('MGP2', 0.5, 0.15, 1, 'GCP', 'TS', 'VSS', 'VSS', 'GCP to VSS when TS=1 (off)')
+        s.nfet('MGN1', 0.5, 0.15, 1, 'VCASN', 'TS', 'GCN', 'VSS', 'pass VCASN to GCN when TS=1')
+        s.nfet('MGN2', 0.5, 0.15, 1, 'GCN', 'TSB', 'VSS', 'VSS', 'GCN to VSS when TS=0 (off)')
+        s.capa('CW10', '20f', 'SK', 'VSS', 'estimated wire load: sink array common drain')
+        s.capa('CW11', '10f', 'VN', 'VSS', 'estimated wire load: sink gate line')
+        for k in range(7):
+            s.newcol() if k in (0, 4) else None
+            nfk = 2 ** k
+            s.nfet(f'MB{k}', Wf, Lf, 1, 'SK', f'G{k}', 'VSS', 'VSS',
+                   f'bit {k}: {nfk} unit finger(s) W={Wf} L={Lf} as mult={nfk}: one W, one L, one bin (the kit bins on total W, so W multiples would not); own instance, own draw', mult=nfk)
+            s.inv(f'IT{k}', f'T{k}', f'T{k}B', f'own inverter for T{k}')
+            s.nfet(f'MS{k}A', 0.5, 0.15, 1, 'VN', f'T{k}', f'G{k}', 'VSS', f'T{k}=1: sink gate to VN')
+            s.nfet(f'MS{k}B', 0.5, 0.15, 1, f'G{k}', f'T{k}B', 'VSS', 'VSS', f'T{k}=0: sink gate to VSS (off)')
+    return s.sch
+
+
+# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x60 + CMFB replica 5 + trim reference 2.5 + cascode bias 1.25
+# = 139 uA (budget 150); ota2 tail 10 + 2x20 + replica 5 = 55 uA (budget 60).
+OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16), load=(4, 1), m6_units=24, m7=(2, 2),
+            rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
+            finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
+            header=['ota1: two-stage Miller OTA, PMOS lvt pair, split NMOS loads, common-source 2nd stage mirrored from the loads,',
+                    'SC output CMFB on the PMOS sources referenced to a replica (VPR), trim DAC at the load nodes'])
+OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4), load=(4, 1), m6_units=8, m7=(2, 2),
+            rz=(2, 0.5), cc=(16, 16), cmfb=((7, 7), (4, 4)),
+            header=['ota2: ota1 topology scaled to its load, no trim'])
+
+
+def sheets(over=None):
+    over = over or {}
+    out = {}
+    for nm, P in (('ota1', OTA1), ('ota2', OTA2)):
+        P = dict(P)
+        P.update(over.get(nm, {}))
+        out[nm] = ota(nm, P)
+    return out
+
+
+def main(argv):
+    out = 'cells'
+    over = {}
+    args = list(argv)
+    while args:
+        a = args.pop(0)
+        if a == '--out':
+            out = args.pop(0)
+        elif a:
+            over = json.loads(a)
+    for nm, s in sheets(over).items():
+        s.write(f'{out}/{nm}.sch')
+
+
+if __name__ == '__main__':
+    main(sys.argv[1:])

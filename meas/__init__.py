@@ -1,0 +1,4 @@
+"""Saccade-Sigma measurement code used by the benches' post scripts.
+
+Product code: every function here has a short test in tests/test_meas.py with a known answer.
+"""

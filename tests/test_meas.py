@@ -1,0 +1,271 @@
+"""Known-answer tests of the measurement code (meas/)."""
+import math
+
+import numpy as np
+import pytest
+
+from meas import bitstream as bsm
+from meas import settling as st
+from meas.wave import WaveError, crossings, read_table
+
+
+def ideal_modulator(u, vref=0.9, a1=0.25, a2=0.5, b2=0.25):
+    """Delaying-integrator second-order loop of architecture.md, d = 0 in the first cycle."""
+    y1 = y2 = 0.0
+    out = []
+    for k, uk in enumerate(u):
+        v = (1.0 if y2 > 0 else -1.0) if k > 0 else -1.0
+        out.append(v)
+        y1, y2 = y1 + a1 * (uk - v * vref), y2 + a2 * y1 - b2 * v * vref
+    return np.array(out)
+
+
+def test_sinc_known_impulse_and_dc():
+    x = np.zeros(20)
+    x[8] = 4.0
+    y = bsm.sinc_filter(x, 4, order=1)
+    assert y.max() == pytest.approx(1.0)  # 4/4: catches a missing or doubled 1/n
+    assert np.count_nonzero(y) == 4
+    assert bsm.sinc_filter(np.full(50, 0.3), 8, 3) == pytest.approx(np.full(50 - 21, 0.3))
+    with pytest.raises(ValueError):
+        bsm.sinc_filter(np.ones(5), 4, 3)
+
+
+def test_track_error_on_ideal_modulator():
+    n = 512
+    u = 0.45 * np.sin(2 * np.pi * np.arange(n) / 512)
+    bits = ideal_modulator(u)
+    err, lag = bsm.track_error_pct(bits, u)
+    assert lag == 2  # the signal transfer is z^-2
+    assert err < 0.3
+    # a factor of 2 in the reference, or a swapped sign, must show
+    assert bsm.track_error_pct(bits, u, vref=1.8)[0] > 5
+    assert bsm.track_error_pct(-bits, u)[0] > 5
+    # the error is the rms over the record: a lone offset of 18 mV is 1 % of 1.8 V
+    assert bsm.track_error_pct(bits, u - 0.018)[0] == pytest.approx(1.0, abs=0.2)
+
+
+def test_mean_error():
+    bits = np.array([1, 1, 1, -1] * 80, float)  # mean 0.5
+    assert bsm.mean_error_pct(bits, 0.45) == pytest.approx(0.0, abs=1e-12)
+    assert bsm.mean_error_pct(bits, -0.45) == pytest.approx(50.0)
+    assert bsm.mean_error_pct(-bits, 0.45) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        bsm.mean_error_pct(np.array([1.0, 0.0]), 0.0)
+
+
+def test_sample_bits_at_phi2_rise():
+    t = np.linspace(0, 10e-6, 20001)
+    T = 500e-9
+    p2 = np.where((t % T) > 260e-9, 1.8, 0.0)  # phi2 high in the second half
+    pattern = np.where(np.floor(t / T) % 3 == 0, 1.8, 0.0)  # BS 1 every third cycle
+    bits, edges = bsm.sample_bits(t, pattern, p2, 1.8, 1e-6, 10)
+    assert len(bits) == 10
+    assert edges[0] == pytest.approx(2 * T + 260e-9, abs=1e-9)
+    expect = [1.0 if (k % 3 == 0) else -1.0 for k in range(2, 12)]
+    assert list(bits) == expect
+    with pytest.raises(WaveError):
+        bsm.sample_bits(t, pattern, p2, 1.8, 1e-6, 100)
+
+
+def test_headroom_both_rails():
+    t = np.linspace(0, 1, 101)
+    a = 0.9 + 0.5 * np.sin(2 * np.pi * t)  # 0.4 .. 1.4: 0.4 to the top rail of 1.8
+    b = 0.9 - 0.6 * np.sin(2 * np.pi * t)  # 0.3 .. 1.5: 0.3 to either
+    assert bsm.headroom_v(t, [a, b], 1.8, 0, 1) == pytest.approx(0.3, abs=1e-3)
+    assert bsm.headroom_v(t, [b, a], 1.8, 0, 1) == pytest.approx(0.3, abs=1e-3)
+    c = 1.6 + 0 * t  # 0.2 from the top rail only
+    assert bsm.headroom_v(t, [a, c], 1.8, 0, 1) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_settle_first_order():
+    tau = 10e-9
+    t = np.linspace(0, 300e-9, 30001)
+    v = 0.45 * (1 - np.exp(-t / tau))
+    ts = st.settle_time(t, v, 0.0, 300e-9, 1e-3)
+    assert ts == pytest.approx(tau * math.log(1000), rel=0.01)  # 69 ns
+    # a falling step settles the same
+    assert st.settle_time(t, -v, 0.0, 300e-9, 1e-3) == pytest.approx(ts, rel=1e-6)
+    # not settled in the window: the whole window is returned
+    assert st.settle_time(t, v, 0.0, 40e-9, 1e-3) == pytest.approx(40e-9)
+
+
+def second_order_step(zeta, wn=2 * np.pi * 20e6, n=40001, tend=400e-9):
+    t = np.linspace(0, tend, n)
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    phi = math.acos(zeta)
+    y = 1 - np.exp(-zeta * wn * t) * np.sin(wd * t + phi) / math.sqrt(1 - zeta ** 2)
+    return t, y
+
+
+def test_pm_from_known_damping():
+    assert st.pm_from_zeta(0.5) == pytest.approx(51.8, abs=0.2)
+    assert st.pm_from_zeta(0.6) == pytest.approx(59.2, abs=0.2)
+    for zeta in (0.3, 0.5, 0.7):
+        t, y = second_order_step(zeta)
+        r = st.ringing_ratio(t, y, 0, t[-1])
+        assert r == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.02)
+        assert st.zeta_from_ratio(r) == pytest.approx(zeta, abs=0.01)
+    # an inverted step rings the same
+    t, y = second_order_step(0.5)
+    assert st.pm_from_response(t, -y, 0, t[-1]) == pytest.approx(51.8, abs=0.5)
+
+
+def test_pm_no_ringing_is_a_bound():
+    t = np.linspace(0, 300e-9, 3001)
+    v = 1 - np.exp(-t / 10e-9)
+    assert st.ringing_ratio(t, v, 0, t[-1]) == 0.0
+    assert st.pm_from_response(t, v, 0, t[-1]) == pytest.approx(73.8, abs=0.3)
+
+
+def write(tmp_path, text):
+    p = tmp_path / "w.dat"
+    p.write_text(text)
+    return str(p)
+
+
+def test_read_table_good_and_garbled(tmp_path):
+    good = "time v(a) v(b)\n0 0 1\n1e-9 0.5 1\n2e-9 1 1\n3e-9 1.5 1\n"
+    tab = read_table(write(tmp_path, good), need=["v(a)"])
+    assert tab["v(a)"][2] == 1.0
+    assert list(crossings(tab["time"], tab["v(a)"], 0.75)) == pytest.approx([1.5e-9])
+    with pytest.raises(WaveError):
+        read_table(str(tmp_path / "missing.dat"))
+    with pytest.raises(WaveError):
+        read_table(write(tmp_path, good.replace("0.5", "x.5")))
+    with pytest.raises(WaveError):
+        read_table(write(tmp_path, good), need=["v(c)"])
+    with pytest.raises(WaveError):
+        read_table(write(tmp_path, good.replace("3e-9", "1e-10")))
+    with pytest.raises(WaveError):
+        read_table(write(tmp_path, "time v(a)\n0 1\n"))
+    with pytest.raises(WaveError):
+        read_table(write(tmp_path, good.replace("1.5 1", "1.5")))
+
+
+def synthetic_record(bits, u, T=500e-9, dt=2e-9, vdd=1.8, t_rdy=2e-6, d_late=0.0):
+    """A whole-macro record as conv.sp writes it: phi1 in the first half of each cycle, phi2 in the
+    second; d changes 60 ns into phi1 (or d_late later); BS = d after RDY."""
+    n = len(bits)
+    t = np.arange(0, t_rdy + (n + 2) * T, dt)
+    ph = t % T
+    p1 = np.where((ph > 5e-9) & (ph < 245e-9), vdd, 0.0)
+    p2 = np.where((ph > 255e-9) & (ph < 495e-9), vdd, 0.0)
+    k = np.floor((t - t_rdy) / T).astype(int)
+    dec = (t - t_rdy - k * T) > 60e-9 + d_late
+    idx = np.where(dec, k, k - 1)
+    valid = (t >= t_rdy) & (idx >= 0) & (idx < n)
+    dval = np.zeros_like(t)
+    dval[valid] = np.where(np.asarray(bits)[idx[valid]] > 0, vdd, 0.0)
+    uu = np.interp(t, t_rdy + np.arange(n) * T + 245e-9, u)
+    tab = {"time": t, "v(bs)": dval, "v(rdy)": np.where(t > t_rdy - 100e-9, vdd, 0.0),
+           "v(vdd)": np.full_like(t, vdd), "v(inp_s)": 0.85 + uu / 2, "v(inn_s)": 0.85 - uu / 2,
+           "v(xdut.p1)": p1, "v(xdut.p2)": p2, "v(xdut.d)": dval,
+           "v(xdut.dp2)": np.where(dval > 0.9, p2, 0.0), "v(xdut.np2)": np.where(dval > 0.9, 0.0, p2)}
+    for nm in ("y1p", "y1n", "y2p", "y2n"):
+        tab[f"v(xdut.{nm})"] = np.full_like(t, 0.85)
+    return tab
+
+
+def test_read_run_recovers_bits_and_input():
+    n = 64
+    u = 0.45 * np.sin(2 * np.pi * np.arange(n) / 64)
+    bits = ideal_modulator(u)
+    run = bsm.read_run(synthetic_record(bits, u), n)
+    assert list(run["bits"]) == list(bits)
+    assert run["u"] == pytest.approx(u, abs=2e-3)
+    assert run["dac_moves"] == 0
+    assert run["headroom_v"] == pytest.approx(0.85)
+    # d that changes 250 ns late lands inside phi2: every change is counted
+    late = bsm.read_run(synthetic_record(bits, u, d_late=250e-9), n - 2)
+    assert late["dac_moves"] > 5
+    tab = synthetic_record(bits, u)
+    tab["v(rdy)"] = np.zeros_like(tab["time"])
+    with pytest.raises(WaveError):
+        bsm.read_run(tab, n)
+
+
+def test_wake_settle_picks_the_last_exit():
+    from meas import wake
+    ts = np.arange(24) * 500e-9
+    flat = np.full(24, 0.85)
+    late = flat.copy()
+    late[:15] = 0.85 + 0.02  # out of the 10 mV band until sample 14
+    early = flat.copy()
+    early[:3] = 0.5
+    s1 = wake.settle_after(ts, {"cm1": late, "cm2": early, "vbp": np.full(24, 1.2)}, 0.0)
+    s2 = wake.settle_after(ts, {"cm1": early, "cm2": late, "vbp": np.full(24, 1.2)}, 0.0)
+    assert s1 == pytest.approx(15 * 500e-9) and s2 == pytest.approx(15 * 500e-9)
+    # 0.2 mV on VBP is inside its 0.3 mV band; 0.5 mV is not
+    vbp = np.full(24, 1.2)
+    vbp[:6] += 0.2e-3
+    assert wake.settle_after(ts, {"vbp": vbp}, 0.0) == 0.0
+    vbp[:6] += 0.3e-3
+    assert wake.settle_after(ts, {"vbp": vbp}, 0.0) == pytest.approx(6 * 500e-9)
+    # still moving at the end: not settled
+    drift = flat.copy()
+    drift[-2] = 0.9
+    assert wake.settle_after(ts, {"cm1": drift}, 0.0) is None
+
+
+def test_stab_worst_is_the_least_in_either_order():
+    from meas import stab
+    assert stab.worst([72.0, 55.0]) == 55.0
+    assert stab.worst([55.0, 72.0]) == 55.0
+    with pytest.raises(WaveError):
+        stab.worst([])
+
+
+def test_stab_margin_refuses_a_response_too_small():
+    from meas import stab
+    t, y = second_order_step(0.5)
+    assert stab.margin(t, 1e-3 * y, (0, t[-1]), "x") == pytest.approx(51.8, abs=0.5)
+    with pytest.raises(WaveError):
+        stab.margin(t, 1e-6 * y, (0, t[-1]), "x")
+
+
+def test_settle_step_taken_before_a_kick():
+    tau = 10e-9
+    t = np.linspace(-50e-9, 300e-9, 35001)
+    v = np.where(t < 0, 0.0, 0.45 * (1 - np.exp(-t / tau)) - 0.5 * np.exp(-t / 2e-9))
+    # the kick at t = 0 makes v(0) = -0.5; the step is still 0.45 from the value before it
+    ts = st.settle_time(t, v, 0.0, 300e-9, 1e-3, before=2e-9)
+    assert ts == pytest.approx(tau * math.log(1000), rel=0.02)
+
+
+def test_ringing_decrement_ignores_the_shape_of_a_kick():
+    # a well-damped loop (zeta 0.9) recovering from a kick that overshoots by its own shape: a fast
+    # dip, then one slow lobe of 20 %, and no further ringing
+    t = np.linspace(0, 240e-9, 24001)
+    v = -np.exp(-t / 1e-9) + 0.2 * (np.exp(-t / 20e-9) - np.exp(-t / 2e-9))
+    assert st.pm_from_response(t, v, 0, t[-1]) > 70
+    # a real 45 degree loop still reads about 45 after the same kind of kick
+    zeta = 0.42
+    ts, y = second_order_step(zeta)
+    kick = -np.exp(-ts / 1e-9)
+    assert st.pm_from_response(ts, (y - 1) * 0.5 + kick, 0, ts[-1]) == pytest.approx(
+        st.pm_from_zeta(zeta), abs=3)
+
+
+def test_ringing_skips_glitches_closer_than_tmin():
+    t = np.linspace(0, 100e-9, 10001)
+    v = np.exp(-t / 10e-9)
+    v = v + np.where((t > 20e-9) & (t < 20.5e-9), -0.02, 0.0)  # a 0.5 ns switching glitch
+    assert st.ringing_ratio(t, v, 0, t[-1]) < 0.01
+
+
+def test_wake_refuses_a_record_without_a_release(tmp_path):
+    from meas import wake
+    t = np.arange(0, 14e-6, 2e-9)
+    cols = {"v(rdy)": 0 * t, "v(vdd)": 1.8 + 0 * t, "v(clk)": np.where((t % 500e-9) > 250e-9, 1.8, 0.0),
+            "v(pd)": 1.8 + 0 * t, "v(xdut.vbp)": 1.2 + 0 * t, "v(xdut.y1p)": 0.85 + 0 * t,
+            "v(xdut.y1n)": 0.85 + 0 * t, "v(xdut.y2p)": 0.85 + 0 * t, "v(xdut.y2n)": 0.85 + 0 * t}
+    tab = dict(cols, time=t)
+    with pytest.raises(WaveError):
+        wake.analyse(tab)  # PD never falls
+    tab["v(pd)"] = np.where(t < 1e-6, 1.8, 0.0)
+    with pytest.raises(WaveError):
+        wake.analyse(tab)  # RDY never rises
+    tab["v(rdy)"] = np.where(t > 9e-6, 1.8, 0.0)
+    s, r = wake.analyse(tab)
+    assert s == pytest.approx(0.0, abs=600e-9) and r == pytest.approx(8e-6, abs=10e-9)
