@@ -6,7 +6,8 @@
 * Alive checks (R7) at every point: run complete, output CM within 10 mV of VCMREF, outputs off the rails,
 * and Vos(code + 16) - Vos(code - 16) = 32 LSB +/-30 % with the right sign (lsb_nom = 0.180 mV, the trim
 * bench at tt 27 C; the PTAT spread over -40..85 C and the corners is -9 %..+10 % at the corners measured).
-* Prints per sample: code, correction (Vos(0)), each held point, resid_mv, held_mv. A failure prints no
+* Prints per sample: code, correction (Vos(0)), each held point, the worst output CM error of all its
+* points (cm_err_worst_mv, against the 10 mV alive limit), resid_mv, held_mv. A failure prints no
 * figure and ends with quit 1.
 
 vvdd vdd 0 {vdd}
@@ -66,6 +67,7 @@ let tstop = 3.5e-6
 define dummy(x) x
 let vosp = 0
 let vcmp = 0
+let cmworst = 0
 
 * ======== SAR at 27 C, header supply ========
 let plist = vector(1)
@@ -170,6 +172,9 @@ while done = 0
   let vosp = $vs
   let vcmp = $vcs
   let cmerr = vcmp - 0.45
+  if abs(cmerr) > cmworst
+    let cmworst = abs(cmerr)
+  end
   if abs(cmerr) > 0.010
     echo "trimsearch: output CM error $&cmerr V at code $&code: OTA not alive"
     let bad = 1
@@ -294,6 +299,8 @@ if bad = 0
   echo "pt_85_1v7_mv = $&p4"
   echo "pt_85_1v9_mv = $&p5"
   echo "runs = $&nrun"
+  let cmworst_mv = cmworst*1000
+  echo "cm_err_worst_mv = $&cmworst_mv"
   echo "resid_mv = $&resid_mv"
   echo "held_mv = $&held_mv"
 else

@@ -74,7 +74,7 @@ def ringing_ratio(t, v, t0, t_end, tmin=8e-9):
     With a the first opposite-sign extremum after the main excursion m and b the next one: for a
     second-order loop |a|/|m| (the overshoot of a step) equals |b|/|a| (the decrement of the free
     ringing). A disturbance that is not a step (a load kick) biases |a|/|m|, never |b|/|a|, so the
-    decrement is used once a is large enough to read (10 % of m), with b floored at R_FLOOR·|m|;
+    decrement is used once a is large enough to read (1 % of m), with b floored at R_FLOOR·|m|;
     otherwise |a|/|m|."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)

@@ -10,7 +10,8 @@ COLUMNS = ("v(rdy)", "v(vdd)", "v(xdut.p1)", "v(xdut.p1e)", "v(xdut.p2)", "v(xdu
            "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)", "v(xdut.y2n)")
 MIN_EXCURSION = 50e-6  # a response smaller than this is no measurement
 CYCLE = 3  # the cycle after RDY whose phases are read: the release from wake has died out by then
-EDGE = 2e-9  # each window ends this long before its early phase falls
+EDGE = 10e-9  # each window ends this long before its early phase falls: the comparator's reset and the
+# early phase's own edge kick y2 from 3.5 ns before P1E's mid-swing at ss, 85 C (stab bench)
 
 
 def margin(t, v, window, name):

@@ -247,6 +247,16 @@ def test_ringing_decrement_ignores_the_shape_of_a_kick():
         st.pm_from_zeta(zeta), abs=3)
 
 
+def test_stab_window_ends_before_the_kick_at_its_end():
+    # a well-damped kick recovery over a 235 ns phase whose last 6 ns carry the kick of the comparator's
+    # reset (as y2 in phi1 at ss, 85 C): read 2 ns before the end, the kick passed for ringing (61 deg)
+    from meas import stab
+    t = np.linspace(0, 235e-9, 23501)
+    v = 1e-3 * (-np.exp(-t / 1e-9) + 0.2 * (np.exp(-t / 20e-9) - np.exp(-t / 2e-9)))
+    v = v + np.where((t > 229e-9) & (t < 235e-9), 0.1e-3 * np.sin((t - 229e-9) / 6e-9 * np.pi), 0.0)
+    assert stab.margin(t, v, (0, 235e-9), "x") > 70
+
+
 def test_ringing_skips_glitches_closer_than_tmin():
     t = np.linspace(0, 100e-9, 10001)
     v = np.exp(-t / 10e-9)

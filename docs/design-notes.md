@@ -39,6 +39,15 @@ run that made them; all are schematic simulations unless marked.
   devices mirrored from the loads (24 units), with a CMFB reference copied from them.
 - Phi1 ringing of 27-34 % with Cc = 0.8 pF (feedback factor about 0.95, light load), and 16-23 % at
   ss, -40 C with a 2/0.5 nulling device. Fix: Cc = 1.25 pF and a 2.5/0.5 nulling device.
+- The offset search found 5 of 20 mismatch seeds "not alive": output CM 10.5-15.0 mV off its
+  reference at code 0 (R7 allows 10 mV; `signoff run signoff/saccade.toml`, trimsearch, tt). Cause,
+  from a scratch deck that printed CMC, VPR and the output CM of the unity-gain offset bench (20 seeds):
+  the switched-capacitor CMFB copies the replica's error to the output 1:1, so the replica's mismatch
+  (one M6 unit and two M7 units, sigma 4.7 mV) and the CMFB switches' charge injection (4 mV: at the
+  0.45-0.55 V of VCMREF and VPR in this bench the 1/0.15 NMOS carries 6 times the PMOS's channel
+  charge) stood in full. Fix: a replica of 8 units a side (40 uA, so ota1 draws about 174 uA against
+  the plan's 150; the idd row is 400) and 0.42/0.15 NMOS in the CMFB gates: CM error -0.3..6.7 mV,
+  sigma 2.0 mV over the same 20 seeds (scratch deck, schematic, tt).
 - Still open: GBW is about 12 MHz (estimated from gm and Cc; plan 24 MHz) and the full-scale step
   settles in 151 ns at ss, 1.7 V, 85 C against a budget of 100 ns (the row's limit, 200 ns, is met).
   Next: less capacitance at X (low-Vt loads and output devices), then a smaller Cc.
@@ -69,3 +78,12 @@ run that made them; all are schematic simulations unless marked.
 - The settle bench first read a step of -0.013 V. Cause: the measure took the step's start at phi2's
   rise itself, where the switches kick y1 by -0.5 V; the kick is physical. Fix (measurement): the step
   starts 2 ns before phi2's rise.
+- The stab bench read 33.5 deg for int2 in phi1 at ss, 85 C after a change in ota1 alone (64.3 deg
+  before). Cause (measurement): the phi1 window of y2 ended 2 ns before P1E's mid-swing, inside the
+  kick of the comparator's reset and the early phase's edge, which starts 3.5 ns earlier; the kick set
+  the final value, and the estimator read the flat tail as ringing. Fix: windows end 10 ns before the
+  early phase falls (meas/stab.py), with a test built on that record's shape; the same records now read
+  65.6-73.8 deg at every corner and temperature (`python3 -m meas.stab RECORD` on the stab records of
+  `signoff run signoff/saccade.toml`). The estimator's docstring said it used the decrement once the
+  first overshoot reached 10 % of the excursion; the code, and the test of a kick's own overshoot, use 1 %;
+  the docstring now says 1 %.
