@@ -12,25 +12,37 @@
 * through 20 Ohm with 1 nF of decoupling at the pin, the input through 1 kOhm with 10 pF at the pin,
 * logic through 100 Ohm with 1 ns edges. IREF comes from its own bench supply (not counted in IDD).
 Vdd vdd 0 pwl(0 {vdd0} {tramp} {vdd})
+* The bench's levels (references, VCM, VCMI, the input's DC and IREF) come from circuits on the same
+* supply, so they ramp with VDD: kr goes from vdd0/vdd to 1 by tramp, and each level is its V source
+* stacked on (kr - 1) times its value. Without a ramp (vdd0 = vdd) kr is 1 and every stack adds 0 V.
+* (A 1.3 V reference on an unpowered macro forward-biases the switches' junctions: 3 mA at ff, -40 C,
+* and ngspice's operating point never converged there.)
+Vkr kr 0 pwl(0 {vdd0/vdd} {tramp} 1)
 Vbench vbench 0 3.3
-Iref vbench iref_s 10u
+Iref vbench iref_s pwl(0 {10u*vdd0/vdd} {tramp} 10u)
 Riref iref_s iref 1k
 * bench references
-Vcm_s vcm_s 0 0.85
+Bcm_r cm_r 0 V = (v(kr) - 1) * 0.85
+Vcm_s vcm_s cm_r 0.85
 Rcm vcm_s vcm 20
 Ccm vcm 0 1n
-Vcmi_s vcmi_s 0 0.45
+Bcmi_r cmi_r 0 V = (v(kr) - 1) * 0.45
+Vcmi_s vcmi_s cmi_r 0.45
 Rcmi vcmi_s vcmi 20
 Ccmi vcmi 0 1n
-Vrp_s vrefp_s 0 {0.85 + refcm + refdm/2}
+Brp_r rp_r 0 V = (v(kr) - 1) * (0.85 + refcm + refdm/2)
+Vrp_s vrefp_s rp_r {0.85 + refcm + refdm/2}
 Rrp vrefp_s vrefp 20
 Crp vrefp 0 1n
-Vrn_s vrefn_s 0 {0.85 + refcm - refdm/2}
+Brn_r rn_r 0 V = (v(kr) - 1) * (0.85 + refcm - refdm/2)
+Vrn_s vrefn_s rn_r {0.85 + refcm - refdm/2}
 Rrn vrefn_s vrefn 20
 Crn vrefn 0 1n
 * input: DC plus a sine, split evenly between the two sides around VCM + ucm
-Vinp_s inp_s 0 dc {0.85 + ucm + uin/2} sin({0.85 + ucm + uin/2} {ua/2} {fin})
-Vinn_s inn_s 0 dc {0.85 + ucm - uin/2} sin({0.85 + ucm - uin/2} {-ua/2} {fin})
+Binp_r inp_r 0 V = (v(kr) - 1) * (0.85 + ucm + uin/2)
+Vinp_s inp_s inp_r dc {0.85 + ucm + uin/2} sin({0.85 + ucm + uin/2} {ua/2} {fin})
+Binn_r inn_r 0 V = (v(kr) - 1) * (0.85 + ucm - uin/2)
+Vinn_s inn_s inn_r dc {0.85 + ucm - uin/2} sin({0.85 + ucm - uin/2} {-ua/2} {fin})
 Rinp inp_s vinp 1k
 Cinp vinp 0 10p
 Rinn inn_s vinn 1k
@@ -66,6 +78,9 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm vcmi iref clk pd t0 t1 t2 t3 t4 t5 t6 ts bs
 Cbs bs 0 20f
 Crdy rdy 0 20f
 * supply charge: v(qdd) = integral of the supply current, 1 V per nC, so averages over whole cycles
-* are exact whatever the time step
-Bq 0 qdd I=-i(Vdd)
+* are exact whatever the time step. The integrator starts from 0 V: no current at the operating point,
+* and 1 TOhm gives the node a DC path (a capacitor alone made the matrix singular; its leak is 1 pA per
+* volt, against the 50 nA of power-down).
+Bq 0 qdd I = time > 0 ? -i(Vdd) : 0
 Cq qdd 0 1n
+Rq qdd 0 1e12

@@ -3,8 +3,8 @@
 * Ports as in architecture.md; TRIM[6:0] are TRIM0..TRIM6 (TRIM0 the LSB), TRIM_S the sign bit.
 * Every block is transistors: bias, clkgen (sky130_fd_sc_hd cells at transistor level), integ1, integ2
 * and the comparator; nothing ideal stands between them.
-.include integ1.spice
-.include integ2.spice
+* integ1 and integ2 (integ1.spice, integ2.spice beside this file) and the leaf cells are included by
+* the deck that instantiates saccade, once each.
 .subckt saccade VDD VSS VINP VINN VREFP VREFN VCM VCMI IREF CLK PD
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM_S BS RDY
 xbias VDD VSS IREF PD VBP VBPC bias

@@ -87,3 +87,10 @@ run that made them; all are schematic simulations unless marked.
   `signoff run signoff/saccade.toml`). The estimator's docstring said it used the decrement once the
   first overshoot reached 10 % of the excursion; the code, and the test of a kick's own overshoot, use 1 %;
   the docstring now says 1 %.
+- The wake bench at ff, 1.9 V, -40 C never finished: its first start (VDD ramped from 0 with PD high)
+  sat in ngspice's gmin stepping for 33 min of CPU at the operating point (`signoff run
+  signoff/saccade.toml`). Cause (bench): the bench's references, VCM and input stood at full level on a
+  macro whose VDD was 0 V, forward-biasing the switches' junctions (3 mA at the operating point), and the
+  supply-charge integrator (a current into a capacitor alone) had no DC path. Fix (benches/macro.inc):
+  every bench level ramps with VDD, as circuits on the same supply would, and the integrator starts at
+  0 V with a 1 TOhm path; the operating point now converges at once.
