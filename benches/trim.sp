@@ -2,9 +2,12 @@
 * Vos = V(OUTP) - V(OUTN) with OUTP -> INN and OUTN -> INP, so Vos is the input-referred offset;
 * code +m (TS = 0) must move Vos up. Every point starts from .ic with PRE high for 1.5 us (R4/R7).
 * Prints: range_mv = min(Vos(+127) - Vos(0), Vos(0) - Vos(-127)) in mV (signed), and the step at each
-* carry in LSB of the mean step (Vos(+127) - Vos(-127)) / 254. Alive checks (R7) come first at every
-* point: output CM within 10 mV of VCMREF, outputs off the rails, the run complete; and a +/-16-code step
-* of 16 LSB +/-30 % with the right sign. Any failure prints no figure and ends with quit 1.
+* carry in LSB of the mean positive step (Vos(+127) - Vos(0)) / 127. Alive checks (R7) come first at
+* every point: output CM within 10 mV of VCMREF, outputs off the rails, the run complete; then the DAC's
+* positive side: a mean step of at least 0.02 mV and a +16-code step of 16 LSB +/-30 % with the right
+* sign. The negative side is what range_mv judges: a sign bit that steers the wrong way gives a negative
+* range (and step_m16_lsb, the -16-code step, near -1), not a refused run. (trimsearch keeps the
+* two-sided check: its SAR needs both signs.) Any failure prints no figure and ends with quit 1.
 
 .csparam vddc = {vdd}
 vvdd vdd 0 {vdd}
@@ -123,17 +126,17 @@ while i < np
 end
 if bad = 0
   * indices: 0:0 1:+1 2:+2 3:+3 4:+4 5:+7 6:+8 7:+15 8:+16 9:+31 10:+32 11:+63 12:+64 13:+127 14:-127 15:-16
-  let lsb = (vosv[13] - vosv[14])/254
+  let lsb = (vosv[13] - vosv[0])/127
   let s16p = vosv[8] - vosv[0]
   let s16n = vosv[0] - vosv[15]
   if lsb < 20e-6
-    echo "trim: mean step $&lsb V is below 0.02 mV (dead OTA, dead DAC or swapped sign)"
+    echo "trim: mean positive step $&lsb V is below 0.02 mV (dead OTA or dead DAC)"
     let bad = 1
   else
     let r16p = s16p/(16*lsb)
     let r16n = s16n/(16*lsb)
-    if r16p < 0.7 or r16p > 1.3 or r16n < 0.7 or r16n > 1.3
-      echo "trim: +/-16-code steps $&r16p $&r16n of 16 LSB, outside 0.7..1.3"
+    if r16p < 0.7 or r16p > 1.3
+      echo "trim: +16-code step $&r16p of 16 LSB, outside 0.7..1.3"
       let bad = 1
     end
   end
@@ -160,6 +163,7 @@ if bad = 0
   echo "lsb_mv = $&lsb_mv"
   echo "vos0_mv = $&vos0_mv"
   echo "cm_err_max_mv = $&cmw"
+  echo "step_m16_lsb = $&r16n"
   echo "step_0_1_lsb = $&st01"
   echo "step_1_2_lsb = $&st12"
   echo "step_3_4_lsb = $&st34"

@@ -4,7 +4,9 @@ For each start, the bias line VBP and the two OTAs' output common modes are samp
 edge of CLK after PD's last fall. Their settled values are the means of the last SETTLED samples.
 The start's time is that of the first sample from which every later sample stays in its band; a start
 still out of band among its last SETTLED samples has not settled in the record, and its time is the
-whole record after PD's fall. settle_us is the latest of the starts."""
+whole record after PD's fall. settle_us is the latest of the starts.
+RDY must rise on the WAKE_EDGES-th rising edge of CLK after PD's fall and stay high: a wake counter that
+counts wrong gives no figure (an early RDY would otherwise shorten the time and pass)."""
 import os
 
 import numpy as np
@@ -17,6 +19,7 @@ COLUMNS = ("v(rdy)", "v(vdd)", "v(clk)", "v(pd)", "v(xdut.vbp)", "v(xdut.y1p)", 
            "v(xdut.y2p)", "v(xdut.y2n)")
 BANDS = {"vbp": 0.3e-3, "cm1": 10e-3, "cm2": 10e-3}
 SETTLED = 4
+WAKE_EDGES = 16  # architecture.md, Wake: RDY at the 16th clock after PD's release
 
 
 def settle_after(t_samples, series, t0):
@@ -49,6 +52,12 @@ def analyse(tab):
     rdy = rdy[rdy > t0]
     if rdy.size == 0:
         raise WaveError("RDY never rises after PD's fall")
+    counted = int(np.count_nonzero(edges <= rdy[0]))
+    if counted != WAKE_EDGES:
+        raise WaveError(f"RDY rose after {counted} clock edges from PD's fall, not {WAKE_EDGES}")
+    drop = crossings(t, tab["v(rdy)"], vdd / 2, rising=False)
+    if np.any(drop > rdy[0]):
+        raise WaveError("RDY fell again while PD was low")
     series = {
         "vbp": value_at(t, tab["v(xdut.vbp)"], edges),
         "cm1": value_at(t, (tab["v(xdut.y1p)"] + tab["v(xdut.y1n)"]) / 2, edges),

@@ -279,3 +279,25 @@ def test_wake_refuses_a_record_without_a_release(tmp_path):
     tab["v(rdy)"] = np.where(t > 9e-6, 1.8, 0.0)
     s, r = wake.analyse(tab)
     assert s == pytest.approx(0.0, abs=600e-9) and r == pytest.approx(8e-6, abs=10e-9)
+
+
+def test_wake_refuses_a_wrong_count():
+    from meas import wake
+    t = np.arange(0, 14e-6, 2e-9)
+    clk = np.where((t % 500e-9) > 250e-9, 1.8, 0.0)  # rising edges at 0.25 + 0.5 k us
+    tab = {"time": t, "v(vdd)": 1.8 + 0 * t, "v(clk)": clk, "v(pd)": np.where(t < 1e-6, 1.8, 0.0),
+           "v(xdut.vbp)": 1.2 + 0 * t, "v(xdut.y1p)": 0.85 + 0 * t, "v(xdut.y1n)": 0.85 + 0 * t,
+           "v(xdut.y2p)": 0.85 + 0 * t, "v(xdut.y2n)": 0.85 + 0 * t}
+    # the 16th edge after PD's fall at 1 us is at 8.75 us: RDY 2 ns later is right
+    tab["v(rdy)"] = np.where(t > 8.752e-6, 1.8, 0.0)
+    s, r = wake.analyse(tab)
+    assert r == pytest.approx(7.752e-6, abs=3e-9)
+    # the 4th edge (as a counter that lost its reset) and the 17th are refused
+    for t_rdy in (2.252e-6, 9.252e-6):
+        tab["v(rdy)"] = np.where(t > t_rdy, 1.8, 0.0)
+        with pytest.raises(WaveError):
+            wake.analyse(tab)
+    # RDY that falls again while PD is low is refused
+    tab["v(rdy)"] = np.where((t > 8.752e-6) & (t < 10e-6), 1.8, 0.0)
+    with pytest.raises(WaveError):
+        wake.analyse(tab)

@@ -94,3 +94,18 @@ run that made them; all are schematic simulations unless marked.
   supply-charge integrator (a current into a capacitor alone) had no DC path. Fix (benches/macro.inc):
   every bench level ramps with VDD, as circuits on the same supply would, and the integrator starts at
   0 V with a 1 TOhm path; the operating point now converges at once.
+- The wake bench at ff, 1.9 V, -40 C passed with RDY after 4, 8 and 12 clocks in three of its six
+  starts (a127, am127, c1), so those starts looked fast (`signoff run signoff/saccade.toml --only
+  faults`, its clean run). Cause, read from a deck that saved the counter's nodes: the RDY flop
+  (dfrbp_2) flipped to 1 with no edge at its clock, its D or its reset, inside one time step at a CLK
+  edge; the same start run alone counted right, and with a 2 ns largest step (not with trtol = 1) the
+  flop held. Taken as the simulator's time-step error, like the trapezoidal one above, not the circuit:
+  the flop's clock, data and reset were quiet. Fixes: meas/wake.py refuses a run whose RDY does not rise
+  on the 16th clock after PD's fall (a wrong count can no longer pass as a fast wake), and the wake
+  deck's largest step is 2 ns.
+- The planted fault (the trim sign switch steering both signs to X1) raised an error instead of failing
+  trim_range: the trim bench's alive check demanded the right sign on both sides (-16 as well as +16),
+  so it refused the run, and its LSB was the mean over -127..+127, about 0 under that fault. Fix: the
+  trim bench proves the OTA and the DAC alive on the positive side (a mean step of at least 0.02 mV and
+  a +16-code step of 16 LSB +/-30 %, right sign) and lets range_mv judge the negative side, where a
+  wrong sign gives a negative range; trimsearch keeps the two-sided check.
