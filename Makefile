@@ -5,7 +5,8 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias clkgen ota1 ota2 comparator scnet1 scnet2
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+# every configuration in signoff/; NAME.limits.toml files are the included (locked) limits, not configurations
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 .PHONY: all cells unit signoff test convert clean
