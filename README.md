@@ -25,7 +25,42 @@ the behavioural model and the offset reader are not built yet: see signoff/pendi
 
 Every figure below is a schematic simulation (no layout is extracted yet), made by the command in its
 row; `signoff run signoff/saccade.toml` makes them all at every corner (tt: 1.8 V, 27 C; ss_cold: ss,
-1.7 V, -40 C; ff_hot: ff, 1.9 V, 85 C). RESULTS-TABLE
+1.7 V, -40 C; ff_hot: ff, 1.9 V, 85 C).
+
+Command for every row: `signoff run signoff/saccade.toml` (the whole table, each row at every corner
+it names); one row while working: `signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are
+from the run of `make test` recorded under Run times below.
+
+| row (limit) | figure | worst, where | range over corners | kind |
+|---|---|---|---|---|
+| convert (at most 2 %, tt) | conv.track_err_pct | 0.0198 % | tt only | schematic |
+| convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.506 V | tt only | schematic |
+| dc_convert (at most 2 %) | dc.mean_err_pct | 0.000 % | 0.000 % at tt, ss_cold, ff_hot (bitstream mean 0.500 over 320 cycles from RDY) | schematic |
+| dac_hold (project's own: 0) | dc.dac_moves | 0 | 0 at every corner | schematic |
+| settle (at most 200 ns, -40 and 85 C) | settle.settle_ns | 167.3 ns, ss_cold 85 C | 96.1-167.3 ns | schematic |
+| stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 66.5 deg, ss_cold -40 C | 66.5-71.6 deg | schematic |
+| stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 73.8 deg (no ringing above 0.1 %: the estimator's bound) | 73.8 deg everywhere | schematic |
+| trim_range (at least 15 mV, -40/27/85 C) | trim.range_mv | 19.75 mV, ff_hot -40 C | 19.75-24.65 mV | schematic |
+| offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.092 mV, sample 17 | 0.002-0.092 mV | schematic |
+| offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.592 mV, sample 19 | 0.034-0.592 mV | schematic |
+| offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.592 mV: met | as above | schematic |
+| ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.243 uA, ff_hot | 0.168-0.243 uA | schematic |
+| idd (at most 400 uA, tt) | idd.idd_ua | 251.0 uA | tt only | schematic |
+| startup (at most 10 us, -40 and 85 C) | wake.settle_us | **unmet (pending): no figure at ff_hot -40 C**, where the wake counter miscounts in 3 of 6 starts (docs/design-notes.md); elsewhere 9.12 us | 8.62-9.12 us at tt, ss_cold (-40, 85 C) and ff_hot 85 C | schematic |
+| ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (project's own, R2: at most 5 ns, ss_cold) | switch.ronc_*_ns | 3.52 ns (tg, clamp) | 3.52, 3.52, 2.99, 3.44, 2.40 ns | schematic |
+| comparator_decision (project's own, R3: at most 50 ns at 1 mV, ss_cold) | comparator.tdec_ns | 1.89 ns | ss_cold only | schematic |
+| clk_gap (project's own: at least 3 ns, -40 and 85 C) | clkgen.gap_ns | 3.15 ns, ff_hot -40 C | 3.15-8.78 ns | schematic |
+| sndr (at least 78 dB) | model.sndr_db | **unmet: not built** (the behavioural model comes later) | - | model |
+| sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **unmet: not built** | - | model |
+| model_agree (at most 2 %) | agree.diff_pct | **unmet: not built** | - | model |
+| logic_bench, logic_reset (0) | logic.* | **unmet: not built** (the offset reader comes later) | - | logic |
+| flow_routed, flow_setup, flow_hold | flow.* | **unmet: not built** | - | flow |
+
+The specification asks settle, offset_trimmed and offset_held of the extracted core; the core is not
+drawn yet, so these are schematic figures (signoff/pending: drawn_core). The planted fault
+trim_sign_one_node (tests/faults/, the trim DAC's sign switch steering both signs to one load node)
+FAULT-RESULT
+
 
 ## Set-up and commands
 
@@ -53,8 +88,8 @@ kit under $PDK_ROOT) and the project's sign-off command:
 | benches/ | plain ngspice decks, one for each row, and macro.inc (the bench around the whole macro) |
 | meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, wake), with tests in tests/ |
 | signoff/ | saccade.limits.toml (the locked limits, copied unchanged), saccade.toml, pending |
-| tests/ | unit tests, cases/, fixtures/, faults/ (planted faults, as patches) |
-| docs/ | design notes, the review table, plots; doc/design_review.rst holds the cases of issue 4 |
+| tests/ | unit tests of the measurement code (test_meas.py, with their inputs built in the tests) and faults/ (planted faults, as patches that signoff applies to a copy) |
+| docs/ | design notes, the review table, plots (plots/convert.png, written by `make convert`), runtimes.py (prints the run-time table below from a run's folders); doc/design_review.rst holds the cases of issue 4 |
 
 ## Run times
 

@@ -94,15 +94,21 @@ run that made them; all are schematic simulations unless marked.
   supply-charge integrator (a current into a capacitor alone) had no DC path. Fix (benches/macro.inc):
   every bench level ramps with VDD, as circuits on the same supply would, and the integrator starts at
   0 V with a 1 TOhm path; the operating point now converges at once.
-- The wake bench at ff, 1.9 V, -40 C passed with RDY after 4, 8 and 12 clocks in three of its six
-  starts (a127, am127, c1), so those starts looked fast (`signoff run signoff/saccade.toml --only
-  faults`, its clean run). Cause, read from a deck that saved the counter's nodes: the RDY flop
-  (dfrbp_2) flipped to 1 with no edge at its clock, its D or its reset, inside one time step at a CLK
-  edge; the same start run alone counted right, and with a 2 ns largest step (not with trtol = 1) the
-  flop held. Taken as the simulator's time-step error, like the trapezoidal one above, not the circuit:
-  the flop's clock, data and reset were quiet. Fixes: meas/wake.py refuses a run whose RDY does not rise
-  on the 16th clock after PD's fall (a wrong count can no longer pass as a fast wake), and the wake
-  deck's largest step is 2 ns.
+- Still open: the wake bench at ff, 1.9 V, -40 C passed with RDY after 4, 8 and 12 clocks in three of
+  its six starts (a127, am127, c1), so those starts looked fast (`signoff run signoff/saccade.toml
+  --only faults`, its clean run). Fix of the measurement: meas/wake.py now refuses a run whose RDY
+  does not rise on the 16th clock after PD's fall, so a wrong count can no longer pass as a fast wake.
+  The miscount itself is not understood. Read from decks that saved the counter's nodes: the RDY flop
+  (dfrbp_2) went to 1 with no edge at its clock (Q2N), its D (S8) or its reset, once at a CLK fall
+  and once at PD's release; the clkgen bench alone, and the dc and conv decks, count right at every
+  corner they run. Attempts, each on the wake deck at ff (schematic, `ngspice -b` on the deck that
+  `signoff sim signoff/saccade.toml wake --corner ff_hot` writes): largest step 2 ns (ff -40 C: am127,
+  b and c0 miscount; ff 85 C: b), 1 ns (c0, c1), reltol 1e-4 (a0, c1), trtol 1 (a0), the .ic line
+  dropped (a127 alone, 10 clocks). So it is not the time step alone, and the earlier note that put the
+  same symptom down to trapezoidal integration is in doubt. Next: the counter's flops with their
+  internal nodes saved, an ideal-supply check of the hd cells' reset at ff, and a synchronous counter
+  as a rival. The startup row stays in signoff/pending meanwhile; where the count is right its worst
+  figure is 9.12 us (row 10).
 - The planted fault (the trim sign switch steering both signs to X1) raised an error instead of failing
   trim_range: the trim bench's alive check demanded the right sign on both sides (-16 as well as +16),
   so it refused the run, and its LSB was the mean over -127..+127, about 0 under that fault. Fix: the
