@@ -34,6 +34,7 @@ test: cells unit signoff
 
 convert: cells
 	signoff sim signoff/saccade.toml conv --corner tt
+	@mkdir -p docs/plots
 	$(PYTHON) -m meas.plot_conv build/signoff/saccade.sim.conv/spec/conv/tt/conv.dat docs/plots/convert.png
 
 clean:

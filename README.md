@@ -56,6 +56,10 @@ from the run of `make test` recorded under Run times below.
 | logic_bench, logic_reset (0) | logic.* | **unmet: not built** (the offset reader comes later) | - | logic |
 | flow_routed, flow_setup, flow_hold | flow.* | **unmet: not built** | - | flow |
 
+![conv at tt, schematic: sinc3-filtered bitstream against the same filter on the input](docs/plots/convert.png)
+
+*conv at tt (schematic), from `make convert`: the filtered bitstream lies on the filtered input (0.020 % rms of the 1.8 V span).*
+
 The specification asks settle, offset_trimmed and offset_held of the extracted core; the core is not
 drawn yet, so these are schematic figures (signoff/pending: drawn_core). The planted fault
 trim_sign_one_node (tests/faults/, the trim DAC's sign switch steering both signs to one load node)
