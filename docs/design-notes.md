@@ -117,5 +117,5 @@ run that made them; all are schematic simulations unless marked.
   wrong sign gives a negative range; trimsearch keeps the two-sided check.
 - Still open (R12): the whole macro takes 2.3 s per clock cycle on one thread (conv at tt alone: 536
   clock periods in 20.8 min of CPU, `time make convert`), against the plan's 1.5 s. Cause: Gear
-  integration, which the wake decks needed, is slower than the trapezoidal runs that measured 1.4 s
+  integration, chosen for the wake decks (see above), is slower than the trapezoidal runs that measured 1.4 s
   (an earlier ota1, 12.4 min). Not yet fixed.
