@@ -35,6 +35,8 @@ def table(root):
         raise SystemExit(f"{spec} does not exist: run signoff first")
     rows = []
     for bench in sorted(os.listdir(spec)):
+        if not os.path.isdir(os.path.join(spec, bench)):
+            continue  # table.md, values.csv
         runs = sorted(os.listdir(os.path.join(spec, bench)))
         secs = [run_seconds(os.path.join(spec, bench, r)) for r in runs]
         if not secs:
