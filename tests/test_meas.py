@@ -264,13 +264,19 @@ def test_ringing_skips_glitches_closer_than_tmin():
     assert st.ringing_ratio(t, v, 0, t[-1]) < 0.01
 
 
+def quiet_wake_record():
+    """A wake record with everything settled: PD high throughout, RDY low, CLK rising at 0.25 + 0.5 k us."""
+    t = np.arange(0, 14e-6, 2e-9)
+    flat = {"v(vdd)": 1.8, "v(pd)": 1.8, "v(rdy)": 0.0, "v(xdut.vbp)": 1.2, "v(xdut.y1p)": 0.85,
+            "v(xdut.y1n)": 0.85, "v(xdut.y2p)": 0.85, "v(xdut.y2n)": 0.85}
+    tab = {k: v + 0 * t for k, v in flat.items()}
+    tab.update(time=t, **{"v(clk)": np.where((t % 500e-9) > 250e-9, 1.8, 0.0)})
+    return t, tab
+
+
 def test_wake_refuses_a_record_without_a_release(tmp_path):
     from meas import wake
-    t = np.arange(0, 14e-6, 2e-9)
-    cols = {"v(rdy)": 0 * t, "v(vdd)": 1.8 + 0 * t, "v(clk)": np.where((t % 500e-9) > 250e-9, 1.8, 0.0),
-            "v(pd)": 1.8 + 0 * t, "v(xdut.vbp)": 1.2 + 0 * t, "v(xdut.y1p)": 0.85 + 0 * t,
-            "v(xdut.y1n)": 0.85 + 0 * t, "v(xdut.y2p)": 0.85 + 0 * t, "v(xdut.y2n)": 0.85 + 0 * t}
-    tab = dict(cols, time=t)
+    t, tab = quiet_wake_record()
     with pytest.raises(WaveError):
         wake.analyse(tab)  # PD never falls
     tab["v(pd)"] = np.where(t < 1e-6, 1.8, 0.0)
@@ -283,11 +289,8 @@ def test_wake_refuses_a_record_without_a_release(tmp_path):
 
 def test_wake_refuses_a_wrong_count():
     from meas import wake
-    t = np.arange(0, 14e-6, 2e-9)
-    clk = np.where((t % 500e-9) > 250e-9, 1.8, 0.0)  # rising edges at 0.25 + 0.5 k us
-    tab = {"time": t, "v(vdd)": 1.8 + 0 * t, "v(clk)": clk, "v(pd)": np.where(t < 1e-6, 1.8, 0.0),
-           "v(xdut.vbp)": 1.2 + 0 * t, "v(xdut.y1p)": 0.85 + 0 * t, "v(xdut.y1n)": 0.85 + 0 * t,
-           "v(xdut.y2p)": 0.85 + 0 * t, "v(xdut.y2n)": 0.85 + 0 * t}
+    t, tab = quiet_wake_record()
+    tab["v(pd)"] = np.where(t < 1e-6, 1.8, 0.0)
     # the 16th edge after PD's fall at 1 us is at 8.75 us: RDY 2 ns later is right
     tab["v(rdy)"] = np.where(t > 8.752e-6, 1.8, 0.0)
     s, r = wake.analyse(tab)

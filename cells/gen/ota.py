@@ -102,14 +102,15 @@ def ota(name, P):
     s.mim('CSN', cs[0], cs[1], 'CMC', 'OUTN', 'CMFB sense cap, other side')
     s.mim('CRP', cr[0], cr[1], 'RTP', 'RBP', 'CMFB refresh cap: a fraction of the sense cap, few-cycle convergence, small kick')
     s.mim('CRN', cr[0], cr[1], 'RTN', 'RBN', 'CMFB refresh cap, other side')
-    s.tg('SR1', 'RBP', 'VCMREF', 'P2', 'P2B', f'phi2: refresh cap to VCMREF / VPR (low-Vt TG: nodes 0.3..1.4 V); {P["cmsw"][0]}/0.15 n, {P["cmsw"][1]}/0.35 p: {P["cmswwhy"]}', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR2', 'RTP', 'VPR', 'P2', 'P2B', 'phi2: control side to VPR', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR3', 'RBN', 'VCMREF', 'P2', 'P2B', 'phi2, other side', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR4', 'RTN', 'VPR', 'P2', 'P2B', 'phi2, other side', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR5', 'RBP', 'OUTP', 'P1', 'P1B', 'phi1: refresh cap across the sense cap (output settled, not integrating)', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR6', 'RTP', 'CMC', 'P1', 'P1B', 'phi1: control side to CMC', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR7', 'RBN', 'OUTN', 'P1', 'P1B', 'phi1, other side', wn=P['cmsw'][0], wp=P['cmsw'][1])
-    s.tg('SR8', 'RTN', 'CMC', 'P1', 'P1B', 'phi1, other side', wn=P['cmsw'][0], wp=P['cmsw'][1])
+    wn, wp = P['cmsw']  # the CMFB gates' NMOS and PMOS widths
+    s.tg('SR1', 'RBP', 'VCMREF', 'P2', 'P2B', f'phi2: refresh cap to VCMREF / VPR (low-Vt TG: nodes 0.3..1.4 V); {wn}/0.15 n, {wp}/0.35 p: {P["cmswwhy"]}', wn=wn, wp=wp)
+    s.tg('SR2', 'RTP', 'VPR', 'P2', 'P2B', 'phi2: control side to VPR', wn=wn, wp=wp)
+    s.tg('SR3', 'RBN', 'VCMREF', 'P2', 'P2B', 'phi2, other side', wn=wn, wp=wp)
+    s.tg('SR4', 'RTN', 'VPR', 'P2', 'P2B', 'phi2, other side', wn=wn, wp=wp)
+    s.tg('SR5', 'RBP', 'OUTP', 'P1', 'P1B', 'phi1: refresh cap across the sense cap (output settled, not integrating)', wn=wn, wp=wp)
+    s.tg('SR6', 'RTP', 'CMC', 'P1', 'P1B', 'phi1: control side to CMC', wn=wn, wp=wp)
+    s.tg('SR7', 'RBN', 'OUTN', 'P1', 'P1B', 'phi1, other side', wn=wn, wp=wp)
+    s.tg('SR8', 'RTN', 'CMC', 'P1', 'P1B', 'phi1, other side', wn=wn, wp=wp)
     s.capa('CW7', f'{cs[0]*cs[1]*2*0.1*2:.0f}f', 'CMC', 'VSS', 'estimated wire load on CMC (gate line)')
     s.capa('CW8', f'{cr[0]*cr[1]*2*0.1:.0f}f', 'RBP', 'VSS', 'estimated wire load: refresh cap bottom plate ~10%')
     s.capa('CW9', f'{cr[0]*cr[1]*2*0.1:.0f}f', 'RBN', 'VSS', 'estimated wire load: refresh cap bottom plate ~10%')
@@ -158,17 +159,20 @@ def ota(name, P):
 
 
 # Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x60 + CMFB replica 40 + trim reference 2.5 + cascode bias 1.25
-# = 174 uA (plan 150: the replica grew for the CM accuracy of the offset benches, docs/design-notes.md); ota2 tail 10 + 2x20 + replica 5 = 55 uA (budget 60).
-OTA1 = dict(trim=True, rep=8, cmsw=(0.42, 0.42),
+# = 174 uA (plan 150: the replica grew for the CM accuracy of the offset benches, docs/design-notes.md);
+# ota2 tail 10 + 2x20 + replica 5 = 55 uA (budget 60).
+OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16), load=(4, 1), m6_units=24, m7=(2, 2),
+            rep=8, cmsw=(0.42, 0.42),
             repwhy='8 units a side (40 uA in all): the output CM error is the replica mismatch 1:1; 1 unit gave sigma 4.7 mV and 5 of 20 seeds over the 10 mV alive limit of the offset benches, 8 units give sigma 2.0 mV',
-            cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF', tail_units=4, pair=(170, 1.5, 16), load=(4, 1), m6_units=24, m7=(2, 2),
+            cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF',
             rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
             finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
             header=['ota1: two-stage Miller OTA, PMOS lvt pair, split NMOS loads, common-source 2nd stage mirrored from the loads,',
                     'SC output CMFB on the PMOS sources referenced to a replica (VPR), trim DAC at the load nodes'])
-OTA2 = dict(trim=False, rep=1, cmsw=(1, 0.42),
+OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4), load=(4, 1), m6_units=8, m7=(2, 2),
+            rep=1, cmsw=(1, 0.42),
             repwhy='one unit a side: ota2 has no offset bench, and its CM error (a few mV) only shifts the comparator input CM',
-            cmswwhy='n and p of equal channel area (0.15 and 0.147 um2), with equal charge where the nodes sit near mid-rail', tail_units=4, pair=(40, 1.5, 4), load=(4, 1), m6_units=8, m7=(2, 2),
+            cmswwhy='n and p of equal channel area (0.15 and 0.147 um2), with equal charge where the nodes sit near mid-rail',
             rz=(2, 0.5), cc=(16, 16), cmfb=((7, 7), (4, 4)),
             header=['ota2: ota1 topology scaled to its load, no trim'])
 
