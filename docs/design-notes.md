@@ -41,15 +41,21 @@ run that made them; all are schematic simulations unless marked.
   ss, -40 C with a 2/0.5 nulling device. Fix: Cc = 1.25 pF and a 2.5/0.5 nulling device.
 - The offset search found 5 of 20 mismatch seeds "not alive": output CM 10.5-15.0 mV off its
   reference at code 0 (R7 allows 10 mV; `signoff run signoff/saccade.toml`, trimsearch, tt). Cause,
-  from a scratch deck that printed CMC, VPR and the output CM of the unity-gain offset bench (20 seeds):
+  from a deck written for the purpose and not kept (the trimsearch circuit at code 0 printing CMC, VPR
+  and the output CM, run with `signoff sim` over 20 samples at tt, schematic):
   the switched-capacitor CMFB copies the replica's error to the output 1:1, so the replica's mismatch
   (one M6 unit and two M7 units, sigma 4.7 mV) and the CMFB switches' charge injection (4 mV: at the
   0.45-0.55 V of VCMREF and VPR in this bench the 1/0.15 NMOS carries 6 times the PMOS's channel
   charge) stood in full. Fix: a replica of 8 units a side (40 uA, so ota1 draws about 174 uA against
   the plan's 150; the idd row is 400) and 0.42/0.15 NMOS in the CMFB gates: CM error -0.3..6.7 mV,
-  sigma 2.0 mV over the same 20 seeds (scratch deck, schematic, tt).
+  sigma 2.0 mV over the same 20 seeds (that deck, schematic, tt). Over every point of the search and
+  the held points (-40/85 C, 1.7/1.9 V) trimsearch now prints cm_err_worst_mv: 3.9-9.87 mV over the 20
+  samples (`signoff run signoff/saccade.toml`, schematic), so the worst sample passes the 10 mV alive
+  check by 0.13 mV. Still open: a margin that thin will not survive extraction; next, CMFB gain
+  (the error is the replica's offset 1:1) rather than more replica area.
 - Still open: GBW is about 12 MHz (estimated from gm and Cc; plan 24 MHz) and the full-scale step
-  settles in 151 ns at ss, 1.7 V, 85 C against a budget of 100 ns (the row's limit, 200 ns, is met).
+  settles in 167 ns at ss, 1.7 V, 85 C (`signoff run signoff/saccade.toml`, settle, schematic) against a
+  budget of 100 ns (the row's limit, 200 ns, is met).
   Next: less capacitance at X (low-Vt loads and output devices), then a smaller Cc.
 - Still open: 1/f noise is likely over the plan's budget (loads' gm about the pair's, each load
   4 um^2); .noise not yet run.
