@@ -9,8 +9,12 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all cells unit signoff test convert clean
+.PHONY: all cells pydeps unit signoff test convert cmpoffset200 crossings clean
 all: cells
+
+# ---- Python packages the measurement code imports ----
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # xschem writes the subcircuit with the kit symbols' junction-area expressions; a pin that misses its
 # label would appear as an unnamed net, which the check after it refuses.
@@ -22,7 +26,7 @@ build/cells/%.spice: cells/%.sch
 
 cells: $(NETLISTS)
 
-unit:
+unit: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the last line of each is its verdict.
@@ -32,10 +36,24 @@ signoff: cells
 
 test: cells unit signoff
 
-convert: cells
+convert: cells pydeps
 	signoff sim signoff/saccade.toml conv --corner tt
-	@mkdir -p docs/plots
-	$(PYTHON) -m meas.plot_conv build/signoff/saccade.sim.conv/spec/conv/tt/conv.dat docs/plots/convert.png
+	@mkdir -p doc/plots
+	$(PYTHON) -m meas.plot_conv build/signoff/saccade.sim.conv/spec/conv/tt/conv.dat doc/plots/convert.png
+
+# ---- records outside CI (results in doc/design-notes.md) ----
+# comparator input offset over 200 fixed mismatch seeds at tt (V9)
+cmpoffset200: cells
+	signoff sim signoff/saccade.toml cmpoffset --corner tt --samples 200
+	@echo "values: build/signoff/saccade.sim.cmpoffset/spec/values.csv"
+
+# each block's shortest bench at the corners that cross supply, temperature and passives (V8)
+XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab
+XCORNERS ?= x_ss_1v7_cold x_ff_1v7_hot x_ss_rc_low x_ff_rc_high
+crossings: cells
+	@for b in $(XBENCHES); do for c in $(XCORNERS); do \
+	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c --samples 0 || echo "== $$b $$c FAILED"; \
+	done; done
 
 clean:
 	rm -rf build

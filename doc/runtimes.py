@@ -2,7 +2,7 @@
 """Print the run-time table of README.md from the run folders of a `signoff run` (design review R12).
 
 Usage, from the repository root after `signoff run signoff/saccade.toml` (or `make test`):
-    python3 docs/runtimes.py [build/signoff/saccade]
+    python3 doc/runtimes.py [build/signoff/saccade]
 Each run's wall time is the time from its deck's creation (run.sp) to the last file its run wrote.
 Runs share the machine's cores, so a figure is the run's time under that load, not alone. The whole
 macro's seconds per clock cycle come from the conv record: its last time point over the 500 ns clock.
