@@ -5,8 +5,13 @@ Saccade-Sigma comparator bench: decision time at +-1 mV differential around VCM 
 * change 150 ns before each CK rise. Cycle pattern (mV, differential): +1, -1, -100, +1, +100, -1, so each
 * 1 mV decision is measured both after the same and after the opposite full-scale decision; D must be
 * 1, 0, 0, 1, 1, 0. D and DB carry 10 fF (the clkgen gates they drive).
-* Prints tdec_ns (worst of the four 1 mV decisions, CK rise at VDD/2 to D at VDD/2), ok (1 when all
-* six decisions are right) and icomp_ua (average supply current over the six cycles).
+* The six cycles run twice: at the corner's supply, then at 1.7 V.
+* Prints tdec_ns (worst of the eight 1 mV decisions, CK rise at VDD/2 to D at VDD/2), ok (1 when all
+* twelve decisions are right) and icomp_ua (the larger average supply current over six cycles).
+
+* ---- tolerances: at reltol 1e-3 the 1 mV decisions came out inverted at ff, 1.7 V, 85 C (a
+* numerical trip point, not the circuit's: the same deck at 1e-6 decides right there) ----
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -29,12 +34,24 @@ cdb db 0 10f
 
 .control
 set num_threads=1
-tran 0.1n 3.9u
-let vh = v(vdd)[0]/2
 let fail = 0
 let sfail = 0
 let wrong = 0
 let tdec = 0
+let ibad = 0
+let iworst = 0
+* ---- two supplies: the corner's, then 1.7 V (the crossing of fast transistors and low supply) ----
+let vsup = vector(2)
+let vsup[0] = @vdd[dc]
+let vsup[1] = 1.7
+let m = 0
+while m < 2
+let vs = vsup[m]
+alter vdd dc = $&vs
+alter @vck[pulse] = [ 0 $&vs 900n 0.5n 0.5n 200n 500n ]
+alter @vrst[pwl] = [ 0 $&vs 500n $&vs 501n 0 ]
+tran 0.1n 3.9u
+let vh = v(vdd)[0]/2
 * expected D after each cycle k = 0..5
 let dexp = vector(6)
 let dexp[0] = 1
@@ -88,6 +105,19 @@ while k < 6
 end
 let iavg = -1
 meas tran iavg avg i(vdd) from=900n to=3.9u
+if iavg < 0
+  if -iavg > iworst
+    let iworst = -iavg
+  end
+else
+  let ibad = 1
+end
+let m = m + 1
+end
+let iavg = -iworst
+if ibad = 1
+  let iavg = 1
+end
 * a decision time only when every decision was right and every crossing was found
 if (fail = 0) & (wrong = 0) & (sfail = 0)
   let tdec_ns = tdec*1e9
