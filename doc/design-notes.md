@@ -16,6 +16,25 @@ run that made them; all are schematic simulations unless marked.
 - +1 mV decided wrongly. Cause: the NAND SR latch hung directly on the StrongARM outputs loaded them
   unequally with its state. Fix: inverters between the StrongARM and a NOR SR latch; ±0.02 mV decides.
 - Buffer PMOS (L = 0.15) leaked 97 nA at ff, 85 C. Fix: L = 0.35; the cell leaks 3.9 nA.
+- The offset search (benches/cmpoffset.sp, V9) moved its trip point by up to 3 mV from run to run at
+  the project's tolerance (reltol 1e-3). Cause: numerical; the StrongARM's regeneration from a sub-mV
+  imbalance is below that tolerance. Fix (bench): reltol 1e-6, vntol 1 nV, abstol 1 fA in the deck;
+  the nominal offset reads -0.016 mV at tt, ss_cold, ff_hot and at ff, 1.7 V, 85 C (`signoff sim
+  benches/crossings.toml cmpoffset --corner x_ff_1v7_hot --samples 0`).
+- Record (V9), input offset over mismatch, 200 fixed seeds at tt (schematic, `make cmpoffset200`, that
+  is `signoff sim signoff/saccade.toml cmpoffset --corner tt --samples 200`): mean 0.31 mV, sigma
+  8.64 mV, -24.2 to +26.6 mV; |offset| median 5.4 mV, 90th percentile 14.2 mV, 6 of 200 over 20 mV,
+  1 over 25 mV (sample 153, 26.6 mV). CI's 20 samples (row comparator_offset, at most 30 mV) read
+  sigma 5.3 mV, worst 11.4 mV. The model takes sigma 8.6 mV.
+- At the crossing ff, 1.7 V, 85 C (V8) the comparator bench decided all four 1 mV cycles the wrong way,
+  while the ±100 mV cycles were right (`signoff sim benches/crossings.toml comparator --corner
+  x_ff_1v7_hot --samples 0`, before the fix). Cause: the same numerical trip point: with a 1 Ohm source
+  instead of 1 kOhm it stayed wrong (so not kickback), with reltol 1e-6 it decided right, 1.07 ns.
+  Fix (bench): the deck's tolerances as in cmpoffset, and every run decides at the corner's supply and
+  at 1.7 V; the row comparator_decision runs at ss_cold and ff_hot, so the crossing stays a row.
+  In the whole-macro decks (reltol 1e-3) a decision on a sub-mV y2 is therefore numerical; inside the
+  loop it acts as a comparator offset or hysteresis of about a millivolt, which the loop's noise shaping
+  suppresses (the comparator's own offset over mismatch is several mV, below).
 
 ## Switched-capacitor networks (cells/scnet1.sch, scnet2.sch)
 - scnet2's transmission gates at 1.3/2.6 um gave Ron·C of 4.15 ns at ss, -40 C (R2 allows 5). Cause:
