@@ -9,6 +9,10 @@
 * range (and step_m16_lsb, the -16-code step, near -1), not a refused run. (trimsearch keeps the
 * two-sided check: its SAR needs both signs.) Any failure prints no figure and ends with quit 1.
 
+* The bias cell is bench circuitry here, not part of the block under test: its schematic netlist is
+* included so that ota1's own configuration, which lists ota1 alone, runs this deck too (V13).
+.include $ROOT/build/cells/bias.spice
+
 .csparam vddc = {vdd}
 vvdd vdd 0 {vdd}
 vss vss 0 0
