@@ -3,10 +3,34 @@
 # ==========================================================================
 # Run from build/layout:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl
-# Coordinates in um. Sizes follow cells/gen/ota.py.
+# Coordinates in um. Sizes follow cells/gen/ota.py (OTA1); each size is one line here.
 
-# ---------------- sizes ----------------
-# trim DAC: unit finger, reference and bits
+# ---------------- sizes: amplifier core ----------------
+set pair_w  [expr {170 / 16.0}]  ;# input pair finger: W=170 nf=16 a side, lvt
+set pair_l  1.5                  ;# pair L
+set pair_nf 16                   ;# fingers a side: two rows of ABBA / BAAB units (two fingers a drain)
+set tail_w  2                    ;# tail unit W (L=2 source, L=0.5 cascode)
+set tail_units 4                 ;# tail units: one finger each
+set load_w  4                    ;# load unit W (M3A/B, M4A/B; M6 and the CMFB replica are copies)
+set load_l  1                    ;# load unit L
+set m6_units 24                  ;# second stage: fingers of the load unit a side
+set rep     8                    ;# CMFB replica: fingers of the load unit a side
+set m7_w    2                    ;# second-stage PMOS source unit W
+set m7_l    2                    ;# its L
+set m7_units 24                  ;# fingers a side; the CMFB reference diode has 2 x rep
+set rz_w    2.5                  ;# Miller nulling device W
+set rz_l    0.5                  ;# its L
+set cc      25                   ;# Miller MIM side (W = L)
+set cs      10                   ;# CMFB sense MIM side
+set cr      10                   ;# CMFB refresh MIM side
+set cmsw_n  0.42                 ;# CMFB gate NMOS W (L=0.15, lvt)
+set cmsw_p  0.42                 ;# CMFB gate PMOS W (L=0.35, lvt)
+
+# ---------------- sizes: trim DAC ----------------
+set casc_w  4                    ;# sign steer / reference cascode W
+set casc_l  0.5                  ;# its L
+set cb_w    0.6                  ;# cascode bias diode W
+set cb_l    4                    ;# its L
 set fw      0.9       ;# sink unit finger W
 set fl      5         ;# sink unit finger L: long for matching at ~9 nA a finger
 set fpitch  5.29      ;# finger pitch, generator's: L + 0.29 (one contact strip)
@@ -14,15 +38,46 @@ set rown    8         ;# active fingers a row; one dummy at each end
 set rowp    1.8       ;# row pitch: poly of the gate contacts above, 0.21 to the next row
 set trkp    0.6       ;# extra gate track pitch above a mixed row
 set buspw   1.0       ;# met3 bus pitch
+set tapn    6         ;# rows between p-tap strips across the array
 # rows bottom to top: R reference (VN, drain RSR), Bk bit k (Gk, drain SK), M mixed (G2 x4, G1 x2, G0 x1).
 # Bit rows sit between reference rows, each bit's rows symmetric about the array's centre line.
 set dacrows {R R B3 R B6 R B5 R B6 R B4 R B6 R B5 R B6 R B6 R B5 R B6 R B4 R B6 R B5 R B6 R M R R}
 
+# ---------------- unit sequences ----------------
+# A unit is two fingers around one drain strip: {drain gate gate}.
+# input pair, common centroid over two rows: ABBA in the lower row, BAAB in the upper (A: M1, B: M2)
+set uA {X1 INP INP}; set uB {X2 INN INN}
+set pairrow1 {}; set pairrow2 {}
+for {set i 0} {$i < $pair_nf / 8} {incr i} {
+    lappend pairrow1 $uA $uB $uB $uA; lappend pairrow2 $uB $uA $uA $uB
+}
+# loads, second stage and CMFB replica interdigitated over two rows, mirror-symmetric about each row's centre:
+# M6A (A) and M6B (B) alternate, the replica halves R1 (on X1) and R2 (on X2) inside them, the four loads
+# (M3A with M3B on drain X1, M4B with M4A on drain X2) at the centre of the lower row.
+set u6A {OUTP X1 X1}; set u6B {OUTN X2 X2}; set uR1 {VPR X1 X1}; set uR2 {VPR X2 X2}
+set uL1 {X1 X1 X2}; set uL2 {X2 X1 X2}
+set h1 {}; set h2 {}
+for {set i 0} {$i < $m6_units / 8} {incr i} { lappend h1 $u6A $u6B; lappend h2 $u6B $u6A }
+for {set i 0} {$i < $rep / 8} {incr i} { lappend h1 $uR1 $uR2; lappend h2 $uR2 $uR1 }
+set ldrow1 [concat $h1 [list $uL1 $uL2] [lreverse $h1]]
+set ldrow2 [concat $h2 [lreverse $h2]]
+# second-stage PMOS sources (A: M7A, B: M7B) and the CMFB reference diode (R: MRP3), two rows alike
+set u7A {OUTP CMC CMC}; set u7B {OUTN CMC CMC}; set u7R {VPR VPR VPR}
+set h {}
+for {set i 0} {$i < $m7_units / 8} {incr i} { lappend h $u7A $u7B }
+for {set i 0} {$i < $rep / 4} {incr i} { lappend h $u7R }
+set srrow1 [concat $h [lreverse $h]]
+set srrow2 $srrow1
+# capacitors {name top bottom W L}: the top plate is the first net
+set caps [list [list CCA ZA OUTP $cc $cc] [list CCB ZB OUTN $cc $cc] [list CSP CMC OUTP $cs $cs] \
+               [list CSN CMC OUTN $cs $cs] [list CRP RTP RBP $cr $cr] [list CRN RTN RBN $cr $cr]]
+
 # ---------------- drawing helpers ----------------
+
 proc um {v} {return "[format %.3f [expr {round($v * 1000.0) / 1000.0}]]um"}
-proc snap {v} {expr {round($v * 200.0) / 200.0}}
+proc sn {v} {expr {round($v * 200.0) / 200.0}}
 proc R {layer x1 y1 x2 y2} {
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
+    box values [um [sn $x1]] [um [sn $y1]] [um [sn $x2]] [um [sn $y2]]
     paint $layer
 }
 # via1 at (x, y): m1 widened along dir (v or h), m2 along the other
@@ -54,7 +109,7 @@ proc mc {x y} {
 proc stack3 {x y} { mc $x $y; v1 $x $y; v2 $x $y }
 # p-tap guard ring on the box x1 y1 x2 y2 (centre line), kit generator
 proc pring {x1 y1 x2 y2} {
-    box values [um [snap $x1]] [um [snap $y1]] [um [snap $x2]] [um [snap $y2]]
+    box values [um [sn $x1]] [um [sn $y1]] [um [sn $x2]] [um [sn $y2]]
     sky130::subconn_guard_draw
 }
 # one device from the kit's generator, its origin at (x, y); one cell a parameter set
@@ -65,12 +120,13 @@ proc dev {name type x y args} {
     if {![info exists gcells($key)]} {
         set gcells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
     }
-    box values [um [snap $x]] [um [snap $y]] [um [snap $x]] [um [snap $y]]
+    box values [um [sn $x]] [um [sn $y]] [um [sn $x]] [um [sn $y]]
     getcell $gcells($key) child 0 0
     identify $name
 }
 
 # ---------------- trim DAC sink array ----------------
+
 # One row: nf = n + 2 fingers of W=fw L=fl (generator, gate contacts on top only), origin (xc, yr).
 # Strip j at xc + (j - nf/2) * fpitch; finger i between strips i and i+1; strips 1, 3, .. VSS, 2, 4, .. drain,
 # both end strips on their neighbour's net, so the end dummies are shorted (gate tied to their outer strip).
@@ -124,7 +180,7 @@ proc dac_row {name xc yr gates drain xbus} {
 # The whole array with its buses (met3, vertical) and p-tap ring; lower-left corner at (x0, y0).
 # Left buses: gate nets; right buses: VSS, SK (bits' drains), RSR (reference drain). Returns the bus x.
 proc trim_array {x0 y0} {
-    global dacrows rown fpitch rowp trkp buspw
+    global dacrows rown fpitch rowp trkp buspw tapn
     set nf [expr {$rown + 2}]
     set half [expr {$nf / 2.0 * $fpitch}]
     set gnets {VN G6 G5 G4 G3 G2 G1 G0}
@@ -146,6 +202,16 @@ proc trim_array {x0 y0} {
         set extra [dac_row xsink$r $xc $yr $gates $drain $xbus]
         set yr [expr {$yr + $rowp + $extra * $trkp}]
         incr r
+        # a p-tap strip across the array every tapn rows, joined to the ring's sides: no n-diffusion lies
+        # farther than 15 um from a tap (LU.2)
+        if {$r % $tapn == 0 && $r < [llength $dacrows]} {
+            set xa [expr {$x0 + 0.4}]; set xb [expr {$xr + 0.4 - $buspw}]
+            box values [um [sn [expr {$xa + 0.6}]]] [um [sn [expr {$yr - 0.485}]]] [um [sn [expr {$xb - 0.6}]]] [um [sn [expr {$yr - 0.315}]]]
+            sky130::subconn_draw
+            R li $xa [expr {$yr - 0.485}] $xb [expr {$yr - 0.315}]
+            R psd $xa [expr {$yr - 0.485}] $xb [expr {$yr - 0.315}]
+            set yr [expr {$yr + 1.0}]
+        }
     }
     set ytop [expr {$yr - $rowp + 1.2}]
     # buses
@@ -160,15 +226,309 @@ proc trim_array {x0 y0} {
     return [list $xbus $x2 $y2]
 }
 
+# ---------------- rows of devices, their channels and the spine bank ----------------
+# Every device comes from the kit's generator (topc: gate contacts on top). Each source/drain strip gets a via1
+# and a met2 stub straight up into the channel above its row; each gate group an m1 bar over its contacts and one
+# stub. In the channel every net of the row has one met3 track, and each stub lands on its own net's track
+# (via2). A net that leaves its row (or is a port) has a met4 spine in the bank left of the rows, reached by a
+# via3 at the left end of each of its tracks. Nothing else crosses a row.
+set trkpitch 0.7     ;# met3 track pitch in a channel (0.34 wide + 0.3 space, rounded up)
+set spinep   0.9     ;# met4 spine pitch (0.4 wide + 0.3 space, with room)
+set devgap   0.5     ;# between neighbouring devices of a row
+
+# generator geometry: diffusion centre below the origin, gate m1 bar above the diffusion top (bottom, top)
+proc geo {model} {
+    if {[string match p* $model]} { return {0.18 0.205 0.435} }
+    return {0.155 0.16 0.39}
+}
+# via1 for a stub: m1 carried 0.03 past the cut along dir (v: a strip, h: a gate bar), m2 along y
+proc v1s {x y dir} {
+    R via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {$dir eq "v"} {
+        R m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        R m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+    R m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+proc v3 {x y} {
+    R via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    R m3 [expr {$x - 0.25}] [expr {$y - 0.17}] [expr {$x + 0.25}] [expr {$y + 0.17}]
+    R m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# One multi-finger device: strips (nf + 1 nets) and gates (nf nets), diffusion bottom at yb, centred at xc.
+# Appends its stubs {x y net} to the caller's list; returns {left right}.
+proc fingers {name model W L strips gates xc yb stubsv} {
+    upvar $stubsv stubs
+    set nf [llength $gates]
+    lassign [geo $model] d g0 g1
+    set p [expr {$L + 0.29}]
+    dev $name $model $xc [expr {$yb + $W / 2.0 + $d}] w $W l $L nf $nf m 1 guard 0 topc 1 botc 0
+    set top [expr {$yb + $W}]
+    set yv [expr {$top - 0.2}]
+    if {$W < 0.6} { set yv [expr {$yb + $W / 2.0}] }
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$xc + ($j - $nf / 2.0) * $p}]
+        v1s $x $yv v
+        lappend stubs [list $x $yv [lindex $strips $j]]
+    }
+    set xlast [expr {$xc + $nf / 2.0 * $p}]
+    set right [expr {$xlast + 0.3}]
+    set hb [expr {max($L / 2.0 - 0.02, 0.145)}]
+    set yg [expr {$top + ($g0 + $g1) / 2.0}]
+    set i 0
+    while {$i < $nf} {
+        set net [lindex $gates $i]
+        set k $i
+        while {$k + 1 < $nf && [lindex $gates [expr {$k + 1}]] eq $net} { incr k }
+        set xa [expr {$xc + ($i + 0.5 - $nf / 2.0) * $p}]
+        set xb [expr {$xc + ($k + 0.5 - $nf / 2.0) * $p}]
+        if {$p / 2.0 >= 0.45} {
+            set xv $xa
+            R m1 [expr {$xa - $hb}] [expr {$top + $g0}] [expr {$xb + $hb}] [expr {$top + $g1}]
+        } else {
+            # short gate: bar carried past the last strip, via beyond it
+            set xv [expr {$xlast + 0.6}]
+            R m1 [expr {$xa - $hb}] [expr {$top + $g0}] [expr {$xv + 0.2}] [expr {$top + $g1}]
+            set right [expr {$xv + 0.35}]
+        }
+        v1s $xv $yg h
+        lappend stubs [list $xv $yg $net]
+        set i [expr {$k + 1}]
+    }
+    return [list [expr {$xc - $nf / 2.0 * $p - 0.3}] $right]
+}
+
+# Unit array: each unit is two fingers around one drain strip {drain gate1 gate2}; sources on the rest;
+# one shorted dummy finger at each end (gate, both strips on the source net).
+proc uarray {name model W L src units xc yb stubsv} {
+    upvar $stubsv stubs
+    set strips [list $src $src]; set gates [list $src]
+    foreach u $units {
+        lassign $u dn ga gb
+        lappend strips $dn $src; lappend gates $ga $gb
+    }
+    lappend strips $src; lappend gates $src
+    return [fingers $name $model $W $L $strips $gates $xc $yb stubs]
+}
+
+proc width_of {el} {
+    # left and right extent of an element about its centre
+    set kind [lindex $el 0]
+    if {$kind eq "d"} {
+        lassign $el - name model W L nf
+    } else {
+        lassign $el - name model W L src units
+        set nf [expr {2 * [llength $units] + 2}]
+    }
+    set p [expr {$L + 0.29}]
+    set half [expr {$nf / 2.0 * $p + 0.3}]
+    set r $half
+    if {$p / 2.0 < 0.45} { set r [expr {$half + 0.65}] }
+    return [list $half $r]
+}
+
+# One row: elements {d NAME MODEL W L NF D G S} or {u NAME MODEL W L SRC UNITS}, left to right from x0, with
+# a guard ring (p-tap ring for n rows; n-well with n-tap ring for p rows) tied to VSS or VDD, and its channel.
+# Records the row's tracks in the global list tracks: {net y xmin xmax}. Returns the y above the channel.
+set tracks {}
+proc row {kind x0 yb elements} {
+    global tracks trkpitch devgap
+    set stubs {}
+    set x $x0
+    set maxw 0
+    foreach el $elements {
+        lassign [width_of $el] wl wr
+        set xc [expr {$x + $wl}]
+        if {[lindex $el 0] eq "d"} {
+            lassign $el - name model W L nf D G S
+            set strips {}; for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$j % 2 ? $D : $S}] }
+            fingers $name $model $W $L $strips [lrepeat $nf $G] $xc $yb stubs
+        } else {
+            lassign $el - name model W L src units
+            uarray $name $model $W $L $src $units $xc $yb stubs
+        }
+        set maxw [expr {max($maxw, $W)}]
+        set x [expr {$xc + $wr + $devgap}]
+    }
+    # guard ring and its tie
+    set rx1 [expr {$x0 - 0.8}]; set rx2 [expr {$x - $devgap + 0.8}]
+    set ry1 [expr {$yb - 0.9}]; set ry2 [expr {$yb + $maxw + 0.45 + 0.8}]
+    box values [um [sn $rx1]] [um [sn $ry1]] [um [sn $rx2]] [um [sn $ry2]]
+    if {$kind eq "n"} { sky130::subconn_guard_draw; set tie VSS } else { sky130::nwell_draw; set tie VDD }
+    set ym [expr {($ry1 + $ry2) / 2.0}]
+    mc $rx1 $ym; v1 $rx1 $ym
+    lappend stubs [list $rx1 $ym $tie]
+    # channel: one track a net, in order of first use
+    set nets {}
+    foreach s $stubs { set n [lindex $s 2]; if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
+    set yt [expr {$ry2 + 1.0}]
+    foreach n $nets {
+        set xs {}
+        foreach s $stubs {
+            lassign $s sx sy sn
+            if {$sn ne $n} continue
+            R m2 [expr {$sx - 0.13}] [expr {$sy - 0.18}] [expr {$sx + 0.13}] [expr {$yt + 0.19}]
+            R via2 [expr {$sx - 0.14}] [expr {$yt - 0.14}] [expr {$sx + 0.14}] [expr {$yt + 0.14}]
+            R m2 [expr {$sx - 0.14}] [expr {$yt - 0.19}] [expr {$sx + 0.14}] [expr {$yt + 0.19}]
+            lappend xs $sx
+        }
+        lappend tracks [list $n $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set yt [expr {$yt + $trkpitch}]
+    }
+    return [expr {$yt + 0.6}]
+}
+
+
+# MIM capacitor from the kit's generator, met3 plate's top-left corner at (xl, yt). Top plate (first net): a
+# met4 strap down past the plate to a via3 and a met3 leg; bottom plate: a met3 leg from its own plate. Both
+# legs run down into the capacitor channel; recorded in legs {x ytop net}. Returns the plate's right edge.
+set legs {}
+proc mim {name top bot W L xl yt} {
+    global legs
+    set hx [expr {$W / 2.0 + 0.93}]; set hy [expr {$L / 2.0 + 0.2}]
+    set cx [expr {$xl + $hx}]; set cy [expr {$yt - $hy}]
+    dev $name cap_mim_m3_1 $cx $cy w $W l $L nx 1 ny 1 guard 0
+    set xt [expr {$cx - 0.73}]
+    set yb [expr {$cy - $hy}]
+    set yv [expr {$yb - 1.7}]
+    R m4 [expr {$xt - 0.5}] [expr {$yv - 0.2}] [expr {$xt + 0.5}] [expr {$cy - $L / 2.0 + 1.0}]
+    v3 $xt $yv
+    lappend legs [list $xt $yv $top] [list [expr {$xl + 2 * $hx - 0.5}] $yb $bot]
+    return [expr {$xl + 2 * $hx}]
+}
+
 # ---------------- top ----------------
 drc off
 cellname create ota1
 load ota1
 box values 0 0 0 0
 
-set dac [trim_array 0 0]
+# ---- ports (every one labelled on its met4 spine) ----
+set ports {VDD VSS INP INN OUTP OUTN VCMREF VBP VBPC P1 P1B P2 P2B PRE PREB PD T0 T1 T2 T3 T4 T5 T6 TS}
 
+# ---- trim DAC sink array, bottom; its met3 buses run up into their own channel ----
+lassign [trim_array 0 0] xbus dx2 dy2
+set blk 0
+set yt [expr {$dy2 + 1.0}]
+foreach {net bx} [lsort -stride 2 -index 1 -real [dict get $xbus]] {
+    R m3 [expr {$bx - 0.2}] [expr {$dy2 - 0.6}] [expr {$bx + 0.2}] [expr {$yt + 0.17}]
+    lappend tracks [list $net $yt $bx $bx $blk]
+    set yt [expr {$yt + $trkpitch}]
+}
+
+# ---- device rows, bottom to top ----
+# n: nfet_01v8 / nfet_01v8_lvt rows over a p-tap ring; p: pfet rows in an n-well with an n-tap ring.
+set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8; set PL pfet_01v8_lvt
+set swn {}
+foreach k {0 1 2 3 4 5 6} {
+    lappend swn [list d MS${k}A $N 0.5 0.15 1 VN T$k G$k] [list d MS${k}B $N 0.5 0.15 1 G$k T${k}B VSS] \
+                [list d IT${k}N $N 0.5 0.15 1 T${k}B T$k VSS]
+}
+set rowdefs [list \
+  n [lrange $swn 0 11] \
+  n [concat [lrange $swn 12 end] [list \
+      [list d ITSN $N 0.5 0.15 1 TSB TS VSS] [list d MGP1 $N 0.5 0.15 1 VCASN TSB GCP] \
+      [list d MGP2 $N 0.5 0.15 1 GCP TS VSS] [list d MGN1 $N 0.5 0.15 1 VCASN TS GCN] \
+      [list d MGN2 $N 0.5 0.15 1 GCN TSB VSS] [list d IPDN $N 0.5 0.15 1 PDB PD VSS] \
+      [list d MPD3 $N 1 0.15 1 VN PD VSS] [list d MPD4 $N 1 0.15 1 VCASN PD VSS]]] \
+  n [list [list d MRC $N $casc_w $casc_l 1 VN VCASN RSR] [list d MCB $N $cb_w $cb_l 1 VCASN VCASN VSS] \
+      [list d MCP $N $casc_w $casc_l 1 X1 GCP SK] [list d MCN $N $casc_w $casc_l 1 X2 GCN SK] \
+      [list d MZA $N $rz_w $rz_l 1 X1 VDD ZA] [list d MZB $N $rz_w $rz_l 1 X2 VDD ZB]] \
+  n [list [list u MLD1 $N $load_w $load_l VSS $ldrow1]] \
+  n [list [list u MLD2 $N $load_w $load_l VSS $ldrow2]] \
+  n [list [list d SR1N $NL $cmsw_n 0.15 1 RBP P2 VCMREF] [list d SR2N $NL $cmsw_n 0.15 1 RTP P2 VPR] \
+      [list d SR3N $NL $cmsw_n 0.15 1 RBN P2 VCMREF] [list d SR4N $NL $cmsw_n 0.15 1 RTN P2 VPR] \
+      [list d SR5N $NL $cmsw_n 0.15 1 RBP P1 OUTP] [list d SR6N $NL $cmsw_n 0.15 1 RTP P1 CMC] \
+      [list d SR7N $NL $cmsw_n 0.15 1 RBN P1 OUTN] [list d SR8N $NL $cmsw_n 0.15 1 RTN P1 CMC] \
+      [list d SP1N $NL 1 0.15 1 CMC PRE VPR] [list d SP2N $NL 1 0.15 1 OUTP PRE VCMREF] \
+      [list d SP3N $NL 1 0.15 1 OUTN PRE VCMREF]] \
+  p [list [list d SR1P $PL $cmsw_p 0.35 1 RBP P2B VCMREF] [list d SR2P $PL $cmsw_p 0.35 1 RTP P2B VPR] \
+      [list d SR3P $PL $cmsw_p 0.35 1 RBN P2B VCMREF] [list d SR4P $PL $cmsw_p 0.35 1 RTN P2B VPR] \
+      [list d SR5P $PL $cmsw_p 0.35 1 RBP P1B OUTP] [list d SR6P $PL $cmsw_p 0.35 1 RTP P1B CMC] \
+      [list d SR7P $PL $cmsw_p 0.35 1 RBN P1B OUTN] [list d SR8P $PL $cmsw_p 0.35 1 RTN P1B CMC] \
+      [list d SP1P $PL 0.42 0.35 1 CMC PREB VPR] [list d SP2P $PL 0.42 0.35 1 OUTP PREB VCMREF] \
+      [list d SP3P $PL 0.42 0.35 1 OUTN PREB VCMREF]] \
+  p [list [list d IT0P $P 1 0.15 1 T0B T0 VDD] [list d IT1P $P 1 0.15 1 T1B T1 VDD] \
+      [list d IT2P $P 1 0.15 1 T2B T2 VDD] [list d IT3P $P 1 0.15 1 T3B T3 VDD] \
+      [list d IT4P $P 1 0.15 1 T4B T4 VDD] [list d IT5P $P 1 0.15 1 T5B T5 VDD] \
+      [list d IT6P $P 1 0.15 1 T6B T6 VDD] [list d ITSP $P 1 0.15 1 TSB TS VDD] \
+      [list d IPDP $P 1 0.15 1 PDB PD VDD] [list d MPD5 $P 1 0.15 1 VPR PDB VDD] \
+      [list d MPD1 $P 0.42 1 1 CMC PDB VDD]] \
+  p [list [list d MT1 $P $tail_w 2 $tail_units TC VBP VDD] [list d MT2 $P $tail_w 0.5 $tail_units TAIL VBPC TC] \
+      [list d MTR1 $P 2 2 1 TR1 VBP VDD] [list d MTR2 $P 2 0.5 1 VN VBPC TR1] \
+      [list d MCB1 $P 1 2 1 CB1 VBP VDD] [list d MCB2 $P 1 0.5 1 VCASN VBPC CB1]] \
+  p [list [list u MSR1 $P $m7_w $m7_l VDD $srrow1]] \
+  p [list [list u MSR2 $P $m7_w $m7_l VDD $srrow2]] \
+  p [list [list u MPR1 $PL $pair_w $pair_l TAIL $pairrow1]] \
+  p [list [list u MPR2 $PL $pair_w $pair_l TAIL $pairrow2]] \
+]
+set y [expr {$yt + 1.5}]
+foreach {kind els} $rowdefs {
+    incr blk
+    set t0 [llength $tracks]
+    set y [expr {[row $kind 1.0 $y $els] + 1.2}]
+    for {set i $t0} {$i < [llength $tracks]} {incr i} { lset tracks $i end+1 $blk }
+}
+set ytop $y
+
+# ---- capacitors, in a strip below the array; their legs run down into a channel ----
+set xl 1.0
+foreach c $caps {
+    lassign $c name top bot W L
+    set xl [expr {[mim $name $top $bot $W $L $xl -2.0] + 1.5}]
+}
+set yc [tcl::mathfunc::min {*}[lmap l $legs {lindex $l 1}]]
+set yt [expr {$yc - 1.0}]
+foreach l [lsort -index 0 -real $legs] {
+    lassign $l lx ly net
+    incr blk
+    R m3 [expr {$lx - 0.2}] [expr {$yt - 0.17}] [expr {$lx + 0.2}] $ly
+    lappend tracks [list $net $yt $lx $lx $blk]
+    set yt [expr {$yt - $trkpitch}]
+}
+set ybot $yt
+
+# ---- spine bank: a met4 spine for each net that leaves its block, and for each port ----
+set nblk [dict create]
+foreach t $tracks { lassign $t net - - - b; dict lappend nblk $net $b }
+set spines {}
+dict for {net bs} $nblk {
+    if {[llength [lsort -unique $bs]] > 1 || [lsearch -exact $ports $net] >= 0} { lappend spines $net }
+}
+foreach p $ports { if {![dict exists $nblk $p]} { error "port $p is on no device" } }
+set sx [dict create]
+set x -1.5
+foreach net $spines { dict set sx $net $x; set x [expr {$x - $spinep}] }
+set labelled {}
+foreach t $tracks {
+    lassign $t net yt x1 x2
+    if {[dict exists $sx $net]} {
+        set xs [dict get $sx $net]
+        R m3 [expr {$xs - 0.25}] [expr {$yt - 0.17}] [expr {$x2 + 0.25}] [expr {$yt + 0.17}]
+        v3 $xs $yt
+        lappend sy($net) $yt
+    } else {
+        R m3 [expr {$x1 - 0.25}] [expr {$yt - 0.17}] [expr {$x2 + 0.25}] [expr {$yt + 0.17}]
+        if {[lsearch -exact $labelled $net] < 0} {
+            box values [um [sn $x1]] [um [sn [expr {$yt - 0.1}]]] [um [sn $x1]] [um [sn [expr {$yt + 0.1}]]]
+            label $net c metal3
+            lappend labelled $net
+        }
+    }
+}
+foreach net $spines {
+    set xs [dict get $sx $net]
+    set y1 [tcl::mathfunc::min {*}$sy($net)]; set y2 [tcl::mathfunc::max {*}$sy($net)]
+    R m4 [expr {$xs - 0.2}] [expr {$y1 - 0.3}] [expr {$xs + 0.2}] [expr {$y2 + 0.3}]
+    box values [um [sn [expr {$xs - 0.2}]]] [um [sn [expr {$y2 - 0.1}]]] [um [sn [expr {$xs + 0.2}]]] [um [sn [expr {$y2 + 0.3}]]]
+    label $net c metal4
+    if {[lsearch -exact $ports $net] >= 0} { port make }
+}
+
+select top cell
+puts "ota1 bbox [box values]"
 save ota1
-writeall force
 gds write ota1.gds
 quit -noprompt
