@@ -8,7 +8,7 @@
 # ---------------- sizes: amplifier core ----------------
 set pair_w  [expr {170 / 16.0}]  ;# input pair finger: W=170 nf=16 a side, lvt
 set pair_l  1.5                  ;# pair L
-set pair_nf 16                   ;# fingers a side: two rows of ABBA / BAAB units (two fingers a drain)
+set pair_nf 16                   ;# fingers a side: two rows of ABBAABBA / BAABBAAB units (two fingers a drain)
 set tail_w  2                    ;# tail unit W (L=2 source, L=0.5 cascode)
 set tail_units 4                 ;# tail units: one finger each
 set load_w  4                    ;# load unit W (M3A/B, M4A/B; M6 and the CMFB replica are copies)
@@ -47,10 +47,9 @@ set dacrows {R R B3 R B6 R B5 R B6 R B4 R B6 R B5 R B6 R B6 R B5 R B6 R B4 R B6 
 # A unit is two fingers around one drain strip: {drain gate gate}.
 # input pair, common centroid over two rows: ABBA in the lower row, BAAB in the upper (A: M1, B: M2)
 set uA {X1 INP INP}; set uB {X2 INN INN}
-set pairrow1 {}; set pairrow2 {}
-for {set i 0} {$i < $pair_nf / 8} {incr i} {
-    lappend pairrow1 $uA $uB $uB $uA; lappend pairrow2 $uB $uA $uA $uB
-}
+set pairrow1 [list $uA $uB $uB $uA $uA $uB $uB $uA]
+set pairrow2 [list $uB $uA $uA $uB $uB $uA $uA $uB]
+if {4 * [llength $pairrow1] != 2 * $pair_nf} { error "pair rows hold [llength $pairrow1] units a row, pair_nf is $pair_nf" }
 # loads, second stage and CMFB replica interdigitated over two rows, mirror-symmetric about each row's centre:
 # M6A (A) and M6B (B) alternate, the replica halves R1 (on X1) and R2 (on X2) inside them, the four loads
 # (M3A with M3B on drain X1, M4B with M4A on drain X2) at the centre of the lower row.
@@ -235,6 +234,9 @@ proc trim_array {x0 y0} {
 set trkpitch 0.7     ;# met3 track pitch in a channel (0.34 wide + 0.3 space, rounded up)
 set spinep   0.9     ;# met4 spine pitch (0.4 wide + 0.3 space, with room)
 set devgap   0.5     ;# between neighbouring devices of a row
+# the high-impedance and signal nets take the spines nearest the rows and the first tracks of a channel,
+# X1 and X2 apart by a supply (SUP: the row's own) against their coupling
+set netorder {X1 SUP X2 TAIL INP INN OUTP OUTN CMC VPR ZA ZB}
 
 # generator geometry: diffusion centre below the origin, gate m1 bar above the diffusion top (bottom, top)
 proc geo {model} {
@@ -360,8 +362,14 @@ proc row {kind x0 yb elements} {
     set ym [expr {($ry1 + $ry2) / 2.0}]
     mc $rx1 $ym; v1 $rx1 $ym
     lappend stubs [list $rx1 $ym $tie]
-    # channel: one track a net, in order of first use
+    # channel: one track a net; the nets of netorder first, in its order (a supply between X1 and X2), the
+    # rest in order of first use
+    global netorder
+    set sup [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set nets {}
+    foreach n [string map [list SUP $sup] $netorder] {
+        if {[lsearch -exact -index 2 $stubs $n] >= 0 && [lsearch -exact $nets $n] < 0} { lappend nets $n }
+    }
     foreach s $stubs { set n [lindex $s 2]; if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
     set yt [expr {$ry2 + 1.0}]
     foreach n $nets {
@@ -494,7 +502,9 @@ set ybot $yt
 set nblk [dict create]
 foreach t $tracks { lassign $t net - - - b; dict lappend nblk $net $b }
 set spines {}
-dict for {net bs} $nblk {
+foreach net [concat [string map {SUP VSS} $netorder] VDD [dict keys $nblk]] {
+    if {![dict exists $nblk $net] || [lsearch -exact $spines $net] >= 0} continue
+    set bs [dict get $nblk $net]
     if {[llength [lsort -unique $bs]] > 1 || [lsearch -exact $ports $net] >= 0} { lappend spines $net }
 }
 foreach p $ports { if {![dict exists $nblk $p]} { error "port $p is on no device" } }
