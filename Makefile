@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cells pydeps unit signoff test convert cmpoffset200 crossings clean layout layout-png
+.PHONY: all cells pydeps unit signoff test convert cmpoffset200 crossings clean layout layout-png pex
 all: cells
 
 # ---- Python packages the measurement code imports ----
@@ -41,6 +41,14 @@ build/layout/ota1.gds: layout/ota1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota1.tcl >magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; tail -20 build/layout/magic.log; exit 1; }
 
+# ota1's simulated netlist: Magic's extraction (devices and wiring capacitance, layout/extract.tcl),
+# its parallel fingers merged into m-multiplied devices, ports checked against the schematic's.
+pex: build/layout/ota1_merged.spice
+build/layout/ota1_merged.spice: build/layout/ota1.gds build/cells/ota1_lvs.spice layout/extract.tcl layout/merge.py
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >extract.log 2>&1 </dev/null
+	@test -s build/layout/ota1_ext.spice || { echo "magic wrote no build/layout/ota1_ext.spice (build/layout/extract.log)"; exit 1; }
+	$(PYTHON) layout/merge.py build/layout/ota1_ext.spice $@ build/cells/ota1_lvs.spice
+
 layout-png: doc/plots/ota1_layout.png
 doc/plots/ota1_layout.png: build/layout/ota1.gds layout/plot.py
 	@mkdir -p doc/plots
@@ -50,7 +58,7 @@ unit: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; the last line of each is its verdict.
-signoff: cells
+signoff: cells pex
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 

@@ -534,7 +534,8 @@ foreach net $spines {
     R m4 [expr {$xs - 0.2}] [expr {$y1 - 0.3}] [expr {$xs + 0.2}] [expr {$y2 + 0.3}]
     box values [um [sn [expr {$xs - 0.2}]]] [um [sn [expr {$y2 - 0.1}]]] [um [sn [expr {$xs + 0.2}]]] [um [sn [expr {$y2 + 0.3}]]]
     label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} { port make }
+    set pi [lsearch -exact $ports $net]
+    if {$pi >= 0} { port make; port index [expr {$pi + 1}] }
 }
 
 select top cell

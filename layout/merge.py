@@ -1,0 +1,133 @@
+# ==========================================================================
+# merge.py: ota1's extraction with its parallel fingers merged
+# ==========================================================================
+# Usage: python3 layout/merge.py EXTRACTED.spice OUT.spice [SCHEMATIC.spice]
+# Magic extracts each finger of a multi-finger device as a device of its own (ota1: 611 devices where the
+# schematic has 101 instances, most of them the trim DAC's 5 um fingers), which makes every transient
+# several times slower. Fingers in parallel (same model, gate, bulk, W and L, drain and source alike in
+# either order) are one device with mult = m = k, as the schematic writes them: the kit scales a
+# device's mismatch by 1/sqrt(l*w*mult), so one draw of the merged device has the spread of the k
+# independent fingers together. Junction areas and perimeters are the fingers' means (m multiplies
+# them back to the sum). Every other line, each wire capacitor among them, is copied unchanged.
+# A device line that cannot be read, or one already multiplied, or ports in another order than the
+# schematic's (when it is given), stop the run with a non-zero exit.
+import sys
+
+JUNCTION = ("ad", "as", "pd", "ps")
+
+
+class MergeError(Exception):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    out = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and out:
+            out[-1] += " " + raw[1:].strip()
+        else:
+            out.append(raw.rstrip())
+    return out
+
+
+def parse_mos(line):
+    """X line of a MOS device: (name, d, g, s, b, model, params) or None for any other line."""
+    tok = line.split()
+    if len(tok) < 6 or not tok[0][:1] in ("X", "x") or "fet" not in tok[5]:
+        return None
+    params = {}
+    for t in tok[6:]:
+        if "=" not in t:
+            raise MergeError(f"unreadable parameter {t!r} in: {line}")
+        k, v = t.split("=", 1)
+        try:
+            params[k.lower()] = float(v)
+        except ValueError:
+            raise MergeError(f"non-numeric {k} in: {line}") from None
+    if "w" not in params or "l" not in params:
+        raise MergeError(f"device without w or l: {line}")
+    if "m" in params or "mult" in params:
+        raise MergeError(f"device already multiplied: {line}")
+    return tok[0], tok[1], tok[2], tok[3], tok[4], tok[5], params
+
+
+def fmt(v):
+    return f"{v:.9g}"
+
+
+def merge(text):
+    """The merged netlist and (devices in, devices out)."""
+    lines = logical_lines(text)
+    if not any(l.lower().startswith(".subckt") for l in lines):
+        raise MergeError("no .subckt in the extraction")
+    groups, order, out = {}, [], []
+    n_in = 0
+    for line in lines:
+        dev = parse_mos(line)
+        if dev is None:
+            out.append(("line", line))
+            continue
+        n_in += 1
+        name, d, g, s, b, model, p = dev
+        if s < d:  # one orientation: drain is the lower name; the junctions follow their terminals
+            d, s = s, d
+            p["ad"], p["as"] = p.get("as", 0.0), p.get("ad", 0.0)
+            p["pd"], p["ps"] = p.get("ps", 0.0), p.get("pd", 0.0)
+        rest = tuple(sorted((k, v) for k, v in p.items() if k not in JUNCTION))
+        key = (model, d, g, s, b, rest)
+        if key not in groups:
+            groups[key] = [name, []]
+            out.append(("dev", key))
+        groups[key][1].append(p)
+    text_out = []
+    for kind, item in out:
+        if kind == "line":
+            text_out.append(item)
+            continue
+        model, d, g, s, b, rest = item
+        name, plist = groups[item]
+        k = len(plist)
+        fields = [name, d, g, s, b, model]
+        for j in JUNCTION:
+            fields.append(f"{j}={fmt(sum(p.get(j, 0.0) for p in plist) / k)}")
+        fields += [f"{kk}={fmt(v)}" for kk, v in rest]
+        if k > 1:
+            fields += [f"mult={k}", f"m={k}"]
+        text_out.append(" ".join(fields))
+    return "\n".join(text_out) + "\n", (n_in, len(groups))
+
+
+def subckt_ports(text):
+    """The ports of the first .subckt, in order."""
+    for line in logical_lines(text):
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            return [t for t in tok[2:] if "=" not in t]
+    raise MergeError("no .subckt")
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        sys.exit("usage: merge.py EXTRACTED.spice OUT.spice [SCHEMATIC.spice]")
+    try:
+        with open(argv[1]) as f:
+            text = f.read()
+        merged, (n_in, n_out) = merge(text)
+        if len(argv) == 4:
+            with open(argv[3]) as f:
+                want = subckt_ports(f.read())
+            got = subckt_ports(text)
+            if got != want:
+                raise MergeError(f"ports {' '.join(got)} differ from the schematic's {' '.join(want)}")
+    except (OSError, MergeError) as e:
+        sys.exit(f"merge.py: {e}")
+    if n_in == 0:
+        sys.exit(f"merge.py: no MOS device in {argv[1]}")
+    with open(argv[2], "w") as f:
+        f.write(merged)
+    print(f"merge.py: {n_in} extracted devices -> {n_out} in {argv[2]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,101 @@
+"""Known-answer tests of layout/merge.py (ota1's extraction with its parallel fingers merged)."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
+import merge as mg  # noqa: E402
+
+MERGE = os.path.join(os.path.dirname(__file__), "..", "layout", "merge.py")
+
+HEAD = ".subckt top A B G VSS\n"
+TAIL = "Cw0 A VSS 1e-15\n.ends top\n"
+
+
+def devices(text):
+    return [l.split() for l in text.splitlines() if l.startswith("X")]
+
+
+def params(tok):
+    return dict(t.split("=", 1) for t in tok[6:])
+
+
+def test_parallel_fingers_in_both_orientations_merge_with_their_junctions():
+    # two fingers share A as drain, one written with A as source; unequal junctions catch a swap
+    net = HEAD + (
+        "X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.1 ps=1 w=1 l=0.5\n"
+        "X2 B G A VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.3 ps=2 w=1 l=0.5\n"
+        "X3 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.6 pd=4 as=0.4 ps=3 w=1 l=0.5\n") + TAIL
+    out, (n_in, n_out) = mg.merge(net)
+    assert (n_in, n_out) == (3, 1)
+    (tok,) = devices(out)
+    assert tok[1:5] == ["A", "G", "B", "VSS"]
+    p = params(tok)
+    assert p["mult"] == "3" and p["m"] == "3"
+    assert float(p["ad"]) == pytest.approx(0.4)  # (0.3 + 0.3 + 0.6) / 3: drain A's areas
+    assert float(p["as"]) == pytest.approx(0.2)  # (0.1 + 0.1 + 0.4) / 3
+    assert float(p["pd"]) == pytest.approx(8 / 3)
+    assert float(p["ps"]) == pytest.approx(5 / 3)
+    assert "Cw0 A VSS 1e-15" in out
+
+
+def test_unlike_devices_stay_apart_and_single_ones_unmultiplied():
+    net = HEAD + (
+        "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"
+        "X2 A G B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5\n"      # other W
+        "X3 A B B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"      # other gate
+        "X4 A G B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5\n"  # other model
+        "X5 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"        # other L
+        "X6 MIM1 A sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n") + TAIL
+    out, (n_in, n_out) = mg.merge(net)
+    assert (n_in, n_out) == (5, 5)
+    assert not any("mult" in t for d in devices(out) for t in d)
+    assert "X6 MIM1 A sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in out
+
+
+def test_continuation_lines_are_joined():
+    net = HEAD + "X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=0.1\n+ w=1 l=0.5\nX2 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n" + TAIL
+    out, counts = mg.merge(net)
+    assert counts == (2, 1)
+
+
+@pytest.mark.parametrize("bad", [
+    "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1\n",             # no L
+    "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=x\n",         # garbled value
+    "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1 junk\n",    # garbled token
+    "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2\n",     # already multiplied
+])
+def test_garbled_device_lines_are_refused(bad):
+    with pytest.raises(mg.MergeError):
+        mg.merge(HEAD + bad + TAIL)
+
+
+def test_command_exits_non_zero_on_missing_or_empty_input(tmp_path):
+    out = tmp_path / "out.spice"
+    r = subprocess.run([sys.executable, MERGE, str(tmp_path / "none.spice"), str(out)], capture_output=True)
+    assert r.returncode != 0 and not out.exists()
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    r = subprocess.run([sys.executable, MERGE, str(empty), str(out)], capture_output=True)
+    assert r.returncode != 0 and not out.exists()
+    nodev = tmp_path / "nodev.spice"
+    nodev.write_text(HEAD + TAIL)
+    r = subprocess.run([sys.executable, MERGE, str(nodev), str(out)], capture_output=True)
+    assert r.returncode != 0 and not out.exists()
+
+
+def test_ports_must_follow_the_schematic(tmp_path):
+    ext = tmp_path / "ext.spice"
+    ext.write_text(HEAD + "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n" + TAIL)
+    good = tmp_path / "good.spice"
+    good.write_text(".subckt top A B\n+ G VSS\n.ends\n")
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(".subckt top B A G VSS\n.ends\n")
+    out = tmp_path / "out.spice"
+    r = subprocess.run([sys.executable, MERGE, str(ext), str(out), str(good)], capture_output=True)
+    assert r.returncode == 0 and out.exists()
+    out.unlink()
+    r = subprocess.run([sys.executable, MERGE, str(ext), str(out), str(swapped)], capture_output=True)
+    assert r.returncode != 0 and not out.exists()
