@@ -60,13 +60,17 @@ for {set i 0} {$i < $m6_units / 8} {incr i} { lappend h1 $u6A $u6B; lappend h2 $
 for {set i 0} {$i < $rep / 8} {incr i} { lappend h1 $uR1 $uR2; lappend h2 $uR2 $uR1 }
 set ldrow1 [concat $h1 [list $uL1 $uL2] [lreverse $h1]]
 set ldrow2 [concat $h2 [lreverse $h2]]
-# second-stage PMOS sources (A: M7A, B: M7B) and the CMFB reference diode (R: MRP3), two rows alike
+# second-stage PMOS sources (A: M7A, B: M7B) and the CMFB reference diode (R: MRP3) over four rows, the
+# diode at each row's centre; rows 1 and 3 start with A, rows 2 and 4 with B, so A and B share one centroid
 set u7A {OUTP CMC CMC}; set u7B {OUTN CMC CMC}; set u7R {VPR VPR VPR}
-set h {}
-for {set i 0} {$i < $m7_units / 8} {incr i} { lappend h $u7A $u7B }
-for {set i 0} {$i < $rep / 4} {incr i} { lappend h $u7R }
-set srrow1 [concat $h [lreverse $h]]
-set srrow2 $srrow1
+set ha {}; set hb {}
+for {set i 0} {$i < $m7_units / 8} {incr i} {
+    lappend ha [expr {$i % 2 ? $u7B : $u7A}]; lappend hb [expr {$i % 2 ? $u7A : $u7B}]
+}
+set hr [lrepeat [expr {$rep / 8}] $u7R]
+set srrow1 [concat $ha $hr $hr [lreverse $hb]]
+set srrow2 [concat $hb $hr $hr [lreverse $ha]]
+if {$m7_units % 8 || $rep % 8} { error "M7 rows need m7_units and rep in multiples of 8" }
 # capacitors {name top bottom W L}: the top plate is the first net
 set caps [list [list CCA ZA OUTP $cc $cc] [list CCB ZB OUTN $cc $cc] [list CSP CMC OUTP $cs $cs] \
                [list CSN CMC OUTN $cs $cs] [list CRP RTP RBP $cr $cr] [list CRN RTN RBN $cr $cr]]
@@ -236,7 +240,7 @@ set spinep   0.9     ;# met4 spine pitch (0.4 wide + 0.3 space, with room)
 set devgap   0.5     ;# between neighbouring devices of a row
 # the high-impedance and signal nets take the spines nearest the rows and the first tracks of a channel,
 # X1 and X2 apart by a supply (SUP: the row's own) against their coupling
-set netorder {X1 SUP X2 TAIL INP INN OUTP OUTN CMC VPR ZA ZB}
+set netorder {X1 SUP X2 TAIL INP INN OUTP CMC OUTN VPR ZA ZB}
 
 # generator geometry: diffusion centre below the origin, gate m1 bar above the diffusion top (bottom, top)
 proc geo {model} {
@@ -434,6 +438,8 @@ foreach k {0 1 2 3 4 5 6} {
     lappend swn [list d MS${k}A $N 0.5 0.15 1 VN T$k G$k] [list d MS${k}B $N 0.5 0.15 1 G$k T${k}B VSS] \
                 [list d IT${k}N $N 0.5 0.15 1 T${k}B T$k VSS]
 }
+# bottom to top: the DAC's switches and inverters next to the array, the cascodes and nulling devices,
+# loads and second stage, input pair, bias stacks, second-stage sources, capacitors, CMFB gates
 set rowdefs [list \
   n [lrange $swn 0 11] \
   n [concat [lrange $swn 12 end] [list \
@@ -441,39 +447,67 @@ set rowdefs [list \
       [list d MGP2 $N 0.5 0.15 1 GCP TS VSS] [list d MGN1 $N 0.5 0.15 1 VCASN TS GCN] \
       [list d MGN2 $N 0.5 0.15 1 GCN TSB VSS] [list d IPDN $N 0.5 0.15 1 PDB PD VSS] \
       [list d MPD3 $N 1 0.15 1 VN PD VSS] [list d MPD4 $N 1 0.15 1 VCASN PD VSS]]] \
+  p [list [list d IT0P $P 1 0.15 1 T0B T0 VDD] [list d IT1P $P 1 0.15 1 T1B T1 VDD] \
+      [list d IT2P $P 1 0.15 1 T2B T2 VDD] [list d IT3P $P 1 0.15 1 T3B T3 VDD] \
+      [list d IT4P $P 1 0.15 1 T4B T4 VDD] [list d IT5P $P 1 0.15 1 T5B T5 VDD] \
+      [list d IT6P $P 1 0.15 1 T6B T6 VDD] [list d ITSP $P 1 0.15 1 TSB TS VDD] \
+      [list d IPDP $P 1 0.15 1 PDB PD VDD]] \
   n [list [list d MRC $N $casc_w $casc_l 1 VN VCASN RSR] [list d MCB $N $cb_w $cb_l 1 VCASN VCASN VSS] \
       [list d MCP $N $casc_w $casc_l 1 X1 GCP SK] [list d MCN $N $casc_w $casc_l 1 X2 GCN SK] \
       [list d MZA $N $rz_w $rz_l 1 X1 VDD ZA] [list d MZB $N $rz_w $rz_l 1 X2 VDD ZB]] \
   n [list [list u MLD1 $N $load_w $load_l VSS $ldrow1]] \
   n [list [list u MLD2 $N $load_w $load_l VSS $ldrow2]] \
-  n [list [list d SR1N $NL $cmsw_n 0.15 1 RBP P2 VCMREF] [list d SR2N $NL $cmsw_n 0.15 1 RTP P2 VPR] \
-      [list d SR3N $NL $cmsw_n 0.15 1 RBN P2 VCMREF] [list d SR4N $NL $cmsw_n 0.15 1 RTN P2 VPR] \
-      [list d SR5N $NL $cmsw_n 0.15 1 RBP P1 OUTP] [list d SR6N $NL $cmsw_n 0.15 1 RTP P1 CMC] \
-      [list d SR7N $NL $cmsw_n 0.15 1 RBN P1 OUTN] [list d SR8N $NL $cmsw_n 0.15 1 RTN P1 CMC] \
-      [list d SP1N $NL 1 0.15 1 CMC PRE VPR] [list d SP2N $NL 1 0.15 1 OUTP PRE VCMREF] \
-      [list d SP3N $NL 1 0.15 1 OUTN PRE VCMREF]] \
+  p [list [list u MPR1 $PL $pair_w $pair_l TAIL $pairrow1]] \
+  p [list [list u MPR2 $PL $pair_w $pair_l TAIL $pairrow2]] \
+  p [list [list d MT1 $P $tail_w 2 $tail_units TC VBP VDD] [list d MT2 $P $tail_w 0.5 $tail_units TAIL VBPC TC] \
+      [list d MTR1 $P 2 2 1 TR1 VBP VDD] [list d MTR2 $P 2 0.5 1 VN VBPC TR1] \
+      [list d MCB1 $P 1 2 1 CB1 VBP VDD] [list d MCB2 $P 1 0.5 1 VCASN VBPC CB1] \
+      [list d MPD5 $P 1 0.15 1 VPR PDB VDD] [list d MPD1 $P 0.42 1 1 CMC PDB VDD]] \
+  p [list [list u MSR1 $P $m7_w $m7_l VDD $srrow1]] \
+  p [list [list u MSR2 $P $m7_w $m7_l VDD $srrow2]] \
+  p [list [list u MSR3 $P $m7_w $m7_l VDD $srrow1]] \
+  p [list [list u MSR4 $P $m7_w $m7_l VDD $srrow2]] \
+  c [lrange $caps 0 1] \
+  c [lrange $caps 2 end] \
   p [list [list d SR1P $PL $cmsw_p 0.35 1 RBP P2B VCMREF] [list d SR2P $PL $cmsw_p 0.35 1 RTP P2B VPR] \
       [list d SR3P $PL $cmsw_p 0.35 1 RBN P2B VCMREF] [list d SR4P $PL $cmsw_p 0.35 1 RTN P2B VPR] \
       [list d SR5P $PL $cmsw_p 0.35 1 RBP P1B OUTP] [list d SR6P $PL $cmsw_p 0.35 1 RTP P1B CMC] \
       [list d SR7P $PL $cmsw_p 0.35 1 RBN P1B OUTN] [list d SR8P $PL $cmsw_p 0.35 1 RTN P1B CMC] \
       [list d SP1P $PL 0.42 0.35 1 CMC PREB VPR] [list d SP2P $PL 0.42 0.35 1 OUTP PREB VCMREF] \
       [list d SP3P $PL 0.42 0.35 1 OUTN PREB VCMREF]] \
-  p [list [list d IT0P $P 1 0.15 1 T0B T0 VDD] [list d IT1P $P 1 0.15 1 T1B T1 VDD] \
-      [list d IT2P $P 1 0.15 1 T2B T2 VDD] [list d IT3P $P 1 0.15 1 T3B T3 VDD] \
-      [list d IT4P $P 1 0.15 1 T4B T4 VDD] [list d IT5P $P 1 0.15 1 T5B T5 VDD] \
-      [list d IT6P $P 1 0.15 1 T6B T6 VDD] [list d ITSP $P 1 0.15 1 TSB TS VDD] \
-      [list d IPDP $P 1 0.15 1 PDB PD VDD] [list d MPD5 $P 1 0.15 1 VPR PDB VDD] \
-      [list d MPD1 $P 0.42 1 1 CMC PDB VDD]] \
-  p [list [list d MT1 $P $tail_w 2 $tail_units TC VBP VDD] [list d MT2 $P $tail_w 0.5 $tail_units TAIL VBPC TC] \
-      [list d MTR1 $P 2 2 1 TR1 VBP VDD] [list d MTR2 $P 2 0.5 1 VN VBPC TR1] \
-      [list d MCB1 $P 1 2 1 CB1 VBP VDD] [list d MCB2 $P 1 0.5 1 VCASN VBPC CB1]] \
-  p [list [list u MSR1 $P $m7_w $m7_l VDD $srrow1]] \
-  p [list [list u MSR2 $P $m7_w $m7_l VDD $srrow2]] \
-  p [list [list u MPR1 $PL $pair_w $pair_l TAIL $pairrow1]] \
-  p [list [list u MPR2 $PL $pair_w $pair_l TAIL $pairrow2]] \
+  n [list [list d SR1N $NL $cmsw_n 0.15 1 RBP P2 VCMREF] [list d SR2N $NL $cmsw_n 0.15 1 RTP P2 VPR] \
+      [list d SR3N $NL $cmsw_n 0.15 1 RBN P2 VCMREF] [list d SR4N $NL $cmsw_n 0.15 1 RTN P2 VPR] \
+      [list d SR5N $NL $cmsw_n 0.15 1 RBP P1 OUTP] [list d SR6N $NL $cmsw_n 0.15 1 RTP P1 CMC] \
+      [list d SR7N $NL $cmsw_n 0.15 1 RBN P1 OUTN] [list d SR8N $NL $cmsw_n 0.15 1 RTN P1 CMC] \
+      [list d SP1N $NL 1 0.15 1 CMC PRE VPR] [list d SP2N $NL 1 0.15 1 OUTP PRE VCMREF] \
+      [list d SP3N $NL 1 0.15 1 OUTN PRE VCMREF]] \
 ]
 set y [expr {$yt + 1.5}]
 foreach {kind els} $rowdefs {
+    if {$kind eq "c"} {
+        # capacitors in a strip, their legs down into a channel below them: the leftmost leg on the
+        # highest track, so no leg crosses another leg's track
+        set legs {}
+        set nl [expr {2 * [llength $els]}]
+        set ytrk [expr {$y + 0.5 + ($nl - 1) * $trkpitch}]
+        set yb [expr {$ytrk + 1.0 + 1.7}]
+        set xl 1.0; set ymax $yb
+        foreach c $els {
+            lassign $c name top bot W L
+            set xl [expr {[mim $name $top $bot $W $L $xl [expr {$yb + $L + 0.4}]] + 1.5}]
+            set ymax [expr {max($ymax, $yb + $L + 0.4)}]
+        }
+        set yt $ytrk
+        foreach l [lsort -index 0 -real $legs] {
+            lassign $l lx ly net
+            incr blk
+            R m3 [expr {$lx - 0.2}] [expr {$yt - 0.17}] [expr {$lx + 0.2}] $ly
+            lappend tracks [list $net $yt $lx $lx $blk]
+            set yt [expr {$yt - $trkpitch}]
+        }
+        set y [expr {$ymax + 1.5}]
+        continue
+    }
     incr blk
     set t0 [llength $tracks]
     set y [expr {[row $kind 1.0 $y $els] + 1.2}]
@@ -481,22 +515,6 @@ foreach {kind els} $rowdefs {
 }
 set ytop $y
 
-# ---- capacitors, in a strip below the array; their legs run down into a channel ----
-set xl 1.0
-foreach c $caps {
-    lassign $c name top bot W L
-    set xl [expr {[mim $name $top $bot $W $L $xl -2.0] + 1.5}]
-}
-set yc [tcl::mathfunc::min {*}[lmap l $legs {lindex $l 1}]]
-set yt [expr {$yc - 1.0}]
-foreach l [lsort -index 0 -real $legs] {
-    lassign $l lx ly net
-    incr blk
-    R m3 [expr {$lx - 0.2}] [expr {$yt - 0.17}] [expr {$lx + 0.2}] $ly
-    lappend tracks [list $net $yt $lx $lx $blk]
-    set yt [expr {$yt - $trkpitch}]
-}
-set ybot $yt
 
 # ---- spine bank: a met4 spine for each net that leaves its block, and for each port ----
 set nblk [dict create]
@@ -508,9 +526,30 @@ foreach net [concat [string map {SUP VSS} $netorder] VDD [dict keys $nblk]] {
     if {[llength [lsort -unique $bs]] > 1 || [lsearch -exact $ports $net] >= 0} { lappend spines $net }
 }
 foreach p $ports { if {![dict exists $nblk $p]} { error "port $p is on no device" } }
+# spine columns from the rows outwards: the nets of netorder one column each, the others packed, a net
+# into the first column whose spines all end 1.5 um below its own first track
+foreach t $tracks { lassign $t net yt; lappend sy($net) $yt }
+set fixed [string map {SUP VSS} $netorder]
+set loose {}
+foreach net $spines {
+    if {[lsearch -exact $fixed $net] < 0} { lappend loose [list $net [tcl::mathfunc::min {*}$sy($net)]] }
+}
+set spines [concat [lmap n $fixed {expr {[lsearch -exact $spines $n] >= 0 ? $n : [continue]}}] \
+                   [lmap l [lsort -real -index 1 $loose] {lindex $l 0}]]
 set sx [dict create]
-set x -1.5
-foreach net $spines { dict set sx $net $x; set x [expr {$x - $spinep}] }
+set cols {}
+foreach net $spines {
+    set y1 [tcl::mathfunc::min {*}$sy($net)]; set y2 [tcl::mathfunc::max {*}$sy($net)]
+    set c 0
+    if {[lsearch -exact $fixed $net] < 0} {
+        while {$c < [llength $cols] && ([lindex $cols $c] eq "fixed" || [lindex $cols $c] + 1.5 > $y1)} { incr c }
+    } else {
+        set c [llength $cols]
+    }
+    if {$c == [llength $cols]} { lappend cols {} }
+    lset cols $c [expr {[lsearch -exact $fixed $net] < 0 ? $y2 : "fixed"}]
+    dict set sx $net [expr {-1.5 - $c * $spinep}]
+}
 set labelled {}
 foreach t $tracks {
     lassign $t net yt x1 x2
@@ -518,7 +557,6 @@ foreach t $tracks {
         set xs [dict get $sx $net]
         R m3 [expr {$xs - 0.25}] [expr {$yt - 0.17}] [expr {$x2 + 0.25}] [expr {$yt + 0.17}]
         v3 $xs $yt
-        lappend sy($net) $yt
     } else {
         R m3 [expr {$x1 - 0.25}] [expr {$yt - 0.17}] [expr {$x2 + 0.25}] [expr {$yt + 0.17}]
         if {[lsearch -exact $labelled $net] < 0} {
