@@ -236,7 +236,7 @@ proc trim_array {x0 y0} {
 # (via2). A net that leaves its row (or is a port) has a met4 spine in the bank left of the rows, reached by a
 # via3 at the left end of each of its tracks. Nothing else crosses a row.
 set trkpitch 0.7     ;# met3 track pitch in a channel (0.34 wide + 0.3 space, rounded up)
-set spinep   0.9     ;# met4 spine pitch (0.4 wide + 0.3 space, with room)
+set spinep   0.7     ;# met4 spine pitch (0.3 wide, its 0.4 via pads 0.35 from the next spine)
 set devgap   0.5     ;# between neighbouring devices of a row
 # the high-impedance and signal nets take the spines nearest the rows and the first tracks of a channel,
 # X1 and X2 apart by a supply (SUP: the row's own) against their coupling
@@ -569,8 +569,8 @@ foreach t $tracks {
 foreach net $spines {
     set xs [dict get $sx $net]
     set y1 [tcl::mathfunc::min {*}$sy($net)]; set y2 [tcl::mathfunc::max {*}$sy($net)]
-    R m4 [expr {$xs - 0.2}] [expr {$y1 - 0.3}] [expr {$xs + 0.2}] [expr {$y2 + 0.3}]
-    box values [um [sn [expr {$xs - 0.2}]]] [um [sn [expr {$y2 - 0.1}]]] [um [sn [expr {$xs + 0.2}]]] [um [sn [expr {$y2 + 0.3}]]]
+    R m4 [expr {$xs - 0.15}] [expr {$y1 - 0.5}] [expr {$xs + 0.15}] [expr {$y2 + 0.5}]
+    box values [um [sn [expr {$xs - 0.1}]]] [um [sn [expr {$y2 - 0.1}]]] [um [sn [expr {$xs + 0.1}]]] [um [sn [expr {$y2 + 0.1}]]]
     label $net c metal4
     set pi [lsearch -exact $ports $net]
     if {$pi >= 0} { port make; port index [expr {$pi + 1}] }
