@@ -47,10 +47,12 @@ def ota(name, P):
     for i, t in enumerate(P['header']):
         s.text(t, -400, -400 + 30 * i)
     u = P['tail_units']
-    W3, L3 = P['load']
-    k6 = P['m6_units']
-    i3 = 1.25 * u / 2          # current of one load device (half of one side)
-    i2 = k6 * i3               # second-stage current per side
+    W3, L3, nd, nc = P['load']
+    W6, L6 = P['m6']
+    k6, kc, k7 = P['m6_units'], P['m6c_units'], P['m7_units']
+    rr6, rrc, rr7 = P['rep']
+    i3 = 1.25 * u              # current of the loads of one side (the diode and the cross half together)
+    i2 = 2.5 * k7              # second-stage current per side, set by the PMOS unit stacks
     # ---------------- first stage ----------------
     s.pfet('MT1', 2, 2, 1, 'TC', 'VBP', 'VDD', 'VDD',
            f'tail: {u} unit stacks (W=2 L=2) of the VBP/VBPC convention, one instance, mult={u} (the kit bins on total W: mult keeps the unit bin) = {2.5*u:g} uA', mult=u)
@@ -58,32 +60,36 @@ def ota(name, P):
            'tail cascode, unit W=2 L=0.5, mult as MT1: stack saturated to VDD-0.35 V', mult=u)
     W1, L1, nf1 = P['pair']
     s.pfet('M1', W1, L1, nf1, 'X1', 'INP', 'TAIL', 'VDD',
-           f'input pair: W*L={W1*L1:g} um2 (offset, 1/f); L={L1:g}: ro of the lvt pair sets the 1st-stage gain (gds 5.4 uS at L=0.6, 1.4 uS at L=1.5); W/L={W1/L1:.0f} puts {1.25*u:g} uA in weak inversion (gm/Id~20); well at VDD: body effect lifts the source to ~0.96 V (0.81 ff 85 C, 1.14 ss -40 C) above the X nodes at ~0.6 V', model='pfet_01v8_lvt')
+           f'input pair: W*L={W1*L1:g} um2 (offset, 1/f: {P["pairwhy"]}); L={L1:g}: ro of the lvt pair sets the 1st-stage gain (gds 5.4 uS at L=0.6, 1.4 uS at L=1.5); W/L={W1/L1:.0f} puts {1.25*u:g} uA in weak inversion (gm/Id~20), gm1 sets the trim LSB; well at VDD', model='pfet_01v8_lvt')
     s.pfet('M2', W1, L1, nf1, 'X2', 'INN', 'TAIL', 'VDD', 'input pair, other half (common-centroid in layout)', model='pfet_01v8_lvt')
-    why3 = (f'split active load, {i3:g} uA each: gate at the own node = CM diode (defines X CM), gate at the other node cancels it for DM (high DM gain); '
-            f'W/L={W3/L3:g} at L={L3:g}: moderate inversion puts X CM at Vgs ~0.63 V (0.58 ff 85 C, 0.69 ss -40 C), leaving the pair >= 0.23 V Vsd; also the mirror unit of M6')
-    s.nfet('M3A', W3, L3, 1, 'X1', 'X1', 'VSS', 'VSS', why3)
-    s.nfet('M3B', W3, L3, 1, 'X1', 'X2', 'VSS', 'VSS', 'split load, cross half (DM cancels the diode half)')
-    s.nfet('M4A', W3, L3, 1, 'X2', 'X2', 'VSS', 'VSS', 'split load, mirror of M3A')
-    s.nfet('M4B', W3, L3, 1, 'X2', 'X1', 'VSS', 'VSS', 'split load, mirror of M3B')
+    why3 = (f'load unit W={W3} L={L3} low-Vt NMOS: {P["loadwhy"]}; diode half mult={nd} (gate at the own node: sets X CM), '
+            f'cross half mult={nc} (gate at the other node): cross/diode = {nc}/{nd} = {nc/nd:.2f} < 1, so the DM load conductance is (1 - {nc/nd:.2f}) of the diode half and no mismatch can flip the sign of the gain; {i3:g} uA a side')
+    s.nfet('M3A', W3, L3, 1, 'X1', 'X1', 'VSS', 'VSS', why3, model='nfet_01v8_lvt', mult=nd)
+    s.nfet('M3B', W3, L3, 1, 'X1', 'X2', 'VSS', 'VSS', f'load, cross half on X1 (mult={nc} of the unit)', model='nfet_01v8_lvt', mult=nc)
+    s.nfet('M4A', W3, L3, 1, 'X2', 'X2', 'VSS', 'VSS', 'load, diode half on X2, as M3A', model='nfet_01v8_lvt', mult=nd)
+    s.nfet('M4B', W3, L3, 1, 'X2', 'X1', 'VSS', 'VSS', 'load, cross half on X2, as M3B', model='nfet_01v8_lvt', mult=nc)
     s.capa('CW1', '5f', 'X1', 'VSS'); s.capa('CW2', '5f', 'X2', 'VSS'); s.capa('CW3', '5f', 'TAIL', 'VSS')
     s.newcol()
     # ---------------- second stage ----------------
-    s.nfet('M6A', W3, L3, 1, 'OUTP', 'X1', 'VSS', 'VSS',
-           f'2nd stage common source: mult={k6} of the load unit (same W, L, bin), gate on the X node the loads bias: a {k6}:1 mirror of one load device = {i2:g} uA over process and temperature; gm6 ~{i2*21/1000:.2f} mS puts the 2nd pole above 2x GBW', mult=k6)
-    s.nfet('M6B', W3, L3, 1, 'OUTN', 'X2', 'VSS', 'VSS', '2nd stage, other side', mult=k6)
-    W7, L7 = P['m7']
-    k7 = int(round(i2 / 2.5))
-    s.pfet('M7A', W7, L7, 1, 'OUTP', 'CMC', 'VDD', 'VDD',
-           f'2nd stage PMOS source: mult={k7} of the W={W7} L={L7} unit at 2.5 uA each; long L for ro (gain), Vsd >= 0.45 V at outputs up to 1.21 V and VDD 1.7 V; gate = CMFB control CMC', mult=k7)
-    s.pfet('M7B', W7, L7, 1, 'OUTN', 'CMC', 'VDD', 'VDD', 'PMOS source, other side', mult=k7)
-    r = P['rep']
-    s.nfet('M6R1', W3, L3, 1, 'VPR', 'X1', 'VSS', 'VSS',
-           f'CMFB reference replica: {r} M6 unit(s) on X1 (the current of M6 units, whatever the X CM and the trim sinks make it): {P["repwhy"]}', mult=r)
-    s.nfet('M6R2', W3, L3, 1, 'VPR', 'X2', 'VSS', 'VSS', 'replica on X2: X1 and X2 together sense X CM only', mult=r)
-    s.pfet('MRP3', W7, L7, 1, 'VPR', 'VPR', 'VDD', 'VDD',
-           f'CMFB reference diode: {2*r} M7 units carry {2*r} M6 units, so CMC = VPR makes M7 (x{k7}) carry exactly M6 (x{k6}): output CM = VCMREF + (CMC - VPR)', mult=2*r)
-    s.pfet('MPD5', 1, 0.15, 1, 'VPR', 'PDB', 'VDD', 'VDD', 'PD: CMFB reference line to VDD')
+    s.pfet('M7A', 2, 2, 1, 'S7A', 'VBP', 'VDD', 'VDD',
+           f'2nd stage source: {k7} unit stacks (W=2 L=2 on VBP, cascode W=2 L=0.5 on VBPC), mult={k7} = {i2:g} uA a side, copied from the bias, so the 2nd stage current is defined over process, temperature and trim code; {P["m7why"]}', mult=k7)
+    s.pfet('M7CA', 2, 0.5, 1, 'OUTP', 'VBPC', 'S7A', 'VDD', 'its cascode, unit W=2 L=0.5: high output resistance, Vsd of the stack >= 0.35 V up to an output of 1.35 V at VDD 1.7 V', mult=k7)
+    s.pfet('M7B', 2, 2, 1, 'S7B', 'VBP', 'VDD', 'VDD', '2nd stage source, other side', mult=k7)
+    s.pfet('M7CB', 2, 0.5, 1, 'OUTN', 'VBPC', 'S7B', 'VDD', 'its cascode, other side', mult=k7)
+    s.nfet('M6A', W6, L6, 1, 'OUTP', 'X1', 'VSS', 'VSS',
+           f'2nd stage common source, its own unit W={W6} L={L6} (low-Vt as the loads), mult={k6}: {P["m6why"]}', model='nfet_01v8_lvt', mult=k6)
+    s.nfet('M6B', W6, L6, 1, 'OUTN', 'X2', 'VSS', 'VSS', '2nd stage common source, other side', model='nfet_01v8_lvt', mult=k6)
+    s.nfet('M6CA', W6, L6, 1, 'OUTP', 'CMC', 'VSS', 'VSS',
+           f'CMFB device, the M6 unit, mult={kc}, gate = CMFB control CMC: carries what M6 leaves of the stacks current ({P["m6cwhy"]}); output CM up -> CMC up -> more current -> output CM down', model='nfet_01v8_lvt', mult=kc)
+    s.nfet('M6CB', W6, L6, 1, 'OUTN', 'CMC', 'VSS', 'VSS', 'CMFB device, other side', model='nfet_01v8_lvt', mult=kc)
+    s.pfet('MRP1', 2, 2, 1, 'SRP', 'VBP', 'VDD', 'VDD',
+           f'CMFB reference replica, 1/{2*k7//rr7} of the 2nd stage: {rr7} unit stacks = {2.5*rr7:g} uA; {P["repwhy"]}', mult=rr7)
+    s.pfet('MRP2', 2, 0.5, 1, 'VPR', 'VBPC', 'SRP', 'VDD', 'replica stack cascode', mult=rr7)
+    s.nfet('M6R1', W6, L6, 1, 'VPR', 'X1', 'VSS', 'VSS', f'replica of M6A: {rr6} M6 unit(s) on X1 (drain at VPR, near the output CM of the offset benches)', model='nfet_01v8_lvt', mult=rr6)
+    s.nfet('M6R2', W6, L6, 1, 'VPR', 'X2', 'VSS', 'VSS', 'replica of M6B on X2: X1 and X2 together sense X CM only', model='nfet_01v8_lvt', mult=rr6)
+    s.nfet('M6RC', W6, L6, 1, 'VPR', 'VPR', 'VSS', 'VSS',
+           f'replica of M6CA+M6CB as a diode, {rrc} units: VPR = the gate voltage at which the CMFB devices balance the stacks, so CMC = VPR gives output CM = VCMREF', model='nfet_01v8_lvt', mult=rrc)
+    s.nfet('MPD5', 1, 0.15, 1, 'VPR', 'PD', 'VSS', 'VSS', 'PD: CMFB reference line to VSS')
     s.capa('CW12', '5f', 'VPR', 'VSS')
     Wz, Lz = P['rz']
     Cw, Cl = P['cc']
@@ -119,8 +125,7 @@ def ota(name, P):
     s.tg('SP1', 'CMC', 'VPR', 'PRE', 'PREB', 'PRE: CMFB control side to its reference VPR')
     s.tg('SP2', 'OUTP', 'VCMREF', 'PRE', 'PREB', 'PRE: CMFB sense side to VCMREF')
     s.tg('SP3', 'OUTN', 'VCMREF', 'PRE', 'PREB', 'PRE: CMFB sense side to VCMREF')
-    s.inv('IPD', 'PD', 'PDB', 'own inverter: PD -> PDB (minimum size, static)')
-    s.pfet('MPD1', 0.42, 1, 1, 'CMC', 'PDB', 'VDD', 'VDD', 'PD: CMC (PMOS source gates) to VDD, 2nd stage off; L=1: its off-leakage at ff 85 C would drain the floating CMC (L=0.15 moved the CM 16 mV)')
+    s.nfet('MPD1', 0.42, 1, 1, 'CMC', 'PD', 'VSS', 'VSS', 'PD: CMC (CMFB device gates) to VSS; L=1: its off-leakage at ff 85 C would drain the floating CMC (L=0.15 moved the CM 16 mV)')
     if P['trim']:
         s.nfet('MPD3', 1, 0.15, 1, 'VN', 'PD', 'VSS', 'VSS', 'PD: trim sink gate line to VSS')
         s.nfet('MPD4', 1, 0.15, 1, 'VCASN', 'PD', 'VSS', 'VSS', 'PD: trim cascode gate line to VSS')
@@ -158,20 +163,35 @@ def ota(name, P):
     return s.sch
 
 
-# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x60 + CMFB replica 40 + trim reference 2.5 + cascode bias 1.25
-# = 174 uA (plan 150: the replica grew for the CM accuracy of the offset benches, docs/design-notes.md);
-# ota2 tail 10 + 2x20 + replica 5 = 55 uA (budget 60).
-OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16), load=(4, 1), m6_units=24, m7=(2, 2),
-            rep=8, cmsw=(0.42, 0.42),
-            repwhy='8 units a side (40 uA in all): the output CM error is the replica mismatch 1:1; 1 unit gave sigma 4.7 mV and 5 of 20 seeds over the 10 mV alive limit of the offset benches, 8 units give sigma 2.0 mV',
+# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x55 + CMFB replica 27.5 + trim reference 2.5 + cascode bias 1.25
+# = 151 uA (plan 150); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
+OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16),
+            pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
+            load=(2, 4, 5, 4),
+            loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
+            m6=(4, 1), m6_units=12, m6c_units=12, m7_units=22,
+            m6why='about 32 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~0.65 mS; 48 um2 of gate on X instead of 96 um2 of load units x24, and no copy of the load unit',
+            m6cwhy='about 23 uA at tt, the range for M6 over process and the trim sinks (-21 % at +/-127) and mismatch',
+            m7why='stacks of the bias convention, no copy of the load unit on X',
+            rep=(3, 6, 11),
+            repwhy='a quarter of the 2nd stage (M6 3+3, CMFB devices 6, stacks 11): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
+            cmsw=(0.42, 0.42),
             cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF',
             rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
             finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
-            header=['ota1: two-stage Miller OTA, PMOS lvt pair, split NMOS loads, common-source 2nd stage mirrored from the loads,',
-                    'SC output CMFB on the PMOS sources referenced to a replica (VPR), trim DAC at the load nodes'])
-OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4), load=(4, 1), m6_units=8, m7=(2, 2),
-            rep=1, cmsw=(1, 0.42),
-            repwhy='one unit a side: ota2 has no offset bench, and its CM error (a few mV) only shifts the comparator input CM',
+            header=['ota1: two-stage Miller OTA, PMOS lvt pair, split low-Vt NMOS loads (cross/diode 4/5), common-source 2nd stage on PMOS unit stacks,',
+                    'SC output CMFB on NMOS devices beside the 2nd stage, referenced to a quarter-scale replica (VPR), trim DAC at the load nodes'])
+OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4),
+            pairwhy='ota2 noise is shaped by the first integrator',
+            load=(2, 4, 5, 4),
+            loadwhy='the load unit of ota1 (one device to characterise)',
+            m6=(4, 1), m6_units=4, m6c_units=4, m7_units=8,
+            m6why='about 11 uA at tt, a third of ota1 for a third of its load',
+            m6cwhy='about 9 uA at tt: range for M6 over process and mismatch',
+            m7why='stacks of the bias convention',
+            rep=(1, 2, 4),
+            repwhy='a quarter of the 2nd stage: ota2 has no offset bench, and its CM error only shifts the comparator input CM',
+            cmsw=(1, 0.42),
             cmswwhy='n and p of equal channel area (0.15 and 0.147 um2), with equal charge where the nodes sit near mid-rail',
             rz=(2, 0.5), cc=(16, 16), cmfb=((7, 7), (4, 4)),
             header=['ota2: ota1 topology scaled to its load, no trim'])
