@@ -49,6 +49,7 @@ def ota(name, P):
     u = P['tail_units']
     W3, L3, nd, nc = P['load']
     W6, L6 = P['m6']
+    Wc, Lc = P['m6c']
     k6, kc, k7 = P['m6_units'], P['m6c_units'], P['m7_units']
     rr6, rrc, rr7 = P['rep']
     i3 = 1.25 * u              # current of the loads of one side (the diode and the cross half together)
@@ -79,15 +80,15 @@ def ota(name, P):
     s.nfet('M6A', W6, L6, 1, 'OUTP', 'X1', 'VSS', 'VSS',
            f'2nd stage common source, its own unit W={W6} L={L6} (low-Vt as the loads), mult={k6}: {P["m6why"]}', model='nfet_01v8_lvt', mult=k6)
     s.nfet('M6B', W6, L6, 1, 'OUTN', 'X2', 'VSS', 'VSS', '2nd stage common source, other side', model='nfet_01v8_lvt', mult=k6)
-    s.nfet('M6CA', W6, L6, 1, 'OUTP', 'CMC', 'VSS', 'VSS',
-           f'CMFB device, the M6 unit, mult={kc}, gate = CMFB control CMC: carries what M6 leaves of the stacks current ({P["m6cwhy"]}); output CM up -> CMC up -> more current -> output CM down', model='nfet_01v8_lvt', mult=kc)
-    s.nfet('M6CB', W6, L6, 1, 'OUTN', 'CMC', 'VSS', 'VSS', 'CMFB device, other side', model='nfet_01v8_lvt', mult=kc)
+    s.nfet('M6CA', Wc, Lc, 1, 'OUTP', 'CMC', 'VSS', 'VSS',
+           f'CMFB device, unit W={Wc} L={Lc} (low-Vt), mult={kc}, gate = CMFB control CMC: carries what M6 leaves of the stacks current ({P["m6cwhy"]}); output CM up -> CMC up -> more current -> output CM down', model='nfet_01v8_lvt', mult=kc)
+    s.nfet('M6CB', Wc, Lc, 1, 'OUTN', 'CMC', 'VSS', 'VSS', 'CMFB device, other side', model='nfet_01v8_lvt', mult=kc)
     s.pfet('MRP1', 2, 2, 1, 'SRP', 'VBP', 'VDD', 'VDD',
            f'CMFB reference replica, 1/{2*k7//rr7} of the 2nd stage: {rr7} unit stacks = {2.5*rr7:g} uA; {P["repwhy"]}', mult=rr7)
     s.pfet('MRP2', 2, 0.5, 1, 'VPR', 'VBPC', 'SRP', 'VDD', 'replica stack cascode', mult=rr7)
     s.nfet('M6R1', W6, L6, 1, 'VPR', 'X1', 'VSS', 'VSS', f'replica of M6A: {rr6} M6 unit(s) on X1 (drain at VPR, near the output CM of the offset benches)', model='nfet_01v8_lvt', mult=rr6)
     s.nfet('M6R2', W6, L6, 1, 'VPR', 'X2', 'VSS', 'VSS', 'replica of M6B on X2: X1 and X2 together sense X CM only', model='nfet_01v8_lvt', mult=rr6)
-    s.nfet('M6RC', W6, L6, 1, 'VPR', 'VPR', 'VSS', 'VSS',
+    s.nfet('M6RC', Wc, Lc, 1, 'VPR', 'VPR', 'VSS', 'VSS',
            f'replica of M6CA+M6CB as a diode, {rrc} units: VPR = the gate voltage at which the CMFB devices balance the stacks, so CMC = VPR gives output CM = VCMREF', model='nfet_01v8_lvt', mult=rrc)
     s.nfet('MPD5', 1, 0.15, 1, 'VPR', 'PD', 'VSS', 'VSS', 'PD: CMFB reference line to VSS')
     s.capa('CW12', '5f', 'VPR', 'VSS')
@@ -163,18 +164,18 @@ def ota(name, P):
     return s.sch
 
 
-# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x55 + CMFB replica 27.5 + trim reference 2.5 + cascode bias 1.25
-# = 151 uA (plan 150); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
+# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x70 + CMFB replica 35 + trim reference 2.5 + cascode bias 1.25
+# = 189 uA (plan 150: the 2nd pole needs gm6 from its own current now that M6 is no copy of the loads); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
 OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16),
             pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
             load=(2, 4, 5, 4),
             loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
-            m6=(4, 1), m6_units=12, m6c_units=12, m7_units=22,
-            m6why='about 32 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~0.65 mS; 48 um2 of gate on X instead of 96 um2 of load units x24, and no copy of the load unit',
-            m6cwhy='about 23 uA at tt, the range for M6 over process and the trim sinks (-21 % at +/-127) and mismatch',
+            m6=(4, 1), m6_units=16, m6c=(2, 2), m6c_units=12, m7_units=28,
+            m6why='about 44 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~0.8 mS for the 2nd pole; 64 um2 of gate on X, no copy of the load unit',
+            m6cwhy='about 26 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; L=2 so its gds (2nd-stage gain) is a quarter of M6s',
             m7why='stacks of the bias convention, no copy of the load unit on X',
-            rep=(3, 6, 11),
-            repwhy='a quarter of the 2nd stage (M6 3+3, CMFB devices 6, stacks 11): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
+            rep=(4, 6, 14),
+            repwhy='a quarter of the 2nd stage (M6 4+4, CMFB devices 6, stacks 14): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
             cmsw=(0.42, 0.42),
             cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF',
             rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
@@ -185,7 +186,7 @@ OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4),
             pairwhy='ota2 noise is shaped by the first integrator',
             load=(2, 4, 5, 4),
             loadwhy='the load unit of ota1 (one device to characterise)',
-            m6=(4, 1), m6_units=4, m6c_units=4, m7_units=8,
+            m6=(4, 1), m6_units=4, m6c=(2, 2), m6c_units=4, m7_units=8,
             m6why='about 11 uA at tt, a third of ota1 for a third of its load',
             m6cwhy='about 9 uA at tt: range for M6 over process and mismatch',
             m7why='stacks of the bias convention',
