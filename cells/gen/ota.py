@@ -77,20 +77,31 @@ def ota(name, P):
     s.pfet('M7CA', 2, 0.5, 1, 'OUTP', 'VBPC', 'S7A', 'VDD', 'its cascode, unit W=2 L=0.5: high output resistance, Vsd of the stack >= 0.35 V up to an output of 1.35 V at VDD 1.7 V', mult=k7)
     s.pfet('M7B', 2, 2, 1, 'S7B', 'VBP', 'VDD', 'VDD', '2nd stage source, other side', mult=k7)
     s.pfet('M7CB', 2, 0.5, 1, 'OUTN', 'VBPC', 'S7B', 'VDD', 'its cascode, other side', mult=k7)
-    s.nfet('M6A', W6, L6, 1, 'OUTP', 'X1', 'VSS', 'VSS',
+    Wq, Lq, kq = P['casc2']
+    s.nfet('MQA', Wq, Lq, 1, 'OUTP', 'VCN', 'YA', 'VSS',
+           f'2nd stage cascode, unit W={Wq} L={Lq} low-Vt, mult={kq}: holds the drains of M6 and of the CMFB devices at YA ~0.2 V whatever the output, so they and their replica (drains at YR, the same level) see one Vds: the output CM error from channel-length modulation was 35 mV per V of output CM without it; and ro of the 2nd stage x gm*ro (gain)', model='nfet_01v8_lvt', mult=kq)
+    s.nfet('MQB', Wq, Lq, 1, 'OUTN', 'VCN', 'YB', 'VSS', '2nd stage cascode, other side', model='nfet_01v8_lvt', mult=kq)
+    s.nfet('M6A', W6, L6, 1, 'YA', 'X1', 'VSS', 'VSS',
            f'2nd stage common source, its own unit W={W6} L={L6} (low-Vt as the loads), mult={k6}: {P["m6why"]}', model='nfet_01v8_lvt', mult=k6)
-    s.nfet('M6B', W6, L6, 1, 'OUTN', 'X2', 'VSS', 'VSS', '2nd stage common source, other side', model='nfet_01v8_lvt', mult=k6)
-    s.nfet('M6CA', Wc, Lc, 1, 'OUTP', 'CMC', 'VSS', 'VSS',
+    s.nfet('M6B', W6, L6, 1, 'YB', 'X2', 'VSS', 'VSS', '2nd stage common source, other side', model='nfet_01v8_lvt', mult=k6)
+    s.nfet('M6CA', Wc, Lc, 1, 'YA', 'CMC', 'VSS', 'VSS',
            f'CMFB device, unit W={Wc} L={Lc} (low-Vt), mult={kc}, gate = CMFB control CMC: carries what M6 leaves of the stacks current ({P["m6cwhy"]}); output CM up -> CMC up -> more current -> output CM down', model='nfet_01v8_lvt', mult=kc)
-    s.nfet('M6CB', Wc, Lc, 1, 'OUTN', 'CMC', 'VSS', 'VSS', 'CMFB device, other side', model='nfet_01v8_lvt', mult=kc)
+    s.nfet('M6CB', Wc, Lc, 1, 'YB', 'CMC', 'VSS', 'VSS', 'CMFB device, other side', model='nfet_01v8_lvt', mult=kc)
     s.pfet('MRP1', 2, 2, 1, 'SRP', 'VBP', 'VDD', 'VDD',
            f'CMFB reference replica, 1/{2*k7//rr7} of the 2nd stage: {rr7} unit stacks = {2.5*rr7:g} uA; {P["repwhy"]}', mult=rr7)
     s.pfet('MRP2', 2, 0.5, 1, 'VPR', 'VBPC', 'SRP', 'VDD', 'replica stack cascode', mult=rr7)
-    s.nfet('M6R1', W6, L6, 1, 'VPR', 'X1', 'VSS', 'VSS', f'replica of M6A: {rr6} M6 unit(s) on X1 (drain at VPR, near the output CM of the offset benches)', model='nfet_01v8_lvt', mult=rr6)
-    s.nfet('M6R2', W6, L6, 1, 'VPR', 'X2', 'VSS', 'VSS', 'replica of M6B on X2: X1 and X2 together sense X CM only', model='nfet_01v8_lvt', mult=rr6)
-    s.nfet('M6RC', Wc, Lc, 1, 'VPR', 'VPR', 'VSS', 'VSS',
-           f'replica of M6CA+M6CB as a diode, {rrc} units: VPR = the gate voltage at which the CMFB devices balance the stacks, so CMC = VPR gives output CM = VCMREF', model='nfet_01v8_lvt', mult=rrc)
+    s.nfet('MQR', Wq, Lq, 1, 'VPR', 'VCN', 'YR', 'VSS', f'replica cascode: {kq // 2} units, a quarter of MQA+MQB, so YR sits at YA', model='nfet_01v8_lvt', mult=kq // 2)
+    s.nfet('M6R1', W6, L6, 1, 'YR', 'X1', 'VSS', 'VSS', f'replica of M6A: {rr6} M6 unit(s) on X1', model='nfet_01v8_lvt', mult=rr6)
+    s.nfet('M6R2', W6, L6, 1, 'YR', 'X2', 'VSS', 'VSS', 'replica of M6B on X2: X1 and X2 together sense X CM only', model='nfet_01v8_lvt', mult=rr6)
+    s.nfet('M6RC', Wc, Lc, 1, 'YR', 'VPR', 'VSS', 'VSS',
+           f'replica of M6CA+M6CB, {rrc} units, gate at the cascode drain VPR (a cascoded diode): VPR = the gate voltage at which the CMFB devices balance the stacks, so CMC = VPR gives output CM = VCMREF', model='nfet_01v8_lvt', mult=rrc)
     s.nfet('MPD5', 1, 0.15, 1, 'VPR', 'PD', 'VSS', 'VSS', 'PD: CMFB reference line to VSS')
+    Wd, Ld = P['vcn']
+    s.pfet('MCS1', 2, 2, 1, 'SCS', 'VBP', 'VDD', 'VDD', 'cascode bias: one unit stack, 2.5 uA')
+    s.pfet('MCS2', 2, 0.5, 1, 'VCN', 'VBPC', 'SCS', 'VDD', 'its cascode')
+    s.nfet('MCD', Wd, Ld, 1, 'VCN', 'VCN', 'VSS', 'VSS',
+           f'cascode bias diode, low-Vt W={Wd} L={Ld}: at 2.5 uA its Vgs exceeds the cascodes (x{kq} W={Wq} L={Lq}) by ~0.2 V, so YA = YB = YR ~0.17-0.24 V over tt/ss/ff/sf/fs and -40..85 C (M6 saturated, output down to ~0.4 V)', model='nfet_01v8_lvt')
+    s.nfet('MPD6', 1, 0.15, 1, 'VCN', 'PD', 'VSS', 'VSS', 'PD: cascode bias line to VSS')
     s.capa('CW12', '5f', 'VPR', 'VSS')
     Wz, Lz = P['rz']
     Cw, Cl = P['cc']
@@ -170,7 +181,7 @@ OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16),
             pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
             load=(2, 4, 5, 4),
             loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
-            m6=(4, 1), m6_units=16, m6c=(2, 2), m6c_units=12, m7_units=28,
+            m6=(4, 1), m6_units=16, m6c=(2, 2), m6c_units=12, m7_units=28, casc2=(4, 0.5, 12), vcn=(1, 6),
             m6why='about 44 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~0.8 mS for the 2nd pole; 64 um2 of gate on X, no copy of the load unit',
             m6cwhy='about 26 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; L=2 so its gds (2nd-stage gain) is a quarter of M6s',
             m7why='stacks of the bias convention, no copy of the load unit on X',
@@ -186,7 +197,7 @@ OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4),
             pairwhy='ota2 noise is shaped by the first integrator',
             load=(2, 4, 5, 4),
             loadwhy='the load unit of ota1 (one device to characterise)',
-            m6=(4, 1), m6_units=4, m6c=(2, 2), m6c_units=4, m7_units=8,
+            m6=(4, 1), m6_units=4, m6c=(2, 2), m6c_units=4, m7_units=8, casc2=(4, 0.5, 4), vcn=(1, 6),
             m6why='about 11 uA at tt, a third of ota1 for a third of its load',
             m6cwhy='about 9 uA at tt: range for M6 over process and mismatch',
             m7why='stacks of the bias convention',
