@@ -11,13 +11,25 @@ set pair_l  1.5                  ;# pair L
 set pair_nf 16                   ;# fingers a side: two rows of ABBAABBA / BAABBAAB units (two fingers a drain)
 set tail_w  2                    ;# tail unit W (L=2 source, L=0.5 cascode)
 set tail_units 4                 ;# tail units: one finger each
-set load_w  4                    ;# load unit W (M3A/B, M4A/B; M6 and the CMFB replica are copies)
-set load_l  1                    ;# load unit L
-set m6_units 24                  ;# second stage: fingers of the load unit a side
-set rep     8                    ;# CMFB replica: fingers of the load unit a side
-set m7_w    2                    ;# second-stage PMOS source unit W
-set m7_l    2                    ;# its L
-set m7_units 24                  ;# fingers a side; the CMFB reference diode has 2 x rep
+set load_w  2                    ;# load unit W (M3A/B, M4A/B), low Vt
+set load_l  4                    ;# load unit L: long for 1/f noise
+set load_d  5                    ;# diode half, fingers a side
+set load_c  4                    ;# cross half, fingers a side (4/5 of the diode: the gain keeps its sign)
+set m6_w    4                    ;# second-stage common source unit W (its own unit, no copy of the load)
+set m6_l    1                    ;# its L
+set m6_units 16                  ;# fingers a side
+set m6r     4                    ;# CMFB replica of M6: fingers on X1 and on X2 each
+set m6c_w   2                    ;# CMFB device unit W (M6CA/B)
+set m6c_l   2                    ;# its L: gds a quarter of M6's
+set m6c_units 12                 ;# fingers a side
+set m6rc    6                    ;# its replica (M6RC) fingers
+set q_w     4                    ;# second-stage NMOS cascode unit W (MQA/B, MQR)
+set q_l     0.5                  ;# its L
+set q_units 12                   ;# fingers a side; the replica's MQR has half
+set m7_units 28                  ;# second-stage PMOS stacks a side (W=2 L=2 on VBP, W=2 L=0.5 cascode on VBPC)
+set rep7    14                   ;# CMFB replica stacks (MRP1/MRP2)
+set vcn_w   1                    ;# cascode bias diode MCD W, low Vt
+set vcn_l   6                    ;# its L
 set rz_w    2.5                  ;# Miller nulling device W
 set rz_l    0.5                  ;# its L
 set cc      25                   ;# Miller MIM side (W = L)
@@ -50,27 +62,42 @@ set uA {X1 INP INP}; set uB {X2 INN INN}
 set pairrow1 [list $uA $uB $uB $uA $uA $uB $uB $uA]
 set pairrow2 [list $uB $uA $uA $uB $uB $uA $uA $uB]
 if {4 * [llength $pairrow1] != 2 * $pair_nf} { error "pair rows hold [llength $pairrow1] units a row, pair_nf is $pair_nf" }
-# loads, second stage and CMFB replica interdigitated over two rows, mirror-symmetric about each row's centre:
-# M6A (A) and M6B (B) alternate, the replica halves R1 (on X1) and R2 (on X2) inside them, the four loads
-# (M3A with M3B on drain X1, M4B with M4A on drain X2) at the centre of the lower row.
-set u6A {OUTP X1 X1}; set u6B {OUTN X2 X2}; set uR1 {VPR X1 X1}; set uR2 {VPR X2 X2}
-set uL1 {X1 X1 X2}; set uL2 {X2 X1 X2}
-set h1 {}; set h2 {}
-for {set i 0} {$i < $m6_units / 8} {incr i} { lappend h1 $u6A $u6B; lappend h2 $u6B $u6A }
-for {set i 0} {$i < $rep / 8} {incr i} { lappend h1 $uR1 $uR2; lappend h2 $uR2 $uR1 }
-set ldrow1 [concat $h1 [list $uL1 $uL2] [lreverse $h1]]
-set ldrow2 [concat $h2 [lreverse $h2]]
-# second-stage PMOS sources (A: M7A, B: M7B) and the CMFB reference diode (R: MRP3) over four rows, the
-# diode at each row's centre; rows 1 and 3 start with A, rows 2 and 4 with B, so A and B share one centroid
-set u7A {OUTP CMC CMC}; set u7B {OUTN CMC CMC}; set u7R {VPR VPR VPR}
+# loads in one row, common centroid: M3A with M3B on drain X1 (unit c1), M4B with M4A on drain X2 (c2) as
+# c1 c2 c2 c1 ...; the odd diode finger of each side at its end (X1 left, X2 right), beyond it a dummy shorted
+# to that side's drain (D = G = S), so the odd finger sees a finger on both sides too
+if {$load_d != $load_c + 1 || $load_c % 2} { error "load rows need load_d = load_c + 1, load_c even" }
+set ldstrips {X1 X1 VSS}; set ldgates {X1 X1}
+for {set i 0} {$i < $load_c} {incr i} {
+    foreach u [expr {$i % 2 ? {{X2 X1 X2} {X1 X1 X2}} : {{X1 X1 X2} {X2 X1 X2}}}] {
+        lassign $u dn ga gb; lappend ldstrips $dn VSS; lappend ldgates $ga $gb
+    }
+}
+lappend ldstrips X2 X2; lappend ldgates X2 X2
+# second-stage common source M6A (A) and M6B (B) alternating, the CMFB replica's halves (R1 on X1, R2 on X2)
+# at the centre: ABBAABBA R1 R2 R2 R1 ABBAABBA
+set u6A {YA X1 X1}; set u6B {YB X2 X2}; set uR1 {YR X1 X1}; set uR2 {YR X2 X2}
+set h6 {}
+for {set i 0} {$i < $m6_units / 4} {incr i} { lappend h6 {*}[expr {$i % 2 ? [list $u6B $u6A] : [list $u6A $u6B]}] }
+set hr6 {}
+for {set i 0} {$i < $m6r / 2} {incr i} { lappend hr6 {*}[expr {$i % 2 ? [list $uR2 $uR1] : [list $uR1 $uR2]}] }
+set m6row [concat $h6 $hr6 [lreverse $h6]]
+# CMFB devices M6CA (A), M6CB (B) alternating, their replica M6RC (R) at the centre
+set ucA {YA CMC CMC}; set ucB {YB CMC CMC}; set ucR {YR VPR VPR}
+set hc {}
+for {set i 0} {$i < $m6c_units / 2} {incr i} { lappend hc [expr {$i % 2 ? $ucB : $ucA}] }
+set m6crow [concat $hc [lrepeat [expr {$m6rc / 2}] $ucR] [lreverse $hc]]
+if {$m6_units % 8 || $m6r % 2 || $m6c_units % 4 || $m6rc % 2} { error "M6 and CMFB rows need their units in pairs" }
+# second-stage PMOS stacks, lower devices (A: M7A, B: M7B, R: replica MRP1) over two rows, A and B alternating,
+# R at the centre; the upper row starts with B, so A and B share one centroid
+set u7A {S7A VBP VBP}; set u7B {S7B VBP VBP}; set u7R {SRP VBP VBP}
 set ha {}; set hb {}
-for {set i 0} {$i < $m7_units / 8} {incr i} {
+for {set i 0} {$i < $m7_units / 4} {incr i} {
     lappend ha [expr {$i % 2 ? $u7B : $u7A}]; lappend hb [expr {$i % 2 ? $u7A : $u7B}]
 }
-set hr [lrepeat [expr {$rep / 8}] $u7R]
-set srrow1 [concat $ha $hr $hr [lreverse $hb]]
-set srrow2 [concat $hb $hr $hr [lreverse $ha]]
-if {$m7_units % 8 || $rep % 8} { error "M7 rows need m7_units and rep in multiples of 8" }
+set r1 [expr {$rep7 / 4}]
+set srrow1 [concat $ha [lrepeat $r1 $u7R] [lreverse $hb]]
+set srrow2 [concat $hb [lrepeat [expr {$rep7 / 2 - $r1}] $u7R] [lreverse $ha]]
+if {$m7_units % 4 || $rep7 % 2} { error "M7 rows need m7_units in fours, rep7 even" }
 # capacitors {name top bottom W L}: the top plate is the first net
 set caps [list [list CCA ZA OUTP $cc $cc] [list CCB ZB OUTN $cc $cc] [list CSP CMC OUTP $cs $cs] \
                [list CSN CMC OUTN $cs $cs] [list CRP RTP RBP $cr $cr] [list CRN RTN RBN $cr $cr]]
@@ -240,7 +267,7 @@ set spinep   0.7     ;# met4 spine pitch (0.3 wide, its 0.4 via pads 0.35 from t
 set devgap   0.5     ;# between neighbouring devices of a row
 # the high-impedance and signal nets take the spines nearest the rows and the first tracks of a channel,
 # X1 and X2 apart by a supply (SUP: the row's own) against their coupling
-set netorder {X1 SUP X2 TAIL INP INN OUTP CMC OUTN VPR ZA ZB}
+set netorder {X1 SUP X2 TAIL INP INN OUTP CMC OUTN VPR YA YB YR ZA ZB}
 
 # generator geometry: diffusion centre below the origin, gate m1 bar above the diffusion top (bottom, top)
 proc geo {model} {
@@ -324,6 +351,9 @@ proc width_of {el} {
     set kind [lindex $el 0]
     if {$kind eq "d"} {
         lassign $el - name model W L nf
+    } elseif {$kind eq "f"} {
+        lassign $el - name model W L strips gates
+        set nf [llength $gates]
     } else {
         lassign $el - name model W L src units
         set nf [expr {2 * [llength $units] + 2}]
@@ -335,7 +365,7 @@ proc width_of {el} {
     return [list $half $r]
 }
 
-# One row: elements {d NAME MODEL W L NF D G S} or {u NAME MODEL W L SRC UNITS}, left to right from x0, with
+# One row: elements {d NAME MODEL W L NF D G S}, {u NAME MODEL W L SRC UNITS} or {f NAME MODEL W L STRIPS GATES}, left to right from x0, with
 # a guard ring (p-tap ring for n rows; n-well with n-tap ring for p rows) tied to VSS or VDD, and its channel.
 # Records the row's tracks in the global list tracks: {net y xmin xmax}. Returns the y above the channel.
 set tracks {}
@@ -351,6 +381,9 @@ proc row {kind x0 yb elements} {
             lassign $el - name model W L nf D G S
             set strips {}; for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$j % 2 ? $D : $S}] }
             fingers $name $model $W $L $strips [lrepeat $nf $G] $xc $yb stubs
+        } elseif {[lindex $el 0] eq "f"} {
+            lassign $el - name model W L strips gates
+            fingers $name $model $W $L $strips $gates $xc $yb stubs
         } else {
             lassign $el - name model W L src units
             uarray $name $model $W $L $src $units $xc $yb stubs
@@ -445,28 +478,32 @@ set rowdefs [list \
   n [concat [lrange $swn 12 end] [list \
       [list d ITSN $N 0.5 0.15 1 TSB TS VSS] [list d MGP1 $N 0.5 0.15 1 VCASN TSB GCP] \
       [list d MGP2 $N 0.5 0.15 1 GCP TS VSS] [list d MGN1 $N 0.5 0.15 1 VCASN TS GCN] \
-      [list d MGN2 $N 0.5 0.15 1 GCN TSB VSS] [list d IPDN $N 0.5 0.15 1 PDB PD VSS] \
-      [list d MPD3 $N 1 0.15 1 VN PD VSS] [list d MPD4 $N 1 0.15 1 VCASN PD VSS]]] \
+      [list d MGN2 $N 0.5 0.15 1 GCN TSB VSS] [list d MPD3 $N 1 0.15 1 VN PD VSS] \
+      [list d MPD4 $N 1 0.15 1 VCASN PD VSS] [list d MPD5 $N 1 0.15 1 VPR PD VSS] \
+      [list d MPD6 $N 1 0.15 1 VCN PD VSS] [list d MPD1 $N 0.42 1 1 CMC PD VSS]]] \
   p [list [list d IT0P $P 1 0.15 1 T0B T0 VDD] [list d IT1P $P 1 0.15 1 T1B T1 VDD] \
       [list d IT2P $P 1 0.15 1 T2B T2 VDD] [list d IT3P $P 1 0.15 1 T3B T3 VDD] \
       [list d IT4P $P 1 0.15 1 T4B T4 VDD] [list d IT5P $P 1 0.15 1 T5B T5 VDD] \
-      [list d IT6P $P 1 0.15 1 T6B T6 VDD] [list d ITSP $P 1 0.15 1 TSB TS VDD] \
-      [list d IPDP $P 1 0.15 1 PDB PD VDD]] \
+      [list d IT6P $P 1 0.15 1 T6B T6 VDD] [list d ITSP $P 1 0.15 1 TSB TS VDD]] \
   n [list [list d MRC $N $casc_w $casc_l 1 VN VCASN RSR] [list d MCB $N $cb_w $cb_l 1 VCASN VCASN VSS] \
       [list d MCP $N $casc_w $casc_l 1 X1 GCP SK] [list d MCN $N $casc_w $casc_l 1 X2 GCN SK] \
-      [list d MZA $N $rz_w $rz_l 1 X1 VDD ZA] [list d MZB $N $rz_w $rz_l 1 X2 VDD ZB]] \
-  n [list [list u MLD1 $N $load_w $load_l VSS $ldrow1]] \
-  n [list [list u MLD2 $N $load_w $load_l VSS $ldrow2]] \
+      [list d MZA $N $rz_w $rz_l 1 X1 VDD ZA] [list d MZB $N $rz_w $rz_l 1 X2 VDD ZB] \
+      [list d MCD $NL $vcn_w $vcn_l 1 VCN VCN VSS]] \
+  n [list [list f MLD $NL $load_w $load_l $ldstrips $ldgates]] \
+  n [list [list u MS6 $NL $m6_w $m6_l VSS $m6row]] \
+  n [list [list u MSC $NL $m6c_w $m6c_l VSS $m6crow]] \
+  n [list [list d MQA $NL $q_w $q_l $q_units OUTP VCN YA] [list d MQB $NL $q_w $q_l $q_units OUTN VCN YB] \
+      [list d MQR $NL $q_w $q_l [expr {$q_units / 2}] VPR VCN YR]] \
   p [list [list u MPR1 $PL $pair_w $pair_l TAIL $pairrow1]] \
   p [list [list u MPR2 $PL $pair_w $pair_l TAIL $pairrow2]] \
   p [list [list d MT1 $P $tail_w 2 $tail_units TC VBP VDD] [list d MT2 $P $tail_w 0.5 $tail_units TAIL VBPC TC] \
       [list d MTR1 $P 2 2 1 TR1 VBP VDD] [list d MTR2 $P 2 0.5 1 VN VBPC TR1] \
       [list d MCB1 $P 1 2 1 CB1 VBP VDD] [list d MCB2 $P 1 0.5 1 VCASN VBPC CB1] \
-      [list d MPD5 $P 1 0.15 1 VPR PDB VDD] [list d MPD1 $P 0.42 1 1 CMC PDB VDD]] \
-  p [list [list u MSR1 $P $m7_w $m7_l VDD $srrow1]] \
-  p [list [list u MSR2 $P $m7_w $m7_l VDD $srrow2]] \
-  p [list [list u MSR3 $P $m7_w $m7_l VDD $srrow1]] \
-  p [list [list u MSR4 $P $m7_w $m7_l VDD $srrow2]] \
+      [list d MCS1 $P 2 2 1 SCS VBP VDD] [list d MCS2 $P 2 0.5 1 VCN VBPC SCS]] \
+  p [list [list u MSR1 $P 2 2 VDD $srrow1]] \
+  p [list [list u MSR2 $P 2 2 VDD $srrow2]] \
+  p [list [list d M7CA $P 2 0.5 $m7_units OUTP VBPC S7A] [list d M7CB $P 2 0.5 $m7_units OUTN VBPC S7B] \
+      [list d MRP2 $P 2 0.5 $rep7 VPR VBPC SRP]] \
   c [lrange $caps 0 1] \
   c [lrange $caps 2 end] \
   p [list [list d SR1P $PL $cmsw_p 0.35 1 RBP P2B VCMREF] [list d SR2P $PL $cmsw_p 0.35 1 RTP P2B VPR] \
