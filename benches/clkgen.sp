@@ -1,6 +1,6 @@
 * clkgen check bench: non-overlap gap, wake sequence, running and power-down supply current
-* The sign-off tool supplies the models, the temperature, .param vdd, and the cells (clkgen and the
-* sky130_fd_sc_hd cells it uses). Figures are printed as 'name = number'; a failed check prints no
+* The sign-off tool supplies the models, the temperature, .param vdd, and the sky130_fd_sc_hd cells
+* (extracted from the kit's layout with capacitance); clkgen is the level above them, included here. Figures are printed as 'name = number'; a failed check prints no
 * figure for it and the deck ends with 'quit 1'.
 *
 * Time line (CLK 2 MHz, rising edges at 0, 0.5 us, ...; phi1 = CLK low, phi2 = CLK high):
@@ -12,6 +12,7 @@
 *   12.25 us        CLK stops low; 13.0 .. 13.45 us power-down current, CLK low
 *   13.5 us         CLK rises once and stays high; 14.0 .. 14.45 us power-down current, CLK high
 
+.include $ROOT/build/cells/clkgen.spice
 .csparam vddc={vdd}
 
 * supply

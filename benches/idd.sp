@@ -1,6 +1,7 @@
 * idd: supply current of Saccade-Sigma converting at 2 MHz, input shorted at VCM (whole macro)
 * The bench references (IREF, VREFP/VREFN, VCM, VCMI, input) are not counted: only the VDD pin.
 * idd_ua is the mean over 40 whole cycles from 10 cycles after RDY's rise; no RDY, no figure.
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice

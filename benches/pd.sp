@@ -4,6 +4,7 @@
 * read, every latch node (the comparator's outputs and SR latch, the clock generator's state and
 * outputs) must sit within 50 mV of a rail (R5); if not, no figure is printed and the deck fails.
 * ipd_ua is the worse of the two clock levels: the mean VDD current over the last 2 us.
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice

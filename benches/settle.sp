@@ -5,6 +5,7 @@
 * step in steady operation, clear of the release from wake.
 * Figure (by meas/settle.py): settle_ns, from that phi2's rise until y1 stays within 0.1 % of the
 * step of its value when P2E falls (top plates open); step_v, the step itself, must be -0.45 V ± 10 %.
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice

@@ -10,6 +10,7 @@
 * pm_dm_deg the least of the differential ones, pm_cm_deg the least of the common-mode ones.
 * R1: at the end of the run, each OTA tail device's Vsd - |Vdsat| (tail_*_margin_mv; positive =
 * saturated), read from the device operating point (schematic device names).
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice

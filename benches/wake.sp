@@ -8,6 +8,7 @@
 * mean over the last 4 of 24 cycles), sampled once a cycle at CLK's rise; rdy_us as a check, and a run
 * whose RDY does not rise on the 16th clock gives no figure (at ff the counter miscounts in some starts:
 * docs/design-notes.md and signoff/pending).
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice
