@@ -1,7 +1,7 @@
 * conv: Saccade-Sigma converts a -6 dBFS sine at fs/512 through a 1 kOhm source (whole macro, transistors)
 * Figures (by meas/conv.py): track_err_pct, bitstream and input through the same sinc3 filter, aligned,
 * rms, % of the 1.8 V span; headroom_v, least distance of any integrator output to either rail; and
-* dac_moves, the number of times d changed while phi2 or a d·phi2 gate was high (issue 4, case 1).
+* dac_moves, the number of times d changed while phi2 or a d·phi2 gate was high (second review of the plan, case C1).
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice

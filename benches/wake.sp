@@ -1,5 +1,5 @@
 * wake: Saccade-Sigma from power-down release to settled bias and common modes (whole macro)
-* Six starts (R4; issue 4, case 2): VDD ramped with PD high at trim codes 0, +127 and -127; PD entered
+* Six starts (R4; second review of the plan, case C2): VDD ramped with PD high at trim codes 0, +127 and -127; PD entered
 * for 5 us while converting and released; and every integrator output and summing node forced by .ic
 * to the low rail, then to the high rail (the CMFB control nodes start from the operating point). Input shorted at VCM.
 * Figures (by meas/wake.py): settle_us, the latest over the starts of the time from PD's fall until the
@@ -7,7 +7,7 @@
 * gm/Id = 1/(n·kT/q)) and both OTAs' output common modes within 10 mV of their settled values (the
 * mean over the last 4 of 24 cycles), sampled once a cycle at CLK's rise; rdy_us as a check, and a run
 * whose RDY does not rise on the 16th clock gives no figure (at ff the counter miscounts in some starts:
-* docs/design-notes.md and signoff/pending).
+* doc/design-notes.md and signoff/pending).
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice

@@ -1,8 +1,8 @@
 """Bitstream measurements: sampling BS, the sinc filter, tracking error, DC mean, headroom.
 
 The modulator's signal transfer is a pure delay of two clock cycles (v[n] = u[n-2] + shaped
-quantisation noise, architecture.md "Block diagram"), so the tracking error is taken at the lag, of
-0..4 cycles, that fits best, and that lag is printed with the figure.
+quantisation noise; "Architecture and budgets", section "Block diagram"), so the tracking error is
+taken at the lag, of 0..4 cycles, that fits best, and that lag is printed with the figure.
 """
 import numpy as np
 
@@ -82,7 +82,7 @@ def dac_moves(t, d, gates, vdd, t_start):
     """Number of edges of d after t_start at which any of the gate waveforms is high.
 
     The DAC switches are d·phi2 and /d·phi2: d must never change while one of them, or phi2, is on
-    (issue 4, case 1)."""
+    (second review of the plan, case C1)."""
     edges = np.concatenate([crossings(t, d, vdd / 2, True), crossings(t, d, vdd / 2, False)])
     edges = edges[edges > t_start]
     if edges.size == 0:

@@ -19,7 +19,7 @@ COLUMNS = ("v(rdy)", "v(vdd)", "v(clk)", "v(pd)", "v(xdut.vbp)", "v(xdut.y1p)", 
            "v(xdut.y2p)", "v(xdut.y2n)")
 BANDS = {"vbp": 0.3e-3, "cm1": 10e-3, "cm2": 10e-3}
 SETTLED = 4
-WAKE_EDGES = 16  # architecture.md, Wake: RDY at the 16th clock after PD's release
+WAKE_EDGES = 16  # "Architecture and budgets", section Modes (wake): RDY at the 16th clock after PD's release
 
 
 def settle_after(t_samples, series, t0):

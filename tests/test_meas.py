@@ -10,7 +10,8 @@ from meas.wave import WaveError, crossings, read_table
 
 
 def ideal_modulator(u, vref=0.9, a1=0.25, a2=0.5, b2=0.25):
-    """Delaying-integrator second-order loop of architecture.md, d = 0 in the first cycle."""
+    """Delaying-integrator second-order loop ("Architecture and budgets", section "Block diagram"),
+    d = 0 in the first cycle."""
     y1 = y2 = 0.0
     out = []
     for k, uk in enumerate(u):
