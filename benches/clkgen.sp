@@ -1,4 +1,6 @@
-* clkgen check bench: non-overlap gap, wake sequence, running and power-down supply current
+* ==========================================================================
+* clkgen.sp: check bench: non-overlap gap, wake sequence, running and power-down supply current
+* ==========================================================================
 * The sign-off tool supplies the models, the temperature, .param vdd, and the sky130_fd_sc_hd cells
 * (extracted from the kit's layout with capacitance); clkgen is the level above them, included here. Figures are printed as 'name = number'; a failed check prints no
 * figure for it and the deck ends with 'quit 1'.

@@ -1,4 +1,6 @@
-Saccade-Sigma comparator bench: decision time at +-1 mV differential around VCM (design review R3)
+* ==========================================================================
+* comparator.sp: decision time at +-1 mV differential around VCM (design review R3)
+* ==========================================================================
 * The sign-off tool supplies the models, .temp, .param vdd and the cell (subcircuit comparator).
 * CK is 2 MHz, high 200 ns (inside phi1 in the macro), 0.5 ns edges through 1 kOhm; RST is released at
 * 500 ns. The inputs come through 1 kOhm with 0.5 pF at the pins (ota2's outputs and their load), and

@@ -1,4 +1,6 @@
-* conv: Saccade-Sigma converts a -6 dBFS sine at fs/512 through a 1 kOhm source (whole macro, transistors)
+* ==========================================================================
+* conv.sp: a -6 dBFS sine through 1 kOhm, whole macro on transistors
+* ==========================================================================
 * Figures (by meas/conv.py): track_err_pct, bitstream and input through the same sinc3 filter, aligned,
 * rms, % of the 1.8 V span; headroom_v, least distance of any integrator output to either rail; and
 * dac_moves, the number of times d changed while phi2 or a d·phi2 gate was high (second review of the plan, case C1).

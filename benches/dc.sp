@@ -1,4 +1,6 @@
-* dc: Saccade-Sigma with a DC input at +FS/2 (0.45 V differential) through 1 kOhm, 320 cycles from RDY
+* ==========================================================================
+* dc.sp: Saccade-Sigma with a DC input at +FS/2 (0.45 V differential) through 1 kOhm, 320 cycles from RDY
+* ==========================================================================
 * Figures (by meas/dc.py): mean_err_pct, |mean(v)·0.9 V - 0.45 V| in % of the 1.8 V span, and
 * dac_moves, the times d changed while phi2 or a d·phi2 gate was high (R3; second review of the plan, case C1).
 .include $ROOT/build/cells/clkgen.spice

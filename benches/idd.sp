@@ -1,4 +1,6 @@
-* idd: supply current of Saccade-Sigma converting at 2 MHz, input shorted at VCM (whole macro)
+* ==========================================================================
+* idd.sp: supply current of Saccade-Sigma converting at 2 MHz, input shorted at VCM (whole macro)
+* ==========================================================================
 * The bench references (IREF, VREFP/VREFN, VCM, VCMI, input) are not counted: only the VDD pin.
 * idd_ua is the mean over 40 whole cycles from 10 cycles after RDY's rise; no RDY, no figure.
 .include $ROOT/build/cells/clkgen.spice

@@ -1,4 +1,6 @@
-* macro.inc: the bench around the whole Saccade-Sigma macro, shared by the whole-macro decks.
+* ==========================================================================
+* macro.inc: the bench around the whole Saccade-Sigma macro, shared by the whole-macro decks
+* ==========================================================================
 * The deck that includes it sets, before the include:
 *   tclk   clock period (500 ns)              tpd    time at which PD falls
 *   uin    DC differential input (V)           ucm    input common-mode shift from VCM (V)

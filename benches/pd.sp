@@ -1,4 +1,6 @@
-* pd: power-down supply current of Saccade-Sigma at 85 C, clock stopped, bench reference excluded
+* ==========================================================================
+* pd.sp: power-down supply current of Saccade-Sigma at 85 C, clock stopped, bench reference excluded
+* ==========================================================================
 * VDD ramps up in 1 us with PD held high (as the architecture requires); the clock runs for 4 cycles
 * (in power-down it reaches no latch) and then stops, once low and once high. Before the current is
 * read, every latch node (the comparator's outputs and SR latch, the clock generator's state and
@@ -15,7 +17,8 @@
 .control
 save v(qdd) v(vdd) v(bs) v(rdy) v(xdut.d) v(xdut.db) v(xdut.ckc) v(xdut.rst) v(xdut.p1) v(xdut.p2)
 + v(xdut.p1e) v(xdut.p2e) v(xdut.dp2) v(xdut.np2) v(xdut.sumcl) v(xdut.outcl) v(xdut.outsh) v(xdut.pre)
-let worst = 0
+* each reading is printed as read and kept; the figure is the larger of the two readings
+let reading = vector(2)
 let level = 0
 while level < 2
   alterparam clkstop = $&level
@@ -38,11 +41,10 @@ while level < 2
   meas tran q2 find v(qdd) at=8u
   let ipd = (q2 - q1) * 1e-9 / 2u * 1e6
   echo "ipd_clk$&level = $&ipd"
-  if ipd > worst
-    let worst = ipd
-  end
+  let reading[level] = ipd
   let level = level + 1
 end
+let worst = vecmax(reading)
 echo "ipd_ua = $&worst"
 .endc
 .end

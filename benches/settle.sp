@@ -1,5 +1,7 @@
-* settle: the first integrator's full-scale step, in the whole macro (integ1 loaded by integ2 and the
-* comparator, phases from clkgen). The input is -FS (-0.9 V differential) through 1 kOhm. The first DAC
+* ==========================================================================
+* settle.sp: the first integrator's full-scale step, in the whole macro
+* ==========================================================================
+* integ1 is loaded by integ2 and the comparator, phases from clkgen. The input is -FS (-0.9 V differential) through 1 kOhm. The first DAC
 * cycle after RDY has d = 0 (y1 gains a1·(-0.9 + 0.9) = 0, y2 gains +b2·0.9), so the comparator
 * gives d = 1 and in the second phi2 after RDY y1 steps by a1·(-0.9 - 0.9) = -0.45 V: a full-scale
 * step in steady operation, clear of the release from wake.

@@ -1,43 +1,163 @@
-* stab: loop stability of both OTAs in their integrators, in the whole macro, from clocked transients
-* (the switched-capacitor CMFB has no DC operating point, so no .ac: tools.md). VREFP = VREFN = VCM +
-* 50 mV, so the DAC adds no differential step and the loops stay linear; the input is 20 mV
-* differential at a common mode of VCM + 100 mV. In every phi2, y1 steps by a1·u = 5 mV, y2 by a2·y1,
-* and both integrators' common modes are kicked (Cs1 and Cd2 bottom plates move by 50 mV in common
-* mode); in every phi1 Cs2 loads y1, the top plates leave the summing nodes and the comparator kicks
-* back into y2. The phases of cycle 3 after RDY are read (the release from wake has died out).
-* Figures (by meas/stab.py): the phase margin estimated from the decay of each response's ringing
-* (second-order estimate, see meas/settling.py; 73.8 deg is the bound where no ringing is seen),
-* pm_dm_deg the least of the differential ones, pm_cm_deg the least of the common-mode ones.
-* R1: at the end of the run, each OTA tail device's Vsd - |Vdsat| (tail_*_margin_mv; positive =
-* saturated), read from the device operating point (schematic device names).
-.include $ROOT/build/cells/clkgen.spice
-.include $ROOT/spice/integ1.spice
-.include $ROOT/spice/integ2.spice
-.include $ROOT/spice/saccade.spice
-.param tclk=500n tpd=1u vdd0={vdd} tramp=1n tpd2=1 tpd3=1 tcs=1 clkstop=0
-.param uin=0.02 ucm=0.1 refcm=0.05 refdm=0 trim=0 fin=0 ua=0
-.include $ROOT/benches/macro.inc
-.param tstop={tpd + 24*tclk}
-.tran 0.2n {tstop} 0 1n
+* ==========================================================================
+* stab.sp: loop gain of both OTAs in their integrators (.ac), and a common-mode kick that must recover
+* ==========================================================================
+* Circuit (benches/integ.inc): the bias cell, integ1 loaded by integ2, integ2 loaded by the
+* comparator, each OTA's outputs probed, phases from the bench: held at phase 1 or phase 2 (d = 1) for
+* .op and .ac, clocked in the transient. Each operating point is found by the servo of integ.inc
+* (ksrv = 1), then held (ksrv = 0) for the .op and .ac that are measured; the held point must land
+* within 2 mV (common mode) and 5 mV (difference) of the servo's targets, or the run fails.
+*
+* Loops (figures by meas/stab.py):
+* - differential: Tian's two injections at the break (voltage in series, then current beside it),
+*   antisymmetric on the two outputs, give each OTA's differential loop gain with both sides loaded;
+* - common mode: the CMFB loop closes inside the cell (sense capacitors from the outputs to CMC), so it
+*   is not broken: a common-mode current is injected at the outputs, then at CMC (its DC path's node,
+*   no new port), and the closed-loop responses of both nodes give the loop gain between them,
+*   T = -v_out(i_cmc)·v_cmc(i_out) / (v_out(i_out)·v_cmc(i_cmc)).
+* Each at trim codes 0, +127 and -127 (ota1's sinks take current from one load) and in both phases.
+* - transient: 8 cycles after start a common-mode charge kicks both integrators' outputs; each output
+*   common mode must move by at least 30 mV from its value before the kick, and be back within 10 mV
+*   of VCM (the alive band of R7) at the end of the 10th phi2 after it (meas/stab.py), or the run fails.
+* Tail headroom (R1): each OTA tail device's Vsd - Vdsat at the phase-2 operating point, trim 0.
+
+* ---- bench parameters (integ.inc) ----
+.param ph=2 trim=0 ksrv=1 tclk=500n uin=0 dskip=0
+.param vfc1=0.9 vfc2=0.9 dsum1=0 dsum2=0
+* output difference targets of the servo: y2 at +20 mV, so that the comparator decides at DC
+.param dmt1=0 dmt2=0.02
+* refdm = VREFP - VREFN: 0.9 V for .op and .ac; 0 in the transient, so that the DAC adds no
+* difference (d is held at 1) and both integrators stay linear
+.param refdm=0.9
+.include $ROOT/benches/integ.inc
+
 .control
-save v(rdy) v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-run
-let m = abs(@m.xdut.xi1.xota.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xi1.xota.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-let m = m * 1000
-echo "tail_ota1_mt1_margin_mv = $&m"
-let m = abs(@m.xdut.xi1.xota.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xi1.xota.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
-let m = m * 1000
-echo "tail_ota1_mt2_margin_mv = $&m"
-let m = abs(@m.xdut.xi2.xota.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xi2.xota.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-let m = m * 1000
-echo "tail_ota2_mt1_margin_mv = $&m"
-let m = abs(@m.xdut.xi2.xota.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xi2.xota.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
-let m = m * 1000
-echo "tail_ota2_mt2_margin_mv = $&m"
-linearize
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
-wrdata stab.dat v(rdy) v(vdd) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.p2e) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+option numdgt=9
+let codes = vector(3)
+let codes[1] = 127
+let codes[2] = -127
+let ic = 0
+while ic < 3
+  let code = codes[ic]
+  set cn = "$&code"
+  set tag = "0"
+  if code > 0
+    set tag = "p127"
+  end
+  if code < 0
+    set tag = "m127"
+  end
+  let ph = 1
+  while ph < 3
+    set pn = "$&ph"
+* ---- servo: DC levels of CMC and the summing nodes ----
+    alterparam trim = {$cn}
+    alterparam ph = {$pn}
+    alterparam ksrv = 1
+    reset
+    op
+    let l1 = v(sc1)
+    let l2 = v(sc2)
+    let l3 = v(ss1n) - v(ss1p)
+    let l4 = v(ss2n) - v(ss2p)
+    set a1 = "$&l1"
+    set a2 = "$&l2"
+    set a3 = "$&l3"
+    set a4 = "$&l4"
+    destroy all
+* ---- held levels: the operating point that is measured ----
+    alterparam ksrv = 0
+    alterparam vfc1 = {$a1}
+    alterparam vfc2 = {$a2}
+    alterparam dsum1 = {$a3}
+    alterparam dsum2 = {$a4}
+    reset
+    op
+    let e1 = (v(op1) + v(on1)) / 2 - v(vcm)
+    let e2 = (v(op2) + v(on2)) / 2 - v(vcm)
+    let d1 = v(op1) - v(on1)
+    let d2 = v(op2) - v(on2) - 0.02
+    echo "held point, code {$cn} phase {$pn}: output CM errors $&e1 $&e2 V, DM errors $&d1 $&d2 V"
+    if (abs(e1) > 2e-3) | (abs(e2) > 2e-3) | (abs(d1) > 5e-3) | (abs(d2) > 5e-3)
+      echo "stab: the held operating point is off its servo's; no figure"
+      quit 1
+    end
+    if (code eq 0) & (ph eq 2)
+      let m = abs(@m.xo1.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo1.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = m * 1000
+      echo "tail_ota1_mt1_margin_mv = $&m"
+      let m = abs(@m.xo1.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo1.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = m * 1000
+      echo "tail_ota1_mt2_margin_mv = $&m"
+      let m = abs(@m.xo2.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo2.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = m * 1000
+      echo "tail_ota2_mt1_margin_mv = $&m"
+      let m = abs(@m.xo2.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo2.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
+      let m = m * 1000
+      echo "tail_ota2_mt2_margin_mv = $&m"
+    end
+    destroy all
+    foreach k 1 2
+* ---- differential loop of ota k: Tian's voltage, then current injection, antisymmetric ----
+      alter @vbp{$k}[acmag] = 1
+      alter @vbn{$k}[acmag] = 1
+      alter @vbn{$k}[acphase] = 180
+      ac dec 20 1k 1g
+      let vr = real(v(yp{$k}))
+      let vi = imag(v(yp{$k}))
+      let ir = real(i(vbp{$k}))
+      let ii = imag(i(vbp{$k}))
+      wrdata stab-dm{$k}-{$tag}-ph{$pn}-v.dat vr vi ir ii
+      destroy all
+      alter @vbp{$k}[acmag] = 0
+      alter @vbn{$k}[acmag] = 0
+      alter @vbn{$k}[acphase] = 0
+      alter @iip{$k}[acmag] = 1
+      alter @iin{$k}[acmag] = 1
+      alter @iin{$k}[acphase] = 180
+      ac dec 20 1k 1g
+      let vr = real(v(yp{$k}))
+      let vi = imag(v(yp{$k}))
+      let ir = real(i(vbp{$k}))
+      let ii = imag(i(vbp{$k}))
+      wrdata stab-dm{$k}-{$tag}-ph{$pn}-i.dat vr vi ir ii
+      destroy all
+* ---- common-mode loop of ota k: current at both outputs, then at CMC ----
+      alter @iin{$k}[acphase] = 0
+      ac dec 20 1k 1g
+      let vr = real(v(yp{$k}))
+      let vi = imag(v(yp{$k}))
+      let ir = real(v(xo{$k}.cmc))
+      let ii = imag(v(xo{$k}.cmc))
+      wrdata stab-cm{$k}-{$tag}-ph{$pn}-o.dat vr vi ir ii
+      destroy all
+      alter @iip{$k}[acmag] = 0
+      alter @iin{$k}[acmag] = 0
+      alter @icm{$k}[acmag] = 1
+      ac dec 20 1k 1g
+      let vr = real(v(yp{$k}))
+      let vi = imag(v(yp{$k}))
+      let ir = real(v(xo{$k}.cmc))
+      let ii = imag(v(xo{$k}.cmc))
+      wrdata stab-cm{$k}-{$tag}-ph{$pn}-c.dat vr vi ir ii
+      destroy all
+      alter @icm{$k}[acmag] = 0
+    end
+    let ph = ph + 1
+  end
+  let ic = ic + 1
+end
+* ---- transient: a common-mode kick at trim 0; the servo sets the starting point, then the DC
+* ---- paths are off (time > 0) and the switched-capacitor CMFB acts alone
+alterparam trim = 0
+alterparam ph = 2
+alterparam ksrv = 1
+alterparam refdm = 0
+reset
+save v(op1) v(on1) v(op2) v(on2) v(vcm) v(p2e) v(vdd)
+tran 1n 9.5u 0 1n
+linearize
+wrdata stab-tran.dat v(op1) v(on1) v(op2) v(on2) v(vcm) v(p2e) v(vdd)
 .endc
 .end

@@ -1,4 +1,6 @@
-* wake: Saccade-Sigma from power-down release to settled bias and common modes (whole macro)
+* ==========================================================================
+* wake.sp: Saccade-Sigma from power-down release to settled bias and common modes (whole macro)
+* ==========================================================================
 * Six starts (R4; second review of the plan, case C2): VDD ramped with PD high at trim codes 0, +127 and -127; PD entered
 * for 5 us while converting and released; and every integrator output and summing node forced by .ic
 * to the low rail, then to the high rail (the CMFB control nodes start from the operating point). Input shorted at VCM.

@@ -1,3 +1,6 @@
+# ==========================================================================
+# bitstream.py: sampling BS, the sinc filter, tracking error, DC mean, headroom
+# ==========================================================================
 """Bitstream measurements: sampling BS, the sinc filter, tracking error, DC mean, headroom.
 
 The modulator's signal transfer is a pure delay of two clock cycles (v[n] = u[n-2] + shaped

@@ -1,3 +1,6 @@
+# ==========================================================================
+# plot_conv.py: plot of the conv bench
+# ==========================================================================
 """Plot of the conv bench: the sinc3-filtered bitstream against the same filter on the input.
 
 Usage: python3 -m meas.plot_conv RECORD.dat OUT.png (RECORD from benches/conv.sp, schematic run)."""

@@ -1,3 +1,6 @@
+# ==========================================================================
+# runfile.py: where a post script finds its records, and how it fails
+# ==========================================================================
 """Where a bench's post script finds the record its deck wrote: $SIGNOFF_DIR/NAME, or a path given."""
 import os
 import sys
@@ -13,6 +16,17 @@ def record_path(name, argv=None):
     if not d:
         raise WaveError("SIGNOFF_DIR is not set and no record was named")
     return os.path.join(d, name)
+
+
+def record_folder(argv=None):
+    """The folder of a bench's records: the one given, or $SIGNOFF_DIR; never the working folder."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        return argv[0]
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise WaveError("SIGNOFF_DIR is not set and no folder was named")
+    return d
 
 
 def run_main(fn):

@@ -1,3 +1,6 @@
+# ==========================================================================
+# wake.py: post script of benches/wake.sp
+# ==========================================================================
 """Post script of benches/wake.sp: time from power-down release to settled bias and common modes.
 
 For each start, the bias line VBP and the two OTAs' output common modes are sampled at every rising
@@ -11,7 +14,7 @@ import os
 
 import numpy as np
 
-from .runfile import run_main
+from .runfile import record_folder, run_main
 from .wave import WaveError, crossings, emit, read_table, value_at
 
 STARTS = ("a0", "a127", "am127", "b", "c0", "c1")
@@ -69,8 +72,8 @@ def analyse(tab):
     return s, float(rdy[0] - t0)
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
+def main(argv=None):
+    d = record_folder(argv)
     worst = None
     for name in STARTS:
         s, r = analyse(read_table(os.path.join(d, f"wake_{name}.dat"), need=COLUMNS))

@@ -1,3 +1,6 @@
+# ==========================================================================
+# wave.py: reading ngspice wrdata tables, crossings, figures
+# ==========================================================================
 """Read ngspice `wrdata` tables (written with `set wr_singlescale` and `set wr_vecnames`).
 
 A table has one header line of vector names, the first being the time scale, then one row of

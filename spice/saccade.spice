@@ -1,5 +1,7 @@
-* saccade: the Saccade-Sigma macro, a second-order single-bit fully differential switched-capacitor
-* delta-sigma modulator (fs = 2 MHz, OSR 128, full scale ±0.9 V differential).
+* ==========================================================================
+* saccade.spice: the Saccade-Sigma macro (top cell)
+* ==========================================================================
+* A second-order single-bit fully differential switched-capacitor delta-sigma modulator (fs = 2 MHz, OSR 128, full scale ±0.9 V differential).
 * Ports as in "Architecture and budgets", section "Ports of the macro"; TRIM[6:0] are TRIM0..TRIM6
 * (TRIM0 the LSB), TRIM_S the sign bit.
 * Every block is transistors: bias, clkgen (sky130_fd_sc_hd cells at transistor level), integ1, integ2

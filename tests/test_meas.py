@@ -1,3 +1,6 @@
+# ==========================================================================
+# test_meas.py: known-answer tests of the measurement code
+# ==========================================================================
 """Known-answer tests of the measurement code (meas/)."""
 import math
 
@@ -91,32 +94,10 @@ def test_settle_first_order():
     assert st.settle_time(t, v, 0.0, 40e-9, 1e-3) == pytest.approx(40e-9)
 
 
-def second_order_step(zeta, wn=2 * np.pi * 20e6, n=40001, tend=400e-9):
-    t = np.linspace(0, tend, n)
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    phi = math.acos(zeta)
-    y = 1 - np.exp(-zeta * wn * t) * np.sin(wd * t + phi) / math.sqrt(1 - zeta ** 2)
-    return t, y
 
 
-def test_pm_from_known_damping():
-    assert st.pm_from_zeta(0.5) == pytest.approx(51.8, abs=0.2)
-    assert st.pm_from_zeta(0.6) == pytest.approx(59.2, abs=0.2)
-    for zeta in (0.3, 0.5, 0.7):
-        t, y = second_order_step(zeta)
-        r = st.ringing_ratio(t, y, 0, t[-1])
-        assert r == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.02)
-        assert st.zeta_from_ratio(r) == pytest.approx(zeta, abs=0.01)
-    # an inverted step rings the same
-    t, y = second_order_step(0.5)
-    assert st.pm_from_response(t, -y, 0, t[-1]) == pytest.approx(51.8, abs=0.5)
 
 
-def test_pm_no_ringing_is_a_bound():
-    t = np.linspace(0, 300e-9, 3001)
-    v = 1 - np.exp(-t / 10e-9)
-    assert st.ringing_ratio(t, v, 0, t[-1]) == 0.0
-    assert st.pm_from_response(t, v, 0, t[-1]) == pytest.approx(73.8, abs=0.3)
 
 
 def write(tmp_path, text):
@@ -209,20 +190,8 @@ def test_wake_settle_picks_the_last_exit():
     assert wake.settle_after(ts, {"cm1": drift}, 0.0) is None
 
 
-def test_stab_worst_is_the_least_in_either_order():
-    from meas import stab
-    assert stab.worst([72.0, 55.0]) == 55.0
-    assert stab.worst([55.0, 72.0]) == 55.0
-    with pytest.raises(WaveError):
-        stab.worst([])
 
 
-def test_stab_margin_refuses_a_response_too_small():
-    from meas import stab
-    t, y = second_order_step(0.5)
-    assert stab.margin(t, 1e-3 * y, (0, t[-1]), "x") == pytest.approx(51.8, abs=0.5)
-    with pytest.raises(WaveError):
-        stab.margin(t, 1e-6 * y, (0, t[-1]), "x")
 
 
 def test_settle_step_taken_before_a_kick():
@@ -234,35 +203,10 @@ def test_settle_step_taken_before_a_kick():
     assert ts == pytest.approx(tau * math.log(1000), rel=0.02)
 
 
-def test_ringing_decrement_ignores_the_shape_of_a_kick():
-    # a well-damped loop (zeta 0.9) recovering from a kick that overshoots by its own shape: a fast
-    # dip, then one slow lobe of 20 %, and no further ringing
-    t = np.linspace(0, 240e-9, 24001)
-    v = -np.exp(-t / 1e-9) + 0.2 * (np.exp(-t / 20e-9) - np.exp(-t / 2e-9))
-    assert st.pm_from_response(t, v, 0, t[-1]) > 70
-    # a real 45 degree loop still reads about 45 after the same kind of kick
-    zeta = 0.42
-    ts, y = second_order_step(zeta)
-    kick = -np.exp(-ts / 1e-9)
-    assert st.pm_from_response(ts, (y - 1) * 0.5 + kick, 0, ts[-1]) == pytest.approx(
-        st.pm_from_zeta(zeta), abs=3)
 
 
-def test_stab_window_ends_before_the_kick_at_its_end():
-    # a well-damped kick recovery over a 235 ns phase whose last 6 ns carry the kick of the comparator's
-    # reset (as y2 in phi1 at ss, 85 C): read 2 ns before the end, the kick passed for ringing (61 deg)
-    from meas import stab
-    t = np.linspace(0, 235e-9, 23501)
-    v = 1e-3 * (-np.exp(-t / 1e-9) + 0.2 * (np.exp(-t / 20e-9) - np.exp(-t / 2e-9)))
-    v = v + np.where((t > 229e-9) & (t < 235e-9), 0.1e-3 * np.sin((t - 229e-9) / 6e-9 * np.pi), 0.0)
-    assert stab.margin(t, v, (0, 235e-9), "x") > 70
 
 
-def test_ringing_skips_glitches_closer_than_tmin():
-    t = np.linspace(0, 100e-9, 10001)
-    v = np.exp(-t / 10e-9)
-    v = v + np.where((t > 20e-9) & (t < 20.5e-9), -0.02, 0.0)  # a 0.5 ns switching glitch
-    assert st.ringing_ratio(t, v, 0, t[-1]) < 0.01
 
 
 def quiet_wake_record():

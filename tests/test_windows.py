@@ -1,0 +1,111 @@
+# ==========================================================================
+# test_windows.py: known-answer tests of the phase windows, the settle step and the records
+# ==========================================================================
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from meas import settle
+from meas.phases import windows
+from meas.wave import WaveError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+T = 500e-9
+T_RDY = 1.9e-6
+TAU = 10e-9
+
+
+def phase_record(step_cycle=2, step=-0.45, dt=0.2e-9, tend=4e-6):
+    """A whole-macro record as settle.sp writes it: phi1 (P1) from 5 to 245 ns of each cycle, P1E
+    falling at 242 ns, phi2 (P2) from 255 to 495 ns, P2E falling at 492 ns; RDY rises at 1.9 us; y1
+    steps by `step` (first order, 10 ns) from the rise of phi2 number step_cycle after RDY."""
+    t = np.arange(0, tend, dt)
+    ph = t % T
+    hi = 1.8
+    tab = {"time": t, "v(vdd)": hi + 0 * t, "v(rdy)": np.where(t > T_RDY, hi, 0.0),
+           "v(xdut.p1)": np.where((ph > 5e-9) & (ph < 245e-9), hi, 0.0),
+           "v(xdut.p1e)": np.where((ph > 5e-9) & (ph < 242e-9), hi, 0.0),
+           "v(xdut.p2)": np.where((ph > 255e-9) & (ph < 495e-9), hi, 0.0),
+           "v(xdut.p2e)": np.where((ph > 255e-9) & (ph < 492e-9), hi, 0.0)}
+    t0 = 2e-6 + (step_cycle - 1) * T + 255e-9  # phi2 number step_cycle after RDY rises here
+    y1 = np.where(t > t0, step * (1 - np.exp(-(t - t0) / TAU)), 0.0)
+    tab["v(xdut.y1p)"] = 0.85 + y1 / 2
+    tab["v(xdut.y1n)"] = 0.85 - y1 / 2
+    return tab
+
+
+def test_windows_count_from_rdy():
+    _, win = windows(phase_record(), 1.8, 3)
+    # cycle 1 is the first pulse after RDY's rise at 1.9 us: phi1 at 2.005 us, phi2 at 2.255 us
+    assert win["phi1"][0] == pytest.approx((2.005e-6, 2.242e-6), abs=0.3e-9)
+    assert win["phi2"][0] == pytest.approx((2.255e-6, 2.492e-6), abs=0.3e-9)
+    assert win["phi2"][2] == pytest.approx((3.255e-6, 3.492e-6), abs=0.3e-9)
+    assert len(win["phi2"]) == 3 and len(win["phi1"]) == 3
+    with pytest.raises(WaveError):
+        windows(phase_record(), 1.8, 5)  # the record holds four cycles after RDY
+    tab = phase_record()
+    tab["v(rdy)"] = 0 * tab["time"]
+    with pytest.raises(WaveError):
+        windows(tab, 1.8, 2)
+    tab = phase_record()
+    tab["v(xdut.p2e)"] = np.where(tab["time"] > 2.3e-6, 1.8, tab["v(xdut.p2e)"])
+    with pytest.raises(WaveError):
+        windows(tab, 1.8, 2)  # P2E stays high after cycle 1's phi2: no early fall
+
+
+def test_settle_reads_the_second_phi2_and_its_sign():
+    step, ts = settle.analyse(phase_record())
+    assert step == pytest.approx(-0.45, abs=1e-4)
+    assert ts == pytest.approx(TAU * math.log(1000), rel=0.02)  # 69 ns, not the window's 237 ns
+    # the same step one cycle early or late is not the one the row names
+    for c in (1, 3):
+        with pytest.raises(WaveError):
+            settle.analyse(phase_record(step_cycle=c))
+    # a step of the wrong sign, or twice the size, is refused
+    for s in (0.45, -0.9):
+        with pytest.raises(WaveError):
+            settle.analyse(phase_record(step=s))
+
+
+def write_record(path, tab):
+    names = list(tab)
+    with open(path, "w") as fh:
+        fh.write(" ".join(["time"] + [n for n in names if n != "time"]) + "\n")
+        for i in range(0, tab["time"].size, 5):
+            fh.write(" ".join(f"{tab[n][i]:.9e}" for n in ["time"] + [n for n in names if n != "time"]) + "\n")
+
+
+def run_post(module, args, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", module] + args, cwd=cwd, env=env,
+                          capture_output=True, text=True)
+
+
+def test_settle_post_script_on_a_record_and_on_bad_ones(tmp_path):
+    good = tmp_path / "settle.dat"
+    write_record(str(good), phase_record())
+    r = run_post("meas.settle", [str(good)])
+    assert r.returncode == 0, r.stderr
+    assert "settle_ns = " in r.stdout and "step_v = -0.45" in r.stdout
+    r = run_post("meas.settle", [str(tmp_path / "none.dat")])
+    assert r.returncode != 0 and "settle_ns" not in r.stdout
+    bad = tmp_path / "bad.dat"
+    bad.write_text(good.read_text().replace("e-07", "e-0?", 1))
+    r = run_post("meas.settle", [str(bad)])
+    assert r.returncode != 0 and "settle_ns" not in r.stdout
+
+
+def test_wake_does_not_read_the_working_folder(tmp_path):
+    # a folder with nothing in it given by name fails; with no name and no SIGNOFF_DIR it fails
+    # too, even run from a folder that holds wake records
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = ROOT
+    r = run_post("meas.wake", [str(tmp_path)], env=env)
+    assert r.returncode != 0 and "settle_us" not in r.stdout
+    for name in ("a0", "a127", "am127", "b", "c0", "c1"):
+        (tmp_path / f"wake_{name}.dat").write_text("time v(rdy)\n0 0\n1 0\n2 0\n3 0\n")
+    r = run_post("meas.wake", [], cwd=str(tmp_path), env=env)
+    assert r.returncode != 0 and "SIGNOFF_DIR" in r.stderr
