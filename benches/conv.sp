@@ -10,11 +10,13 @@
 .include $ROOT/spice/saccade.spice
 .param tclk=500n tpd=1u vdd0={vdd} tramp=1n tpd2=1 tpd3=1 tcs=1 clkstop=0
 .param uin=0 ucm=0 refcm=0 refdm=0.9 trim=0
-* coherent: one period in 512 cycles, -6 dBFS = 0.45 V differential amplitude
-.param fin={1/(512*tclk)} ua=0.45
+* coherent: one period in 256 cycles (fs/256 = 7.81 kHz, the band's edge), -6 dBFS = 0.45 V
+* differential amplitude. 256 cycles, not 512: conv is CI's longest single run (V14), and one whole
+* period still reaches both peaks of the input and of the integrator states
+.param fin={1/(256*tclk)} ua=0.45
 .include $ROOT/benches/macro.inc
-* 16 wake cycles to RDY, then 512 cycles and a few more for the sampling edges
-.param tstop={tpd + 18*tclk + 516*tclk}
+* 16 wake cycles to RDY, then 256 cycles and a few more for the sampling edges
+.param tstop={tpd + 18*tclk + 260*tclk}
 .tran 2n {tstop} 0 5n
 .control
 save v(bs) v(rdy) v(vdd) v(inp_s) v(inn_s) v(xdut.p1) v(xdut.p2) v(xdut.dp2) v(xdut.np2) v(xdut.d)

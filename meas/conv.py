@@ -6,7 +6,7 @@ from .bitstream import RUN_COLUMNS, read_run, track_error_pct
 from .runfile import record_path, run_main
 from .wave import emit, read_table
 
-NCYCLES = 512
+NCYCLES = 256  # one period of the fs/256 sine of benches/conv.sp
 
 
 def main():

@@ -1,7 +1,8 @@
 * ==========================================================================
 * integ1.spice: the first integrator, scnet1 around ota1
 * ==========================================================================
-* scnet1 (Cs1 = 2 pF, Ci1 = 8 pF, switches, clamps) around ota1 (two-stage Miller OTA with its switched-capacitor CMFB and the trim DAC at its loads).
+* scnet1 (Cs1 = 2 pF, Ci1 = 8 pF, switches, clamps) around ota1 (two-stage Miller OTA with its
+* switched-capacitor CMFB and the trim DAC at its loads).
 * y1 = Y1P - Y1N gains a1·(u - v·Vref) in each phi2, a1 = Cs1/Ci1 = 1/4
 * ("Architecture and budgets", section "Block diagram").
 * The output common mode is held at VCM by ota1's CMFB (VCMREF = VCM); the summing nodes sit at VCMI.

@@ -49,6 +49,18 @@ def test_track_error_on_ideal_modulator():
     assert bsm.track_error_pct(bits, u - 0.018)[0] == pytest.approx(1.0, abs=0.2)
 
 
+def test_track_error_on_one_period_of_256_cycles():
+    # benches/conv.sp: one period of fs/256 in 256 cycles, the band's edge
+    n = 256
+    u = 0.45 * np.sin(2 * np.pi * np.arange(n) / 256)
+    bits = ideal_modulator(u)
+    err, lag = bsm.track_error_pct(bits, u)
+    assert lag == 2 and err < 0.3
+    assert bsm.track_error_pct(bits, u, vref=1.8)[0] > 5
+    assert bsm.track_error_pct(-bits, u)[0] > 5
+    assert bsm.track_error_pct(bits, 0.5 * u)[0] > 5  # an input seen at half its size
+
+
 def test_mean_error():
     bits = np.array([1, 1, 1, -1] * 80, float)  # mean 0.5
     assert bsm.mean_error_pct(bits, 0.45) == pytest.approx(0.0, abs=1e-12)

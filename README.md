@@ -73,9 +73,9 @@ side moves the wrong way), against 19.9 to 24.6 mV without it.
 Two commands do everything on a fresh machine that has the kit's tools (ngspice, xschem, the SKY130
 kit under $PDK_ROOT) and the project's sign-off command:
 
-- `make convert`: netlists the cells, runs the conv bench at typical (a -6 dBFS sine at fs/512
-  through 1 kOhm, whole macro on transistors), prints its figures and writes
-  docs/plots/convert.png (the sinc3-filtered bitstream against the same filter on the input).
+- `make convert`: netlists the cells, runs the conv bench at typical (a -6 dBFS sine at fs/256, one
+  period of 256 cycles, through 1 kOhm, whole macro on transistors), prints its figures and writes
+  doc/plots/convert.png (the sinc3-filtered bitstream against the same filter on the input).
 - `make test`: what CI runs (.ci/run installs the Python packages first): netlists every cell from
   its xschem source, runs the unit tests of the measurement code (pytest), then `signoff run` on each
   configuration in signoff/, and prints signoff/pending.
