@@ -109,3 +109,81 @@ def test_wake_does_not_read_the_working_folder(tmp_path):
         (tmp_path / f"wake_{name}.dat").write_text("time v(rdy)\n0 0\n1 0\n2 0\n3 0\n")
     r = run_post("meas.wake", [], cwd=str(tmp_path), env=env)
     assert r.returncode != 0 and "SIGNOFF_DIR" in r.stderr
+
+
+def short_deck_record(step_cycle=2, step=-0.45, dt=0.2e-9, tend=1.05e-6):
+    """A record as settle_trim.sp writes it: the bench clocks from t = 0 (no RDY), phase columns
+    without the xdut. prefix, y1 on v(op1) - v(on1); the step in phi2 number step_cycle from t = 0."""
+    t = np.arange(0, tend, dt)
+    ph = t % T
+    hi = 1.8
+    tab = {"time": t, "v(vdd)": hi + 0 * t,
+           "v(p1)": np.where((ph > 5e-9) & (ph < 245e-9), hi, 0.0),
+           "v(p1e)": np.where((ph > 5e-9) & (ph < 242e-9), hi, 0.0),
+           "v(p2)": np.where((ph > 255e-9) & (ph < 495e-9), hi, 0.0),
+           "v(p2e)": np.where((ph > 255e-9) & (ph < 492e-9), hi, 0.0)}
+    t0 = (step_cycle - 1) * T + 255e-9
+    y1 = np.where(t > t0, step * (1 - np.exp(-(t - t0) / TAU)), 0.0)
+    tab["v(op1)"] = 0.85 + y1 / 2
+    tab["v(on1)"] = 0.85 - y1 / 2
+    return tab
+
+
+def test_windows_count_from_t_from_without_rdy():
+    tab = short_deck_record()
+    t_rdy, win = windows(tab, 1.8, 2, prefix="", t_from=0.0)
+    assert t_rdy == 0.0
+    assert win["phi2"][0] == pytest.approx((0.255e-6, 0.492e-6), abs=0.3e-9)
+    assert win["phi2"][1] == pytest.approx((0.755e-6, 0.992e-6), abs=0.3e-9)
+    assert win["phi1"][1] == pytest.approx((0.505e-6, 0.742e-6), abs=0.3e-9)
+    # counted from a later time, cycle 1 is the next pulse
+    _, win = windows(tab, 1.8, 1, prefix="", t_from=0.3e-6)
+    assert win["phi2"][0] == pytest.approx((0.755e-6, 0.992e-6), abs=0.3e-9)
+    with pytest.raises(WaveError):
+        windows(tab, 1.8, 3, prefix="", t_from=0.0)  # two phi2 pulses in 1.05 us
+
+
+def test_settle_trim_post_script_known_answer_and_worst_in_either_order(tmp_path):
+    fast = short_deck_record()
+    slow = {k: v.copy() for k, v in fast.items()}
+    t0 = 0.755e-6
+    t = slow["time"]
+    y1 = np.where(t > t0, -0.45 * (1 - np.exp(-(t - t0) / (2 * TAU))), 0.0)
+    slow["v(op1)"] = 0.85 + y1 / 2
+    slow["v(on1)"] = 0.85 - y1 / 2
+    for first, second in ((fast, slow), (slow, fast)):
+        write_record(str(tmp_path / "settle-p127.dat"), first)
+        write_record(str(tmp_path / "settle-m127.dat"), second)
+        r = run_post("meas.settle_trim", [str(tmp_path)])
+        assert r.returncode == 0, r.stderr
+        fig = dict(line.split(" = ") for line in r.stdout.strip().splitlines())
+        assert float(fig["step_p127_v"]) == pytest.approx(-0.45, abs=2e-3)
+        # the later of 69 ns and 138 ns, whichever record holds it
+        assert float(fig["settle_trim_ns"]) == pytest.approx(2 * TAU * math.log(1000) * 1e9, rel=0.03)
+    # a step of the wrong sign fails; a missing or garbled record fails and prints no worst
+    write_record(str(tmp_path / "settle-m127.dat"), short_deck_record(step=0.45))
+    r = run_post("meas.settle_trim", [str(tmp_path)])
+    assert r.returncode != 0 and "settle_trim_ns" not in r.stdout
+    (tmp_path / "settle-m127.dat").unlink()
+    r = run_post("meas.settle_trim", [str(tmp_path)])
+    assert r.returncode != 0 and "settle_trim_ns" not in r.stdout
+    write_record(str(tmp_path / "settle-m127.dat"), fast)
+    good = (tmp_path / "settle-m127.dat").read_text()
+    (tmp_path / "settle-m127.dat").write_text(good.replace("e-07", "e-0?", 1))
+    r = run_post("meas.settle_trim", [str(tmp_path)])
+    assert r.returncode != 0 and "settle_trim_ns" not in r.stdout
+
+
+@pytest.mark.parametrize("module,name", [("meas.conv", "conv.dat"), ("meas.dc", "dc.dat"),
+                                         ("meas.settle", "settle.dat")])
+def test_run_post_scripts_fail_on_missing_or_garbled_records(tmp_path, module, name):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    env["PYTHONPATH"] = ROOT
+    r = run_post(module, [], cwd=str(tmp_path), env=env)  # no record named, no SIGNOFF_DIR
+    assert r.returncode != 0 and " = " not in r.stdout
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    r = run_post(module, [], env=env)  # SIGNOFF_DIR without the record
+    assert r.returncode != 0 and " = " not in r.stdout
+    (tmp_path / name).write_text("time v(bs) v(rdy)\n0 0 0\n1e-9 nan 0\n")  # columns missing
+    r = run_post(module, [], env=env)
+    assert r.returncode != 0 and " = " not in r.stdout
