@@ -1,9 +1,12 @@
-* pd: power-down supply current of Saccade-Sigma at 85 C, clock stopped, bench reference excluded
+* ==========================================================================
+* pd.sp: power-down supply current of Saccade-Sigma at 85 C, clock stopped, bench reference excluded
+* ==========================================================================
 * VDD ramps up in 1 us with PD held high (as the architecture requires); the clock runs for 4 cycles
 * (in power-down it reaches no latch) and then stops, once low and once high. Before the current is
 * read, every latch node (the comparator's outputs and SR latch, the clock generator's state and
 * outputs) must sit within 50 mV of a rail (R5); if not, no figure is printed and the deck fails.
 * ipd_ua is the worse of the two clock levels: the mean VDD current over the last 2 us.
+.include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice
@@ -14,7 +17,8 @@
 .control
 save v(qdd) v(vdd) v(bs) v(rdy) v(xdut.d) v(xdut.db) v(xdut.ckc) v(xdut.rst) v(xdut.p1) v(xdut.p2)
 + v(xdut.p1e) v(xdut.p2e) v(xdut.dp2) v(xdut.np2) v(xdut.sumcl) v(xdut.outcl) v(xdut.outsh) v(xdut.pre)
-let worst = 0
+* each reading is printed as read and kept; the figure is the larger of the two readings
+let reading = vector(2)
 let level = 0
 while level < 2
   alterparam clkstop = $&level
@@ -37,11 +41,10 @@ while level < 2
   meas tran q2 find v(qdd) at=8u
   let ipd = (q2 - q1) * 1e-9 / 2u * 1e6
   echo "ipd_clk$&level = $&ipd"
-  if ipd > worst
-    let worst = ipd
-  end
+  let reading[level] = ipd
   let level = level + 1
 end
+let worst = vecmax(reading)
 echo "ipd_ua = $&worst"
 .endc
 .end

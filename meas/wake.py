@@ -1,3 +1,6 @@
+# ==========================================================================
+# wake.py: post script of benches/wake.sp
+# ==========================================================================
 """Post script of benches/wake.sp: time from power-down release to settled bias and common modes.
 
 For each start, the bias line VBP and the two OTAs' output common modes are sampled at every rising
@@ -11,7 +14,7 @@ import os
 
 import numpy as np
 
-from .runfile import run_main
+from .runfile import record_folder, run_main
 from .wave import WaveError, crossings, emit, read_table, value_at
 
 STARTS = ("a0", "a127", "am127", "b", "c0", "c1")
@@ -19,7 +22,7 @@ COLUMNS = ("v(rdy)", "v(vdd)", "v(clk)", "v(pd)", "v(xdut.vbp)", "v(xdut.y1p)", 
            "v(xdut.y2p)", "v(xdut.y2n)")
 BANDS = {"vbp": 0.3e-3, "cm1": 10e-3, "cm2": 10e-3}
 SETTLED = 4
-WAKE_EDGES = 16  # architecture.md, Wake: RDY at the 16th clock after PD's release
+WAKE_EDGES = 16  # "Architecture and budgets", section Modes (wake): RDY at the 16th clock after PD's release
 
 
 def settle_after(t_samples, series, t0):
@@ -69,8 +72,8 @@ def analyse(tab):
     return s, float(rdy[0] - t0)
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
+def main(argv=None):
+    d = record_folder(argv)
     worst = None
     for name in STARTS:
         s, r = analyse(read_table(os.path.join(d, f"wake_{name}.dat"), need=COLUMNS))
