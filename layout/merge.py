@@ -9,6 +9,10 @@
 # device's mismatch by 1/sqrt(l*w*mult), so one draw of the merged device has the spread of the k
 # independent fingers together. Junction areas and perimeters are the fingers' means (m multiplies
 # them back to the sum). Every other line, each wire capacitor among them, is copied unchanged.
+# Given the schematic, a merged device takes the name of the one schematic instance with its model, gate,
+# bulk, drain and source (either order), L and W a finger (XMT1 for the tail), so that a bench's
+# probe of an instance (@m.xo1.xmt1...) reads the same device on either netlist; the rest (dummies, and
+# any group that matches no instance or several) keep Magic's names.
 # A device line that cannot be read, or one already multiplied, or ports in another order than the
 # schematic's (when it is given), stop the run with a non-zero exit.
 import sys
@@ -56,8 +60,38 @@ def fmt(v):
     return f"{v:.9g}"
 
 
-def merge(text):
-    """The merged netlist and (devices in, devices out)."""
+def schematic_names(text):
+    """{(model, drain and source, gate, bulk, L): [(W a finger, instance), ...]} of the schematic's
+    MOS instances."""
+    seen = {}
+    for line in logical_lines(text):
+        tok = line.split()
+        if len(tok) < 6 or not tok[0][:1] in ("X", "x") or "fet" not in tok[5]:
+            continue
+        p = {}
+        for t in tok[6:]:
+            if "=" in t:
+                k, v = t.split("=", 1)
+                p[k.lower()] = v
+        try:
+            w, l, nf = float(p["w"]), float(p["l"]), float(p.get("nf", "1"))
+        except (KeyError, ValueError):
+            raise MergeError(f"schematic device without a numeric W, L or nf: {line}") from None
+        key = (tok[5], tuple(sorted((tok[1], tok[3]))), tok[2], tok[4], round(l, 4))
+        seen.setdefault(key, []).append((w / nf, tok[0]))
+    return seen
+
+
+def schematic_name(names, key, w):
+    """The one instance under key whose W a finger is within 1 % of w (the layout's grid), or None."""
+    hits = [n for wf, n in names.get(key, []) if abs(w - wf) <= 0.01 * wf]
+    return hits[0] if len(hits) == 1 else None
+
+
+def merge(text, names=None):
+    """The merged netlist and (devices in, devices out); names (schematic_names) renames the groups
+    that match one schematic instance."""
+    names = names or {}
     lines = logical_lines(text)
     if not any(l.lower().startswith(".subckt") for l in lines):
         raise MergeError("no .subckt in the extraction")
@@ -80,13 +114,18 @@ def merge(text):
             groups[key] = [name, []]
             out.append(("dev", key))
         groups[key][1].append(p)
-    text_out = []
+    text_out, used = [], set()
     for kind, item in out:
         if kind == "line":
             text_out.append(item)
             continue
         model, d, g, s, b, rest = item
         name, plist = groups[item]
+        r = dict(rest)
+        sname = schematic_name(names, (model, tuple(sorted((d, s))), g, b, round(r["l"], 4)), r["w"])
+        if sname and sname not in used:
+            name = sname
+            used.add(sname)
         k = len(plist)
         fields = [name, d, g, s, b, model]
         for j in JUNCTION:
@@ -113,10 +152,13 @@ def main(argv):
     try:
         with open(argv[1]) as f:
             text = f.read()
-        merged, (n_in, n_out) = merge(text)
+        names, want = {}, None
         if len(argv) == 4:
             with open(argv[3]) as f:
-                want = subckt_ports(f.read())
+                sch = f.read()
+            names, want = schematic_names(sch), subckt_ports(sch)
+        merged, (n_in, n_out) = merge(text, names)
+        if want is not None:
             got = subckt_ports(text)
             if got != want:
                 raise MergeError(f"ports {' '.join(got)} differ from the schematic's {' '.join(want)}")
@@ -126,7 +168,9 @@ def main(argv):
         sys.exit(f"merge.py: no MOS device in {argv[1]}")
     with open(argv[2], "w") as f:
         f.write(merged)
-    print(f"merge.py: {n_in} extracted devices -> {n_out} in {argv[2]}")
+    every = {n for v in names.values() for _, n in v}
+    named = sum(1 for l in merged.splitlines() if l.split()[:1] and l.split()[0] in every)
+    print(f"merge.py: {n_in} extracted devices -> {n_out} in {argv[2]}, {named} named after the schematic")
 
 
 if __name__ == "__main__":

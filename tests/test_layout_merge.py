@@ -99,3 +99,28 @@ def test_ports_must_follow_the_schematic(tmp_path):
     out.unlink()
     r = subprocess.run([sys.executable, MERGE, str(ext), str(out), str(swapped)], capture_output=True)
     assert r.returncode != 0 and not out.exists()
+
+
+def test_merged_devices_take_the_one_matching_schematic_name():
+    sch = (".subckt top A B G VSS\n"
+           "XMA A G B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=2 m=1\n"      # 1 um a finger
+           "XMB B G A VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=1\n"        # other L, drain and source swapped
+           "XMC A A B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1\n"      # two instances with one key:
+           "XMD A A B VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 m=1\n"      # neither name is given
+           ".ends top\n")
+    net = HEAD + (
+        "X1 A G B VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.5\n"   # within 1 % of 1 um: XMA
+        "X2 B G A VSS sky130_fd_pr__nfet_01v8 w=1.005 l=0.5\n"
+        "X3 A G B VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n"         # XMB
+        "X4 A A B VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"       # ambiguous: keeps X4
+        "X5 A G B VSS sky130_fd_pr__nfet_01v8 w=1.03 l=1.5\n"    # no instance: keeps X5
+        "X6 A G B VSS sky130_fd_pr__nfet_01v8 w=1.03 l=1\n") + TAIL  # 3 % off XMB's W: keeps X6
+    out, counts = mg.merge(net, mg.schematic_names(sch))
+    assert counts == (6, 5)
+    assert [d[0] for d in devices(out)] == ["XMA", "XMB", "X4", "X5", "X6"]
+    assert params(devices(out)[0])["m"] == "2"
+
+
+def test_schematic_device_without_numeric_size_is_refused():
+    with pytest.raises(mg.MergeError):
+        mg.schematic_names(".subckt t A\nXM1 A A A A sky130_fd_pr__nfet_01v8 L=x W=1\n.ends t\n")

@@ -12,8 +12,9 @@ from xsch import Sch, Grid  # noqa: E402
 
 class Ota:
     """An xsch.Sch placed down columns of 14, with the OTA's transmission gates and inverters."""
-    def __init__(s):
+    def __init__(s, wires):
         s.sch = Sch('cells/gen/ota.py'); s.g = Grid(0, 0, 420, 160, 14, down=True)
+        s.wires = wires   # estimated wire loads: only in a cell that is not drawn
     def newcol(s): s.g.newline()
     def fet(s, model, name, W, L, nf, D, G, S, B, why, mult=1):
         x, y = s.g.next()
@@ -24,6 +25,8 @@ class Ota:
         x, y = s.g.next()
         s.sch.mim(name, x, y, c0, c1, W, L, why)
     def capa(s, name, value, p, m, why='estimated wire load'):
+        if not s.wires:
+            return
         x, y = s.g.next()
         s.sch.capa(name, x, y, p, m, value, why)
     def tg(s, name, a, b, g, gb, why, wn=1, wp=0.42):
@@ -37,7 +40,7 @@ class Ota:
     def text(s, t, x, y, size=0.3): s.sch.text(t, x, y, size)
 
 def ota(name, P):
-    s = Ota()
+    s = Ota(P['wire_loads'])
     ports = ['VDD', 'VSS', 'INP', 'INN', 'OUTP', 'OUTN', 'VCMREF', 'VBP', 'VBPC',
              'P1', 'P1B', 'P2', 'P2B', 'PRE', 'PREB', 'PD']
     if P['trim']:
@@ -177,7 +180,7 @@ def ota(name, P):
 
 # Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x70 + CMFB replica 35 + trim reference 2.5 + cascode bias 1.25
 # = 189 uA (plan 150: the 2nd pole needs gm6 from its own current now that M6 is no copy of the loads); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
-OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16),
+OTA1 = dict(trim=True, wire_loads=False, tail_units=4, pair=(170, 1.5, 16),
             pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
             load=(2, 4, 5, 4),
             loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
@@ -192,8 +195,9 @@ OTA1 = dict(trim=True, tail_units=4, pair=(170, 1.5, 16),
             rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
             finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
             header=['ota1: two-stage Miller OTA, PMOS lvt pair, split low-Vt NMOS loads (cross/diode 4/5), common-source 2nd stage on PMOS unit stacks,',
-                    'SC output CMFB on NMOS devices beside the 2nd stage, referenced to a quarter-scale replica (VPR), trim DAC at the load nodes'])
-OTA2 = dict(trim=False, tail_units=4, pair=(40, 1.5, 4),
+                    'SC output CMFB on NMOS devices beside the 2nd stage, referenced to a quarter-scale replica (VPR), trim DAC at the load nodes',
+                    'drawn in layout/ota1.tcl: no estimated wire loads here; the whole-macro benches simulate its extraction'])
+OTA2 = dict(trim=False, wire_loads=True, tail_units=4, pair=(40, 1.5, 4),
             pairwhy='ota2 noise is shaped by the first integrator',
             load=(2, 4, 5, 4),
             loadwhy='the load unit of ota1 (one device to characterise)',
