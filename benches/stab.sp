@@ -10,9 +10,13 @@
 * Loops (figures by meas/stab.py):
 * - differential: Tian's two injections at the break (voltage in series, then current beside it),
 *   antisymmetric on the two outputs, give each OTA's differential loop gain with both sides loaded;
+*   read as differential halves, (v(yp) - v(yn))/2 and (i(vbp) - i(vbn))/2, so that the common-mode
+*   response of an unbalanced extraction (its wiring is not mirror-exact) cancels instead of entering
+*   the one-sided formula;
 * - common mode: the CMFB loop closes inside the cell (sense capacitors from the outputs to CMC), so it
 *   is not broken: a common-mode current is injected at the outputs, then at CMC (its DC path's node,
-*   no new port), and the closed-loop responses of both nodes give the loop gain between them,
+*   no new port), and the closed-loop responses of both nodes (the outputs as their mean) give the
+*   loop gain between them,
 *   T = -v_out(i_cmc)·v_cmc(i_out) / (v_out(i_out)·v_cmc(i_cmc)).
 * Each at trim codes 0, +127 and -127 (ota1's sinks take current from one load) and in both phases.
 * - transient: 8 cycles after start a common-mode charge kicks both integrators' outputs; each output
@@ -104,10 +108,10 @@ while ic < 3
       alter @vbn{$k}[acmag] = 1
       alter @vbn{$k}[acphase] = 180
       ac dec 20 1k 1g
-      let vr = real(v(yp{$k}))
-      let vi = imag(v(yp{$k}))
-      let ir = real(i(vbp{$k}))
-      let ii = imag(i(vbp{$k}))
+      let vr = real(v(yp{$k}) - v(yn{$k})) / 2
+      let vi = imag(v(yp{$k}) - v(yn{$k})) / 2
+      let ir = real(i(vbp{$k}) - i(vbn{$k})) / 2
+      let ii = imag(i(vbp{$k}) - i(vbn{$k})) / 2
       wrdata stab-dm{$k}-{$tag}-ph{$pn}-v.dat vr vi ir ii
       destroy all
       alter @vbp{$k}[acmag] = 0
@@ -117,17 +121,17 @@ while ic < 3
       alter @iin{$k}[acmag] = 1
       alter @iin{$k}[acphase] = 180
       ac dec 20 1k 1g
-      let vr = real(v(yp{$k}))
-      let vi = imag(v(yp{$k}))
-      let ir = real(i(vbp{$k}))
-      let ii = imag(i(vbp{$k}))
+      let vr = real(v(yp{$k}) - v(yn{$k})) / 2
+      let vi = imag(v(yp{$k}) - v(yn{$k})) / 2
+      let ir = real(i(vbp{$k}) - i(vbn{$k})) / 2
+      let ii = imag(i(vbp{$k}) - i(vbn{$k})) / 2
       wrdata stab-dm{$k}-{$tag}-ph{$pn}-i.dat vr vi ir ii
       destroy all
 * ---- common-mode loop of ota k: current at both outputs, then at CMC ----
       alter @iin{$k}[acphase] = 0
       ac dec 20 1k 1g
-      let vr = real(v(yp{$k}))
-      let vi = imag(v(yp{$k}))
+      let vr = real(v(yp{$k}) + v(yn{$k})) / 2
+      let vi = imag(v(yp{$k}) + v(yn{$k})) / 2
       let ir = real(v(xo{$k}.cmc))
       let ii = imag(v(xo{$k}.cmc))
       wrdata stab-cm{$k}-{$tag}-ph{$pn}-o.dat vr vi ir ii
@@ -136,8 +140,8 @@ while ic < 3
       alter @iin{$k}[acmag] = 0
       alter @icm{$k}[acmag] = 1
       ac dec 20 1k 1g
-      let vr = real(v(yp{$k}))
-      let vi = imag(v(yp{$k}))
+      let vr = real(v(yp{$k}) + v(yn{$k})) / 2
+      let vi = imag(v(yp{$k}) + v(yn{$k})) / 2
       let ir = real(v(xo{$k}.cmc))
       let ii = imag(v(xo{$k}.cmc))
       wrdata stab-cm{$k}-{$tag}-ph{$pn}-c.dat vr vi ir ii
