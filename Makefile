@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cells pydeps unit signoff test convert cmpoffset200 crossings clean layout layout-png pex
+.PHONY: all cells pydeps unit signoff test convert cmpoffset200 gain200 crossings clean layout layout-png pex
 all: cells
 
 # ---- Python packages the measurement code imports ----
@@ -74,6 +74,14 @@ convert: cells pydeps
 cmpoffset200: cells
 	signoff sim signoff/saccade.toml cmpoffset --corner tt --samples 200
 	@echo "values: build/signoff/saccade.sim.cmpoffset/spec/values.csv"
+
+# each OTA's signed open-loop DC gain over 200 fixed mismatch seeds at tt, ss_cold and ff_hot (V3)
+gain200: cells
+	@rc=0; for c in tt ss_cold ff_hot; do \
+	  echo "== gain $$c"; \
+	  signoff sim signoff/saccade.toml gain --corner $$c --samples 200 -j 2 --out build/gain200/$$c || { echo "== gain $$c FAILED"; rc=1; }; \
+	  echo "values: build/gain200/$$c/spec/values.csv"; \
+	done; exit $$rc
 
 # each block's shortest bench at the corners that cross supply, temperature and passives (V8)
 XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab

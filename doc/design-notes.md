@@ -78,6 +78,13 @@ run that made them; all are schematic simulations unless marked.
   Next: less capacitance at X (low-Vt loads and output devices), then a smaller Cc.
 - Still open: 1/f noise is likely over the plan's budget (loads' gm about the pair's, each load
   4 um^2); .noise not yet run.
+- Record (V3), open-loop DC gain over mismatch, 200 fixed seeds at tt, ss_cold and ff_hot (schematic,
+  `make gain200`, that is `signoff sim signoff/saccade.toml gain --corner C --samples 200 -j 2` for C
+  in tt, ss_cold and ff_hot; the bench runs one temperature a corner: 27, -40 and 85 C). Min, median,
+  max: ota1 78.68, 79.95, 80.92 dB at tt; 75.18, 76.61, 77.87 dB at ss_cold; 81.28, 82.42, 83.30 dB
+  at ff_hot. ota2 76.36, 78.00, 79.36 dB at tt; 73.29, 75.17, 76.87 dB at ss_cold; 78.75, 80.23,
+  81.44 dB at ff_hot. Of 200 samples at each corner, none of either OTA is negative (at or below
+  0 dB) and none is under 50 dB. The least is the same seed at every corner: 183 for ota1, 1 for ota2.
 
 ## Clock generator and wake (cells/clkgen.sch)
 - The hd library's delay cells are too fast for a 3 ns gap at ff (dlygate4sd3_1: 0.34 ns; about 8 a
