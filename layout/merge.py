@@ -35,6 +35,18 @@ def logical_lines(text):
     return out
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_float(v):
+    """A SPICE number, with its scale suffix (1.0281k, 2.5meg, 0.3u); ValueError on anything else."""
+    t = v.strip().lower()
+    for suf in sorted(SCALE, key=len, reverse=True):
+        if t.endswith(suf):
+            return float(t[: -len(suf)]) * SCALE[suf]
+    return float(t)
+
+
 def parse_mos(line):
     """X line of a MOS device: (name, d, g, s, b, model, params) or None for any other line."""
     tok = line.split()
@@ -46,7 +58,7 @@ def parse_mos(line):
             raise MergeError(f"unreadable parameter {t!r} in: {line}")
         k, v = t.split("=", 1)
         try:
-            params[k.lower()] = float(v)
+            params[k.lower()] = spice_float(v)
         except ValueError:
             raise MergeError(f"non-numeric {k} in: {line}") from None
     if "w" not in params or "l" not in params:
@@ -74,7 +86,7 @@ def schematic_names(text):
                 k, v = t.split("=", 1)
                 p[k.lower()] = v
         try:
-            w, l, nf = float(p["w"]), float(p["l"]), float(p.get("nf", "1"))
+            w, l, nf = spice_float(p["w"]), spice_float(p["l"]), spice_float(p.get("nf", "1"))
         except (KeyError, ValueError):
             raise MergeError(f"schematic device without a numeric W, L or nf: {line}") from None
         key = (tok[5], tuple(sorted((tok[1], tok[3]))), tok[2], tok[4], round(l, 4))

@@ -124,3 +124,18 @@ def test_merged_devices_take_the_one_matching_schematic_name():
 def test_schematic_device_without_numeric_size_is_refused():
     with pytest.raises(mg.MergeError):
         mg.schematic_names(".subckt t A\nXM1 A A A A sky130_fd_pr__nfet_01v8 L=x W=1\n.ends t\n")
+
+
+def test_scale_suffixes_are_read_and_garbled_ones_refused():
+    assert mg.spice_float("1.0281k") == pytest.approx(1028.1)
+    assert mg.spice_float("2meg") == pytest.approx(2e6)
+    assert mg.spice_float("3m") == pytest.approx(3e-3)
+    assert mg.spice_float("0.5u") == pytest.approx(5e-7)
+    assert mg.spice_float("7") == 7.0
+    net = HEAD + ("X1 A G B VSS sky130_fd_pr__nfet_01v8 ad=1k ps=2 w=1 l=0.5\n"
+                  "X2 A G B VSS sky130_fd_pr__nfet_01v8 ad=3k ps=4 w=1 l=0.5\n") + TAIL
+    out, _ = mg.merge(net)
+    assert float(params(devices(out)[0])["ad"]) == pytest.approx(2000.0)
+    for bad in ("1.2x", "k", "1..2"):
+        with pytest.raises(ValueError):
+            mg.spice_float(bad)
