@@ -17,8 +17,8 @@ set load_d  5                    ;# diode half, fingers a side
 set load_c  4                    ;# cross half, fingers a side (4/5 of the diode: the gain keeps its sign)
 set m6_w    4                    ;# second-stage common source unit W (its own unit, no copy of the load)
 set m6_l    1                    ;# its L
-set m6_units 16                  ;# fingers a side
-set m6r     4                    ;# CMFB replica of M6: fingers on X1 and on X2 each
+set m6_units 24                  ;# fingers a side
+set m6r     6                    ;# CMFB replica of M6: fingers on X1 and on X2 each
 set m6c_w   2                    ;# CMFB device unit W (M6CA/B)
 set m6c_l   2                    ;# its L: gds a quarter of M6's
 set m6c_units 12                 ;# fingers a side
@@ -26,11 +26,11 @@ set m6rc    6                    ;# its replica (M6RC) fingers
 set q_w     4                    ;# second-stage NMOS cascode unit W (MQA/B, MQR)
 set q_l     0.5                  ;# its L
 set q_units 12                   ;# fingers a side; the replica's MQR has half
-set m7_units 28                  ;# second-stage PMOS stacks a side (W=2 L=2 on VBP, W=2 L=0.5 cascode on VBPC)
-set rep7    14                   ;# CMFB replica stacks (MRP1/MRP2)
+set m7_units 40                  ;# second-stage PMOS stacks a side (W=2 L=2 on VBP, W=2 L=0.5 cascode on VBPC)
+set rep7    20                   ;# CMFB replica stacks (MRP1/MRP2)
 set vcn_w   1                    ;# cascode bias diode MCD W, low Vt
 set vcn_l   6                    ;# its L
-set rz_w    2.5                  ;# Miller nulling device W
+set rz_w    2                    ;# Miller nulling device W
 set rz_l    0.5                  ;# its L
 set cc      25                   ;# Miller MIM side (W = L)
 set cs      10                   ;# CMFB sense MIM side

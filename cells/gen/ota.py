@@ -109,8 +109,8 @@ def ota(name, P):
     Wz, Lz = P['rz']
     Cw, Cl = P['cc']
     s.nfet('MZA', Wz, Lz, 1, 'X1', 'VDD', 'ZA', 'VSS',
-           'Miller nulling device in triode (gate at VDD, X at ~0.6 V): ~1.5-3 kOhm over corners, > 1/gm6 ~0.8 kOhm moves the RHP zero into the LHP; W=2.5 L=0.5 balances ss -40 C (R high: Rz*Cx pole) against ff 85 C (R low: zero moves out); W=2 rang 16-23 % at ss -40 C')
-    s.mim('CCA', Cw, Cl, 'ZA', 'OUTP', f'Miller cap {Cw*Cl*2/1000:.2f} pF: GBW = gm1/(2 pi Cc), SR = Itail/Cc; sized for PM in phi1 (feedback ~0.95, light load): small-step overshoot 33 % at 0.8 pF, 1-5 % over corners at 1.25 pF with W=2.5 nulling; bottom plate on the low-Z output')
+           f'Miller nulling device in triode (gate at VDD), W={Wz} L={Lz}: {P["rzwhy"]}')
+    s.mim('CCA', Cw, Cl, 'ZA', 'OUTP', f'Miller cap {Cw*Cl*2/1000:.2f} pF: GBW = gm1/(2 pi Cc), SR = Itail/Cc; {P["ccwhy"]}; bottom plate on the low-Z output')
     s.nfet('MZB', Wz, Lz, 1, 'X2', 'VDD', 'ZB', 'VSS', 'nulling device, other side')
     s.mim('CCB', Cw, Cl, 'ZB', 'OUTN', 'Miller cap, other side')
     bp = f'{Cw*Cl*2*0.1:.0f}f'
@@ -178,21 +178,23 @@ def ota(name, P):
     return s.sch
 
 
-# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x70 + CMFB replica 35 + trim reference 2.5 + cascode bias 1.25
-# = 189 uA (plan 150: the 2nd pole needs gm6 from its own current now that M6 is no copy of the loads); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
+# Sizes. Currents at tt: ota1 tail 10 + 2nd stage 2x100 + CMFB replica 50 + trim reference 2.5 + cascode biases 3.75
+# = 266 uA (plan 150: the 2nd pole needs gm6 from its own current, and the trim codes +/-127 take a fifth of it); ota2 tail 10 + 2x20 + replica 10 = 60 uA (budget 60).
 OTA1 = dict(trim=True, wire_loads=False, tail_units=4, pair=(170, 1.5, 16),
             pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
             load=(2, 4, 5, 4),
             loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
-            m6=(4, 1), m6_units=16, m6c=(2, 2), m6c_units=12, m7_units=28, casc2=(4, 0.5, 12), vcn=(1, 6),
-            m6why='about 44 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~0.8 mS for the 2nd pole; 64 um2 of gate on X, no copy of the load unit',
-            m6cwhy='about 26 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; L=2 so its gds (2nd-stage gain) is a quarter of M6s',
+            m6=(4, 1), m6_units=24, m6c=(2, 2), m6c_units=12, m7_units=40, casc2=(4, 0.5, 12), vcn=(1, 6),
+            m6why='about 66 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~1.2 mS for the 2nd pole: with 16 units (44 uA) the phase margin at trim +/-127 was 53.7 deg at ff, -40 C on the extraction; 96 um2 of gate on X, no copy of the load unit',
+            m6cwhy='about 34 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; L=2 so its gds (2nd-stage gain) is a quarter of M6s',
             m7why='stacks of the bias convention, no copy of the load unit on X',
-            rep=(4, 6, 14),
-            repwhy='a quarter of the 2nd stage (M6 4+4, CMFB devices 6, stacks 14): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
+            rep=(6, 6, 20),
+            repwhy='a quarter of the 2nd stage (M6 6+6, CMFB devices 6, stacks 20): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
             cmsw=(0.42, 0.42),
             cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF',
-            rz=(2.5, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
+            rz=(2, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
+            rzwhy='about 1.5-4 kOhm over corners, above 1/gm6 (~0.8 kOhm), so the zero is in the LHP; the margin at ff, -40 C (R lowest) against the settling at ss, 85 C (R highest: W=1.5 settled in 180 ns, W=2.5 left 60.3 deg at trim +/-127)',
+            ccwhy='sized for PM in phi1 (feedback ~0.95, light load) with gm6 and the nulling device; 1.35 pF settled 20 ns later at ss, 85 C for 2 deg more',
             finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
             header=['ota1: two-stage Miller OTA, PMOS lvt pair, split low-Vt NMOS loads (cross/diode 4/5), common-source 2nd stage on PMOS unit stacks,',
                     'SC output CMFB on NMOS devices beside the 2nd stage, referenced to a quarter-scale replica (VPR), trim DAC at the load nodes',
@@ -207,9 +209,11 @@ OTA2 = dict(trim=False, wire_loads=True, tail_units=4, pair=(40, 1.5, 4),
             m7why='stacks of the bias convention',
             rep=(1, 2, 4),
             repwhy='a quarter of the 2nd stage: ota2 has no offset bench, and its CM error only shifts the comparator input CM',
-            cmsw=(1, 0.42),
-            cmswwhy='n and p of equal channel area (0.15 and 0.147 um2), with equal charge where the nodes sit near mid-rail',
-            rz=(2, 0.5), cc=(16, 16), cmfb=((7, 7), (4, 4)),
+            cmsw=(0.42, 0.42),
+            cmswwhy='minimum NMOS, as ota1: at 1/0.15 its channel charge held the output CM 17 mV off VCM at ff, -40 C (stab bench, common-mode kick)',
+            rz=(0.7, 1), cc=(22, 22), cmfb=((7, 7), (4, 4)),
+            rzwhy='1/gm6 is about 5 kOhm at 11 uA (estimate), so the nulling device is long; at W=2 L=0.5 the zero stayed in the RHP (39 deg in phi1 at ss, -40 C), at W=0.5 L=1 the crossover moved to 29 MHz (62 deg at ss, 85 C)',
+            ccwhy='0.97 pF: 67 deg in phi1 (the comparator alone as load) at ff, -40 C, where 0.51 pF left 33 deg',
             header=['ota2: ota1 topology scaled to its load, no trim'])
 
 
