@@ -58,19 +58,19 @@ signoff: cells pex
 
 test: cells unit signoff
 
-convert: cells pydeps
+convert: cells pex pydeps
 	signoff sim signoff/saccade.toml conv --corner tt
 	@mkdir -p doc/plots
 	$(PYTHON) -m meas.plot_conv build/signoff/saccade.sim.conv/spec/conv/tt/conv.dat doc/plots/convert.png
 
 # ---- records outside CI (results in doc/design-notes.md) ----
 # comparator input offset over 200 fixed mismatch seeds at tt (V9)
-cmpoffset200: cells
+cmpoffset200: cells pex
 	signoff sim signoff/saccade.toml cmpoffset --corner tt --samples 200
 	@echo "values: build/signoff/saccade.sim.cmpoffset/spec/values.csv"
 
 # each OTA's signed open-loop DC gain over 200 fixed mismatch seeds at tt, ss_cold and ff_hot (V3)
-gain200: cells
+gain200: cells pex
 	@rc=0; for c in tt ss_cold ff_hot; do \
 	  echo "== gain $$c"; \
 	  signoff sim signoff/saccade.toml gain --corner $$c --samples 200 -j 2 --out build/gain200/$$c || { echo "== gain $$c FAILED"; rc=1; }; \
@@ -80,7 +80,7 @@ gain200: cells
 # each block's shortest bench at the corners that cross supply, temperature and passives (V8)
 XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab
 XCORNERS ?= x_ss_1v7_cold x_ff_1v7_hot x_ss_rc_low x_ff_rc_high
-crossings: cells
+crossings: cells pex
 	@for b in $(XBENCHES); do for c in $(XCORNERS); do \
 	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c --samples 0 || echo "== $$b $$c FAILED"; \
 	done; done

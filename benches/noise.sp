@@ -13,6 +13,9 @@
 * divided by the gain at its frequency and integrated apart). Printed here: pair_headroom_mv (the worse
 * of M1 and M2: Vsd - |Vdsat|, positive = saturated) and load_vgs_mv (the diode load's Vgs, the first
 * stage's output CM). A failed analysis prints no figure and ends with quit 1.
+* Solver: ngspice's .noise does not run on KLU, which the configuration's options select for every
+* deck; this deck sets the default sparse solver back (.option sparse, after the header's options).
+.option sparse
 .csparam vddc = {vdd}
 vvdd vdd 0 {vdd}
 vss vss 0 0
