@@ -19,7 +19,7 @@ set m6_w    4                    ;# second-stage common source unit W (its own u
 set m6_l    1                    ;# its L
 set m6_units 24                  ;# fingers a side
 set m6r     6                    ;# CMFB replica of M6: fingers on X1 and on X2 each
-set m6c_w   2                    ;# CMFB device unit W (M6CA/B)
+set m6c_w   8                    ;# CMFB device unit W (M6CA/B)
 set m6c_l   2                    ;# its L: gds a quarter of M6's
 set m6c_units 12                 ;# fingers a side
 set m6rc    6                    ;# its replica (M6RC) fingers
@@ -34,7 +34,7 @@ set rz_w    2                    ;# Miller nulling device W
 set rz_l    0.5                  ;# its L
 set cc      25                   ;# Miller MIM side (W = L)
 set cs      10                   ;# CMFB sense MIM side
-set cr      10                   ;# CMFB refresh MIM side
+set cr      14                   ;# CMFB refresh MIM side
 set cmsw_n  0.42                 ;# CMFB gate NMOS W (L=0.15, lvt)
 set cmsw_p  0.42                 ;# CMFB gate PMOS W (L=0.35, lvt)
 

@@ -121,7 +121,7 @@ def ota(name, P):
     cs, cr = P['cmfb']
     s.mim('CSP', cs[0], cs[1], 'CMC', 'OUTP', 'CMFB sense cap: CMC follows output CM; charge set by the refresh caps to VCMREF - VPR')
     s.mim('CSN', cs[0], cs[1], 'CMC', 'OUTN', 'CMFB sense cap, other side')
-    s.mim('CRP', cr[0], cr[1], 'RTP', 'RBP', 'CMFB refresh cap: a fraction of the sense cap, few-cycle convergence, small kick')
+    s.mim('CRP', cr[0], cr[1], 'RTP', 'RBP', f'CMFB refresh cap: {P["crwhy"]}')
     s.mim('CRN', cr[0], cr[1], 'RTN', 'RBN', 'CMFB refresh cap, other side')
     wn, wp = P['cmsw']  # the CMFB gates' NMOS and PMOS widths
     s.tg('SR1', 'RBP', 'VCMREF', 'P2', 'P2B', f'phi2: refresh cap to VCMREF / VPR (low-Vt TG: nodes 0.3..1.4 V); {wn}/0.15 n, {wp}/0.35 p: {P["cmswwhy"]}', wn=wn, wp=wp)
@@ -184,15 +184,16 @@ OTA1 = dict(trim=True, wire_loads=False, tail_units=4, pair=(170, 1.5, 16),
             pairwhy='PMOS flicker is low: the pair gives 2.8 uV of the in-band noise at tt',
             load=(2, 4, 5, 4),
             loadwhy='1/f of the loads dominates the in-band noise: L=4 and low Vt give 3x less 1/f current for the same area than the standard NMOS and 4x less than L=1 (loads 4/1 standard: 34 uV in band; a 9-unit 2/4 low-Vt side ~4.4 uV, noise bench at tt); low Vt puts X CM at ~0.51 V, 0.11 V below the standard device, which the pair gets as headroom',
-            m6=(4, 1), m6_units=24, m6c=(2, 2), m6c_units=12, m7_units=40, casc2=(4, 0.5, 12), vcn=(1, 6),
+            m6=(4, 1), m6_units=24, m6c=(8, 2), m6c_units=12, m7_units=40, casc2=(4, 0.5, 12), vcn=(1, 6),
             m6why='about 66 uA at tt (within -6/+5 % over tt/ss/ff/sf/fs and -40..85 C against the loads, L=1 against L=4), gm6 ~1.2 mS for the 2nd pole: with 16 units (44 uA) the phase margin at trim +/-127 was 53.7 deg at ff, -40 C on the extraction; 96 um2 of gate on X, no copy of the load unit',
-            m6cwhy='about 34 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; L=2 so its gds (2nd-stage gain) is a quarter of M6s',
+            m6cwhy='about 34 uA at tt, the range for M6 over process, the trim sinks (-21 % at +/-127) and mismatch; W=8 for gm per current: the output CM error is the replica mismatch over gm of these devices (W=2: 3.8 mV sigma over 20 samples at tt on the extraction, W=8 with the 14x14 refresh caps 1.85 mV); L=2, and the cascodes MQA/MQB hold their drain',
             m7why='stacks of the bias convention, no copy of the load unit on X',
             rep=(6, 6, 20),
             repwhy='a quarter of the 2nd stage (M6 6+6, CMFB devices 6, stacks 20): the output CM error is the replica mismatch 1:1 in current over gm of the CMFB devices',
             cmsw=(0.42, 0.42),
             cmswwhy='minimum NMOS: its channel charge, unbalanced at the 0.45-0.55 V levels of VPR and of VCMREF in the offset benches, left a 4 mV CM error at 1/0.15 and 1.3 mV at 0.42/0.15; Ron*C about 1 ns on 0.2 pF',
-            rz=(2, 0.5), cc=(25, 25), cmfb=((10, 10), (10, 10)),
+            rz=(2, 0.5), cc=(25, 25), cmfb=((10, 10), (14, 14)),
+            crwhy='larger than the sense cap: the CM error follows (CMC - VPR) times a factor that grows with sense/refresh (refresh 10x10: 1.18, 14x14: 1.02, schematic); converges in a few cycles',
             rzwhy='about 1.5-4 kOhm over corners, above 1/gm6 (~0.8 kOhm), so the zero is in the LHP; the margin at ff, -40 C (R lowest) against the settling at ss, 85 C (R highest: W=1.5 settled in 180 ns, W=2.5 left 60.3 deg at trim +/-127)',
             ccwhy='sized for PM in phi1 (feedback ~0.95, light load) with gm6 and the nulling device; 1.35 pF settled 20 ns later at ss, 85 C for 2 deg more',
             finger=(0.9, 5), nref=152, casc=(4, 0.5), cb=(0.6, 4),
@@ -212,6 +213,7 @@ OTA2 = dict(trim=False, wire_loads=True, tail_units=4, pair=(40, 1.5, 4),
             cmsw=(0.42, 0.42),
             cmswwhy='minimum NMOS, as ota1: at 1/0.15 its channel charge held the output CM 17 mV off VCM at ff, -40 C (stab bench, common-mode kick)',
             rz=(0.7, 1), cc=(22, 22), cmfb=((7, 7), (4, 4)),
+            crwhy='a fraction of the sense cap, few-cycle convergence, small kick',
             rzwhy='1/gm6 is about 5 kOhm at 11 uA (estimate), so the nulling device is long; at W=2 L=0.5 the zero stayed in the RHP (39 deg in phi1 at ss, -40 C), at W=0.5 L=1 the crossover moved to 29 MHz (62 deg at ss, 85 C)',
             ccwhy='0.97 pF: 67 deg in phi1 (the comparator alone as load) at ff, -40 C, where 0.51 pF left 33 deg',
             header=['ota2: ota1 topology scaled to its load, no trim'])
