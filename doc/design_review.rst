@@ -8,7 +8,8 @@ Design review table
 Every finding of the design reviews of Saccade-Sigma: the review of the plan (R1-R12), the second
 review of the plan (C1, C2) and the review of the first circuit (V1-V14). Each row gives the failing
 case, its severity, the fix in the design (or the reason for none), and the run that covers it with its
-result. Figures are schematic unless marked extracted; "signoff run" is
+result. Figures are from runs that simulate ota1's extraction (capacitance only) with every other
+block from its schematic, where ota1 is in the bench, and schematic elsewhere; "signoff run" is
 ``signoff run signoff/saccade.toml``; corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap
 high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -40 and 85 C at each.
 
@@ -25,70 +26,139 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - input pair without headroom at ss, -40 C (ordinary operation)
      - serious
      - pfet_01v8_lvt pairs in both OTAs; summing nodes at VCMI = 0.45 V, signal and outputs at VCM = 0.85 V
-     - settle, stab and dc rows at ss_cold and at -40 C (``signoff run``): @R1@
+     - settle, stab and dc rows at ss_cold and at -40 C (``signoff run``): settle 166.9 ns worst (ss_cold 85 C; 138.4 ns at ss_cold -40 C); stability_dm at least 65.1 deg; dc_convert 0.3125 % at ss_cold; ota1 pair devices keep at least 353 mV of Vsd - Vdsat at every corner and temperature end (noise bench); extracted ota1
    * - R2
      - mid-rail switches do not conduct at ss, -40 C (ordinary operation)
      - serious
      - low-Vt transmission gates on moving nodes; NMOS at VCMI; low-Vt PMOS at VREFP, NMOS at VREFN
-     - switch bench, rows ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (each at most 5 ns): @R2@
+     - switch bench, rows ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (each at most 5 ns): 3.52, 3.52, 3.71, 3.77, 3.01 ns, the worst of -40 and 85 C (V10 added 85 C); met
    * - R3
      - comparator decision squeezed into the non-overlap gap (ordinary operation)
      - serious
      - strobe CKC = phi1 gated, rising only after phi2 and both d·phi2 gates fall; decision in phi1; SR latch holds d
-     - comparator bench (row comparator_decision, at most 50 ns at ss_cold, 1 mV): @R3@
+     - comparator bench (row comparator_decision, at most 50 ns at ss_cold, 1 mV): 1.95 ns at ss_cold, 1.07 ns at ff_hot (decided at the corner supply and at 1.7 V); met
    * - R4
      - common modes and CMFB charge undefined across power-down and wake (limits and mode changes)
      - serious
      - clamps to VCM/VCMI in power-down and wake cycles 1-8 with the CMFB preset, outputs shorted in cycles 9-16 (C2), release with RDY
-     - wake bench, startup row (at most 10 us, -40 and 85 C), six starts: VDD ramp with PD high at trim 0, +127, -127; PD entered while running; each rail as initial state: @R4@
+     - wake bench, startup row (at most 10 us, -40 and 85 C), six starts: VDD ramp with PD high at trim 0, +127, -127; PD entered while running; each rail as initial state: 8.62-8.63 us at every corner and both temperature ends, RDY on the 16th clock in every start (extracted ota1, hd cells extracted); met
    * - R5
      - comparator and SR latch undefined in power-down and wake (limits and mode changes)
      - serious
      - comparator in reset and SR latch reset (d = 0) while PD = 1 or RDY = 0; the first DAC cycle uses d = 0
-     - pd bench: every latch node within 50 mV of a rail before the current is read (row ipd, 85 C): @R5@
+     - pd bench: every latch node within 50 mV of a rail before the current is read (row ipd, 85 C): every latch node at a rail; ipd 0.0041-0.0129 uA (row 2 uA); met
    * - R6
      - forced-low wake bits counted (limits and mode changes)
      - serious
      - measurement windows start at RDY's rise; a deck whose RDY never rises fails
-     - dc and conv read from RDY's rise; meas/wake.py refuses an RDY that is not on the 16th clock: @R6@
+     - dc and conv read from RDY's rise; meas/wake.py refuses an RDY that is not on the 16th clock: dc_convert 0.000-0.3125 % from RDY's rise; wake records refused unless RDY rises on the 16th clock (tests/test_meas.py); the offset reader that counts only while RDY is not built yet (signoff/pending: offset_reader)
    * - R7
      - a dead OTA reads as zero offset (limits and errors)
      - serious
      - offset benches with the CMFB reference at VCMI, every point from its own initial state, alive checks (output CM within 10 mV) before any figure
-     - trim and trimsearch decks; planted fault trim_sign_one_node (fails trim_range): @R7@
+     - trim and trimsearch decks; planted fault trim_sign_both_views (fails trim_range; it replaced the schematic-only trim_sign_one_node, V12): every run passed its alive checks; trimsearch's worst output CM error 6.49 mV over the 20 samples (3.51 mV under the 10 mV check, V7); the faults check passed
    * - R8
      - binary weights set by width give DNL gaps (budgets)
      - serious
      - every bit from one unit finger (W 0.9, L 5) as mult = 2^k in its own instance
-     - trim bench prints the step at each carry: @R8@
+     - trim bench prints the step at each carry: carries 0.99-1.04 LSB at every corner; per sample, resid at most 0.087 mV
    * - R9
      - first OTA too slow with a weak-inversion pair (budgets)
      - serious
-     - @R9FIX@
-     - settle (at -40 and 85 C) and stab rows: @R9@
+     - PMOS low-Vt pair 170/1.5 (16 fingers) at 10 uA, Miller Cc 25x25 um with a 2/0.5 nulling device, second stage on PMOS unit stacks with its own 4/1 output units (24 a side, about 66 uA), no copy of the load unit on the first-stage nodes (V6)
+     - settle (at -40 and 85 C) and stab rows: settle 100.4-166.9 ns, settle_trim 173.4 ns (row 200; the plan's 160 ns aim missed by 7 ns); stability_dm 65.1-78.9 deg, stability_dm_trim at least 60.87 deg; extracted ota1
    * - R10
      - trim range and LSB at the edge of both rows (budgets)
      - serious
      - 152 unit fingers make the 2.5 uA reference: LSB 0.180 mV at tt
-     - trim_range (at -40, 27, 85 C) and offset_trimmed rows: @R10@
+     - trim_range (at -40, 27, 85 C) and offset_trimmed rows: trim_range 19.86-24.69 mV (row 15); offset_trimmed 0.0015-0.087 mV over 20 samples (row 0.15); extracted ota1
    * - R11
      - held-code drift budget left out terms the row measures (budgets)
      - serious
      - held = residual + PTAT share of the correction + supply + native, each printed per sample
-     - trimsearch, six held points (-40/27/85 C x 1.7/1.9 V) per sample, row offset_held: @R11@
+     - trimsearch, six held points (-40/27/85 C x 1.7/1.9 V) per sample, row offset_held: offset_held 0.016-0.458 mV over 20 samples (row 2, stretch 1: met); extracted ota1
    * - R12
      - CI time (budgets)
      - serious
      - clkgen of hd cells; conv 512 cycles with a coherent fs/512 sine; only measured nodes saved; long decks first
-     - README, Run times: @R12@
+     - README, Run times: whole run 46.8 min on 8 cores, 329 CPU-minutes; the whole macro 3.3 s a clock cycle alone: over the aims (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
    * - C1
      - the strobe at the fall of the early phase could change d while phi2 and the d·phi2 gates are on: a bottom plate moves by 0.9 V mid-transfer, a pattern-dependent error the dc_convert row would not see (second review of the plan)
      - serious
      - CKC rises only once phi2 and both d·phi2 gates are low and falls before any phi2 signal rises, so d changes only inside phi1
-     - own row dac_hold: edges of d while phi2 or a d·phi2 gate is on, 320 cycles from RDY (dc at each corner, conv at tt): @C1@
+     - own row dac_hold: edges of d while phi2 or a d·phi2 gate is on, 320 cycles from RDY (dc at each corner, conv at tt): dac_moves 0 at tt, ss_cold and ff_hot (dc) and at tt (conv); met
    * - C2
      - outputs clamped to VCM until RDY leave the CMFB at its preset; at a large trim code the first stage collapses and recovers only after RDY, while conversion has begun (second review of the plan)
      - serious
      - outputs clamped only in power-down and wake cycles 1-8; shorted together in cycles 9-16 so the CMFB sets the common mode with the trim applied before RDY
-     - wake bench starts at trim 0, +127 and -127, timing the last exit from the 10 mV band (startup row): @C2@
-@VROWS@
+     - wake bench starts at trim 0, +127 and -127, timing the last exit from the 10 mV band (startup row): startup 8.62-8.63 us in every start, codes +127 and -127 among them; met
+   * - V1
+     - wake counter miscounts at ff, 1.9 V, -40 C (RDY after 4, 8 or 12 clocks in 3 of 6 starts): a simulation artefact of the hd cells' SPICE, which has no junction areas or wiring capacitance
+     - serious
+     - the hd cells simulate from the kit's layout extracted with capacitance (each a [[cell]] with parasitics "c"; clkgen a level above them); no blanket shunt capacitance
+     - wake bench, startup row at ff_hot -40 C: RDY on the 16th clock in all six starts, 8.624 us; met
+   * - V2
+     - ota1's in-band input-referred noise 34.4 uV rms at tt, 99 % 1/f of the 4 um2 NMOS loads, against about 7 uV for the stretch SNDR
+     - serious
+     - low-Vt 2/4 load units split 5:4 (diode:cross); pair 170/1.5; noise bench (.noise, default solver) printing 1/f and thermal apart and each pair device's Vsd - Vdsat
+     - own row ota1_noise (at most 10 uV, every corner, -40 and 85 C): 5.01-5.91 uV (1/f 4.64-5.23, thermal 1.89-2.75), pair headroom at least 353 mV; extracted ota1
+   * - V3
+     - 1:1 cross-coupled loads leave the first stage's differential gain to mismatch (its sign changed in 4-14 of 200 samples)
+     - serious
+     - cross half 4/5 of the diode half in both OTAs; gain bench with a DC servo for the operating point only
+     - own rows ota1_gain, ota2_gain (at least 50 dB, 20 samples): 79.64 and 77.48 dB least; `make gain200`: 200 seeds at tt, ss_cold, ff_hot, none under 75.18 dB (ota1) or 73.29 dB (ota2), none negative
+   * - V4
+     - stability_cm could not fail: the ringing estimator printed its 73.8 deg bound whenever it saw no ringing
+     - serious
+     - loops measured in .ac in their integrators with the loads of both phases: Tian's injections for the differential loops, an injected common-mode signal for the in-cell CMFB loops; a transient common-mode kick that must come back within 10 mV of VCM
+     - stab bench, rows stability_dm and stability_cm: 65.10 and 96.90 deg least; the kick check passes at every corner; extracted ota1
+   * - V5
+     - settle and stab at trim code 0 only; at +/-127 the sinks take 2.1 uA from the loads
+     - serious
+     - settle at +127 and -127 on the short deck integ.inc, stab at +127 and -127
+     - own rows settle_trim 173.4 ns (ss_cold 85 C, row 200), stability_dm_trim 60.87 deg (ff_hot -40 C, row 60), stability_cm_trim 100.46 deg; extracted ota1
+   * - V6
+     - second stage of 24 load-unit copies: about 1 pF on each first-stage node, GBW about 12 MHz, settle 167 ns before layout
+     - serious
+     - second stage on PMOS unit stacks with its own 4/1 output unit (24 a side), CMFB on NMOS devices beside it, 2/0.5 nulling device; three recorded attempts on the margin at +/-127 against the settling (doc/design-notes.md)
+     - settle 166.9 ns at ss_cold 85 C on the extraction (row 200 met; the 160 ns aim missed by 7 ns), stability_dm_trim 60.87 deg
+   * - V7
+     - output CM error 9.87 mV against the offset benches' own 10 mV alive check (11.16 mV on the extraction)
+     - serious
+     - CMFB devices 8/2 (four times the gm per current) and 14x14 um refresh caps (the error follows CMC - VPR times a factor set by sense/refresh capacitance); the check is unchanged
+     - trimsearch cm_err_worst_mv 0.31-6.49 mV over the 20 samples and every held point: 3.51 mV of margin; extracted ota1
+   * - V8
+     - corners that cross supply, temperature and the passives against the transistors not run
+     - unstated
+     - benches/crossings.toml and `make crossings` (outside CI); the comparator's 1 mV decisions at ff, 1.7 V, 85 C came out inverted (numerical trip point): deck tolerances fixed, comparator_decision runs at 1.7 V in every run and at ff_hot
+     - the table in doc/design-notes.md (Integration and benches), every block working at every crossing
+   * - V9
+     - no mismatch where matching matters besides the offset rows
+     - unstated
+     - comparator offset bench (cmpoffset), 200 seeds recorded outside CI (`make cmpoffset200`), a 20-sample row in CI
+     - own row comparator_offset (at most 30 mV): 11.42 mV worst; 200 seeds: sigma 8.64 mV, -24.2..+26.6 mV
+   * - V10
+     - Ron·C rows at -40 C only
+     - minor
+     - the five rows run at ss_cold at -40 and 85 C
+     - 3.52-3.77 ns worst of both ends (VCMI, VREFP, VREFN worse hot); met
+   * - V11
+     - measurement code without known-answer tests of its windows, step sign and cycle index; missing records not refused
+     - minor
+     - tests of windows(), the settle and stab windows, the step sign and the cycle index; a missing or garbled record exits non-zero; meas/wake.py reads no working folder; pd's worst from its readings
+     - `make unit` (pytest, tests/): every test passes
+   * - V12
+     - with ota1 extracted in saccade.toml a patch to its schematic alone no longer reaches the rows
+     - serious
+     - the trim-sign fault planted in the schematic generator and the layout script together (trim_sign_both_views), so LVS matches and trim_range fails
+     - faults check of `signoff run signoff/saccade.toml` passed; the layout fault pair_finger_swapped fails LVS (`signoff run signoff/ota1.toml`)
+   * - V13
+     - a configuration that lists ota1 alone has no bias cell for its trim bench
+     - serious
+     - signoff/ota1.toml's trim bench includes the bias cell's schematic netlist as bench circuitry and says so
+     - `signoff run signoff/ota1.toml`: SIGNOFF PASS (DRC, LVS, trim row)
+   * - V14
+     - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
+     - serious
+     - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md
+     - whole run 46.8 min, 329 CPU-minutes on this machine, 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures

@@ -18,108 +18,150 @@ Controlled Technique For Operational Amplifier Compensation", section II). It ha
 ```
 
 Status: the whole modulator converts on transistors (every block is transistors; the clock generator
-is sky130_fd_sc_hd cells at transistor level) and the trim DAC is in it. The core is not drawn yet,
-the behavioural model and the offset reader are not built yet: see signoff/pending.
+is sky130_fd_sc_hd cells, simulated from the kit's layout extracted with capacitance). The first OTA
+(ota1: amplifier, output CMFB and trim DAC) is drawn in Magic (layout/ota1.tcl) and every whole-macro
+row and both offset rows simulate its extraction. The behavioural model, the offset reader and the
+datasheet are not built yet: see signoff/pending.
 
 ## Results
 
-Every figure below is a schematic simulation (no layout is extracted yet), made by the command in its
-row; `signoff run signoff/saccade.toml` makes them all at every corner (tt: 1.8 V, 27 C; ss_cold: ss,
-1.7 V, -40 C; ff_hot: ff, 1.9 V, 85 C).
-
 Command for every row: `signoff run signoff/saccade.toml` (the whole table, each row at every corner
-it names); one row while working: `signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are
-from the run of `make test` recorded under Run times below.
+it names: tt is 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, res and cap high; ff_hot is ff, 1.9 V,
+85 C, res and cap low; rows with "-40 and 85 C" run both at each corner); one row while working:
+`signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run of 2026-12-25 on
+this commit's circuits (build/signoff/saccade/spec/table.md).
+
+Kind: "extracted" is a run with ota1's extraction (Magic, capacitance only) and every other block from
+its schematic, the hd cells from the kit's layout with capacitance; "schematic" is a run of blocks that
+are not drawn (the tool's table says "met on the schematic" for every row, since it lists the blocks
+that are not drawn).
 
 | row (limit) | figure | worst, where | range over corners | kind |
 |---|---|---|---|---|
-| convert (at most 2 %, tt) | conv.track_err_pct | 0.0198 % | tt only | schematic |
-| convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.506 V | tt only | schematic |
-| dc_convert (at most 2 %) | dc.mean_err_pct | 0.000 % | 0.000 % at tt, ss_cold, ff_hot (bitstream mean 0.500 over 320 cycles from RDY) | schematic |
-| dac_hold (project's own: 0) | dc.dac_moves | 0 | 0 at every corner | schematic |
-| settle (at most 200 ns, -40 and 85 C) | settle.settle_ns | 167.3 ns, ss_cold 85 C | 96.1-167.3 ns | schematic |
-| stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 66.5 deg, ss_cold -40 C | 66.5-71.6 deg | schematic |
-| stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 73.8 deg (no ringing above 0.1 %: the estimator's bound) | 73.8 deg everywhere | schematic |
-| trim_range (at least 15 mV, -40/27/85 C) | trim.range_mv | 19.75 mV, ff_hot -40 C | 19.75-24.65 mV | schematic |
-| offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.092 mV, sample 17 | 0.002-0.092 mV | schematic |
-| offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.592 mV, sample 19 | 0.034-0.592 mV | schematic |
-| offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.592 mV: met | as above | schematic |
-| ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.243 uA, ff_hot | 0.168-0.243 uA | schematic |
-| idd (at most 400 uA, tt) | idd.idd_ua | 251.0 uA | tt only | schematic |
-| startup (at most 10 us, -40 and 85 C) | wake.settle_us | **unmet (pending): no figure at ff_hot -40 C**, where the wake counter miscounts in 3 of 6 starts (docs/design-notes.md); elsewhere 9.12 us | 8.62-9.12 us at tt, ss_cold (-40, 85 C) and ff_hot 85 C | schematic |
-| ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (project's own, R2: at most 5 ns, ss_cold) | switch.ronc_*_ns | 3.52 ns (tg, clamp) | 3.52, 3.52, 2.99, 3.44, 2.40 ns | schematic |
-| comparator_decision (project's own, R3: at most 50 ns at 1 mV, ss_cold) | comparator.tdec_ns | 1.89 ns | ss_cold only | schematic |
-| clk_gap (project's own: at least 3 ns, -40 and 85 C) | clkgen.gap_ns | 3.15 ns, ff_hot -40 C | 3.15-8.78 ns | schematic |
+| settle (at most 200 ns, -40 and 85 C) | settle.settle_ns | 166.9 ns, ss_cold 85 C | 100.4-166.9 ns | extracted |
+| settle_trim (own, V5: at most 200 ns, codes +/-127, ss_cold 85 C) | settle_trim.settle_trim_ns | 173.4 ns | ss_cold 85 C only | extracted |
+| trim_range (at least 15 mV, -40/27/85 C) | trim.range_mv | 19.86 mV, ff_hot -40 C | 19.86-24.69 mV | extracted |
+| offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.087 mV, sample 8 | 0.0015-0.087 mV | extracted |
+| offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.458 mV, sample 12 | 0.016-0.458 mV | extracted |
+| offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.458 mV: met | as above | extracted |
+| ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.0129 uA, ff_hot | 0.0041-0.0129 uA | extracted |
+| idd (at most 400 uA, tt) | idd.idd_ua | 348.1 uA | tt only | extracted |
+| convert (at most 2 %, tt) | conv.track_err_pct | 0.0284 % | tt only | extracted |
+| convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.488 V | tt only | extracted |
+| dc_convert (at most 2 %) | dc.mean_err_pct | 0.3125 %, ss_cold | 0.000-0.3125 % (one count in 320) | extracted |
+| dac_hold (own, C1: 0) | dc.dac_moves | 0 | 0 at every corner | extracted |
+| stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 65.10 deg, ff_hot -40 C | 65.10-78.93 deg | extracted |
+| stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 96.90 deg, ff_hot 85 C | 96.90-101.36 deg | extracted |
+| stability_dm_trim (own, V5: at least 60 deg, codes +/-127) | stab.pm_dm_trim_deg | 60.87 deg, ff_hot -40 C | 60.87-74.76 deg | extracted |
+| stability_cm_trim (own, V5: at least 45 deg, codes +/-127) | stab.pm_cm_trim_deg | 100.46 deg, ff_hot 85 C | 100.46-105.78 deg | extracted |
+| startup (at most 10 us, -40 and 85 C) | wake.settle_us | 8.626 us, tt 85 C | 8.623-8.626 us; RDY on the 16th clock in every start | extracted |
+| ota1_noise (own, V2: at most 10 uV, -40 and 85 C) | noise.vn_uv | 5.91 uV, ss_cold 85 C | 5.01-5.91 uV (1/f 4.64-5.23, thermal 1.89-2.75); pair Vsd - Vdsat at least 353 mV | extracted |
+| ota1_gain (own, V3: at least 50 dB, 20 samples) | gain.ota1_db | 79.64 dB, sample 12 | 79.64-81.78 dB | extracted |
+| ota2_gain (own, V3: at least 50 dB, 20 samples) | gain.ota2_db | 77.48 dB, sample 16 | 77.48-78.93 dB | schematic |
+| ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (own, R2, V10: at most 5 ns, ss_cold -40 and 85 C) | switch.ronc_*_ns | 3.77 ns (vrefp, 85 C) | 3.52, 3.52, 3.71, 3.77, 3.01 ns (worst of -40 and 85 C) | schematic |
+| comparator_decision (own, R3: at most 50 ns at 1 mV, ss_cold and ff_hot) | comparator.tdec_ns | 1.95 ns, ss_cold | 1.07-1.95 ns | schematic |
+| comparator_offset (own, V9: at most 30 mV, 20 samples) | cmpoffset.offset_mv | 11.42 mV, sample 14 | 0.11-11.42 mV | schematic |
+| clk_gap (own: at least 3 ns, -40 and 85 C) | clkgen.gap_ns | 3.20 ns, ff_hot -40 C | 3.20-8.94 ns | hd cells extracted |
 | sndr (at least 78 dB) | model.sndr_db | **unmet: not built** (the behavioural model comes later) | - | model |
 | sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **unmet: not built** | - | model |
 | model_agree (at most 2 %) | agree.diff_pct | **unmet: not built** | - | model |
 | logic_bench, logic_reset (0) | logic.* | **unmet: not built** (the offset reader comes later) | - | logic |
 | flow_routed, flow_setup, flow_hold | flow.* | **unmet: not built** | - | flow |
 
-![conv at tt, schematic: sinc3-filtered bitstream against the same filter on the input](docs/plots/convert.png)
+![conv at tt, ota1 extracted: sinc3-filtered bitstream against the same filter on the input](doc/plots/convert.png)
 
-*conv at tt (schematic), from `make convert`: the filtered bitstream lies on the filtered input (0.020 % rms of the 1.8 V span).*
+*conv at tt (ota1 extracted), from `make convert`: the filtered bitstream lies on the filtered input
+(@CONVPCT@ % rms of the 1.8 V span).*
 
-The specification asks settle, offset_trimmed and offset_held of the extracted core; the core is not
-drawn yet, so these are schematic figures (signoff/pending: drawn_core). The planted fault
-trim_sign_one_node (tests/faults/, the trim DAC's sign switch steering both signs to one load node)
-fails its row: the faults check of that run passed (1 of 1), and run by hand on a patched copy
-(`signoff sim signoff/saccade.toml trim --corner tt`) trim_range reads -19.9 to -24.6 mV (the negative
-side moves the wrong way), against 19.9 to 24.6 mV without it.
+Planted faults, each a patch that signoff applies to a copy (tests/faults/): trim_sign_both_views (the
+trim DAC's sign switch steering both signs to one load node, in the schematic generator and the
+layout script together, so that LVS still matches) fails trim_range; pair_finger_swapped (one input
+pair finger's drain strapped to the other side's load node in layout/ota1.tcl) fails LVS. Both faults
+checks passed in the runs above.
 
+## ota1 layout
+
+![ota1 layout](doc/plots/ota1_layout.png)
+
+ota1 (amplifier, CMFB and trim DAC) drawn by layout/ota1.tcl from the kit's device generators and
+routed by hand: **ota1.area_um2 = 54,391** (`signoff run signoff/ota1.toml`, which also gave zero DRC
+errors in KLayout and Magic, an LVS match against the schematic, and the trim row on the extraction:
+SIGNOFF PASS). `make layout` builds build/layout/ota1.gds, `make pex` its extraction,
+`make layout-png` the plot above.
 
 ## Set-up and commands
 
-Two commands do everything on a fresh machine that has the kit's tools (ngspice, xschem, the SKY130
-kit under $PDK_ROOT) and the project's sign-off command:
+Two commands do everything on a fresh machine that has the kit's tools (ngspice, xschem, Magic,
+Netgen, KLayout, the SKY130 kit under $PDK_ROOT) and the project's sign-off command; each installs the
+Python packages that the project imports (requirements.txt) itself:
 
-- `make convert`: netlists the cells, runs the conv bench at typical (a -6 dBFS sine at fs/256, one
-  period of 256 cycles, through 1 kOhm, whole macro on transistors), prints its figures and writes
-  doc/plots/convert.png (the sinc3-filtered bitstream against the same filter on the input).
-- `make test`: what CI runs (.ci/run installs the Python packages first): netlists every cell from
-  its xschem source, runs the unit tests of the measurement code (pytest), then `signoff run` on each
-  configuration in signoff/, and prints signoff/pending.
+- `make convert`: netlists the cells, draws and extracts ota1, runs the conv bench at typical (a
+  -6 dBFS sine at fs/256, one period of 256 cycles, through 1 kOhm, whole macro on transistors),
+  prints its figures and writes doc/plots/convert.png (the sinc3-filtered bitstream against the same
+  filter on the input).
+- `make test`: what CI runs (.ci/run): netlists every cell from its xschem source, draws and
+  extracts ota1, runs the unit tests of the measurement and layout code (pytest), then `signoff run`
+  on each configuration in signoff/, and prints signoff/pending.
 
 `signoff` is a tool this project needs: it is the project's tested sign-off command (read
 `signoff help`). The project writes no check of its own for what it judges. Only a last line of
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints.
 
+Outside CI: `make gain200` and `make cmpoffset200` (each OTA's open-loop gain and the comparator's
+offset over 200 mismatch seeds), `make crossings` (each block's shortest bench at the crossing
+corners); their records are in doc/design-notes.md.
+
 ## Repository
 
 | folder | content |
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, clkgen, ota1 (with CMFB and trim DAC), ota2, comparator, scnet1, scnet2; generated by cells/gen/*.py (each .sch says so) |
+| layout/ | ota1.tcl (Magic script that draws ota1), extract.tcl (its extraction, capacitance only), merge.py (parallel fingers merged as the schematic writes them), plot.py |
 | spice/ | the levels above, hand-written SPICE: integ1, integ2, saccade (the top cell) |
-| benches/ | plain ngspice decks, one for each row, and macro.inc (the bench around the whole macro) |
-| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, wake), with tests in tests/ |
-| signoff/ | saccade.limits.toml (the locked limits, copied unchanged), saccade.toml, pending |
-| tests/ | unit tests of the measurement code (test_meas.py, with their inputs built in the tests) and faults/ (planted faults, as patches that signoff applies to a copy) |
-| docs/ | design notes, the review table, plots (plots/convert.png, written by `make convert`), runtimes.py (prints the run-time table below from a run's folders); doc/design_review.rst holds the cases of issue 4 |
+| benches/ | plain ngspice decks, one for each row, macro.inc (the bench around the whole macro), integ.inc (the short deck of integ1 loaded by integ2), crossings.toml (the crossing corners) |
+| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise), with tests in tests/ |
+| signoff/ | saccade.limits.toml and ota1.limits.toml (the locked limits, copied unchanged), saccade.toml, ota1.toml, pending |
+| tests/ | unit tests of the measurement and layout code, with their inputs built in the tests, and faults/ (planted faults, as patches that signoff applies to a copy) |
+| doc/ | design notes, the review table (design_review.rst), plots (convert.png from `make convert`, ota1_layout.png from `make layout-png`), runtimes.py (prints the run-time table below from a run's folders) |
 
 ## Run times
 
-Design review R12. From the run of `make test` (.ci/run) on a clean clone, 2026-12-25, on 8 cores, one
-ngspice thread a run; the whole run took 25.1 min of wall time and 158 min of CPU (`time make test`).
-Generated by `python3 docs/runtimes.py build/signoff/saccade` after that run (a run's time is from its
-deck's creation to the last file it wrote, under the load of the runs beside it):
+Design review R12 and V14. From `time signoff run signoff/saccade.toml` on 2026-12-25, on 8 cores,
+one ngspice thread a run: 46.8 min of wall time and 329 CPU-minutes, over the aim of 30 min and about
+240 CPU-minutes (signoff/pending: ci_wall_minutes). `signoff run signoff/ota1.toml` adds about 7 min
+(DRC 24 s, LVS 7 s, its trim bench 6 min beside other runs). Generated by `python3 doc/runtimes.py
+build/signoff/saccade` after that run (a run's time is from its deck's creation to the last file it
+wrote, under the load of the runs beside it, so it stands for CPU-minutes), with the budget for each
+bench beside it:
 
-| bench | runs | longest run | at | all runs together |
-|---|---|---|---|---|
-| clkgen | 6 | 2.4 min | tt_temp_-40 | 13.9 min |
-| comparator | 1 | 0.1 min | ss_cold | 0.1 min |
-| conv | 1 | 20.0 min | tt | 20.0 min |
-| dc | 3 | 13.5 min | ss_cold | 39.2 min |
-| idd | 1 | 2.6 min | tt | 2.6 min |
-| pd | 3 | 0.3 min | ff_hot_temp_85 | 0.7 min |
-| settle | 6 | 1.6 min | ff_hot_temp_-40 | 7.9 min |
-| stab | 6 | 1.8 min | ff_hot_temp_-40 | 9.1 min |
-| switch | 1 | 0.0 min | ss_cold | 0.0 min |
-| trim | 9 | 0.6 min | tt_temp_27 | 5.7 min |
-| trimsearch | 20 | 0.9 min | tt_sample_18 | 16.7 min |
-| wake | 6 | 7.1 min | ff_hot_temp_-40 | 37.1 min |
+| bench | runs | longest run | at | all runs together (CPU-min) | budget (CPU-min) |
+|---|---|---|---|---|---|
+| clkgen | 6 | 8.8 min | tt_temp_85 | 48.2 | 15 |
+| cmpoffset | 20 | 0.3 min | tt_sample_5 | 4.7 | 3 |
+| comparator | 2 | 0.4 min | ss_cold | 0.7 | 1 |
+| conv | 1 | 18.2 min | tt | 18.2 | 6 |
+| dc | 3 | 22.4 min | ss_cold | 66.3 | 21 |
+| gain | 20 | 0.0 min | tt_sample_4 | 0.4 | 1 |
+| idd | 1 | 4.8 min | tt | 4.8 | 2 |
+| noise | 6 | 0.0 min | ff_hot_temp_-40 | 0.2 | 1 |
+| pd | 3 | 1.0 min | ff_hot_temp_85 | 2.4 | 2 |
+| settle | 6 | 4.4 min | ff_hot_temp_-40 | 22.7 | 12 |
+| settle_trim | 1 | 0.8 min | ss_cold_temp_85 | 0.8 | 1 |
+| stab | 6 | 2.1 min | ff_hot_temp_-40 | 9.7 | 8 |
+| switch | 2 | 0.0 min | ss_cold_temp_85 | 0.0 | 1 |
+| trim | 9 | 2.9 min | tt_temp_27 | 20.7 | 10 |
+| trimsearch | 20 | 3.6 min | tt_sample_15 | 54.0 | 30 |
+| wake | 6 | 13.1 min | ff_hot_temp_-40 | 67.3 | 25 |
+| faults (trim_sign_both_views: trim again) | 9 | 2.6 min | ff_hot_temp_-40 | 20.4 | 10 |
+| model (to come: 9 runs of up to 2 min) | - | - | - | - | 18 |
+| agree (to come: 336 cycles at each corner) | - | - | - | - | 21 |
+| faults to come (model and logic faults rerun their rows) | - | - | - | - | 20 |
+| whole run | | | | 341.5 | 208 (of 240: 32 held back) |
 
-Whole macro on transistors (conv at tt): 536 clock cycles in 20.0 min, 2.24 s per clock cycle of wall time under the run's load.
-
-The plan's budget for the whole macro is 1.5 s per clock cycle; conv alone (`time make convert`) took
-20.8 min of CPU for the same 536 cycles, 2.3 s a cycle: over the budget (docs/design-notes.md).
+Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc 3 x 342 cycles,
+conv 280, agree 3 x 336, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
+today's (it steps 0.2 ns over 14.5 us), the other block benches at about half. Whole macro on transistors (conv at tt): 280 clock cycles in 18.2 min, 3.89 s per
+clock cycle of wall time under the run's load; 3.3 s alone (idd at tt, `signoff sim
+signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s (signoff/pending:
+runtime_per_cycle; attempts in doc/design-notes.md).

@@ -70,14 +70,56 @@ run that made them; all are schematic simulations unless marked.
   sigma 2.0 mV over the same 20 seeds (that deck, schematic, tt). Over every point of the search and
   the held points (-40/85 C, 1.7/1.9 V) trimsearch now prints cm_err_worst_mv: 3.9-9.87 mV over the 20
   samples (`signoff run signoff/saccade.toml`, schematic), so the worst sample passes the 10 mV alive
-  check by 0.13 mV. Still open: a margin that thin will not survive extraction; next, CMFB gain
-  (the error is the replica's offset 1:1) rather than more replica area.
-- Still open: GBW is about 12 MHz (estimated from gm and Cc; plan 24 MHz) and the full-scale step
-  settles in 167 ns at ss, 1.7 V, 85 C (`signoff run signoff/saccade.toml`, settle, schematic) against a
-  budget of 100 ns (the row's limit, 200 ns, is met).
-  Next: less capacitance at X (low-Vt loads and output devices), then a smaller Cc.
-- Still open: 1/f noise is likely over the plan's budget (loads' gm about the pair's, each load
-  4 um^2); .noise not yet run.
+  check by 0.13 mV (V7).
+- On ota1's extraction the same check refused a sample: trimsearch at tt, sample 18, "output CM error
+  11.16 mV at code 0: OTA not alive" (`signoff run signoff/saccade.toml`, extracted ota1 with 2/2
+  CMFB devices and 10x10 um refresh caps). Cause, from a deck written for the purpose and not kept
+  (the trimsearch circuit at code 0 for 3.5 us, printing the output CM error and CMC - VPR, run with
+  `signoff sim` over 20 samples at tt): the error is k·(CMC - VPR) + c within 0.1 mV, where CMC - VPR
+  is the replica's mismatch in current over the CMFB devices' gm, k grows with the ratio of sense to
+  refresh capacitance and with the gate capacitance on CMC (schematic: 1.18 with 10x10 refresh caps,
+  1.02 with 14x14), and c is the switches' charge (CMFB gates of 0.42, 0.63 and 0.84 um hardly move
+  it). Attempts (CM error at code 0 over the 20 samples, that deck):
+  1. CMFB devices 2/2, refresh 10x10 (extracted): -5.0..+11.16 mV, sigma 3.81 mV.
+  2. CMFB devices 8/2, four times the gm per current (extracted): -1.5..+7.07 mV, sigma 2.19 mV.
+  3. CMFB devices 8/2 and refresh caps 14x14 (extracted): -1.43..+5.83 mV, sigma 1.85 mV. Kept.
+  Schematic variants that gave less for their cost (sigma over the 20 samples; 3.18 mV at attempt 1):
+  devices 4/1 2.35, 4/2 2.36, 2/1 3.11, 6/1.5 2.02, 8/2 1.93 mV; a half-scale replica 1.88 mV but
+  50 uA more (idd about 398 of 400 uA); 8/2 with a 3/8 replica 1.70 mV (a count the layout's paired
+  rows cannot draw). Over every point of the search and the six held points trimsearch now prints
+  cm_err_worst_mv 0.31-6.49 mV over the 20 samples, worst sample 18 (`signoff sim
+  signoff/saccade.toml trimsearch --corner tt --samples 20 -j 4`, extracted): 3.51 mV of margin
+  against the 10 mV alive check. The CMFB devices' gate capacitance on CMC (about 2 pF against the
+  0.2 pF sense caps) left the margins in place: stability_dm_trim 60.87 deg, stability_cm 96.90 deg at
+  ff_hot (`signoff sim signoff/saccade.toml stab --corner ff_hot --samples 0`), settle 166.9 ns and
+  settle_trim 173.4 ns at ss_cold 85 C (`signoff sim signoff/saccade.toml settle settle_trim --corner
+  ss_cold --samples 0`), all extracted.
+- GBW about 12 MHz (estimated from gm and Cc; plan 24 MHz) and a full-scale step that settled in
+  167 ns at ss, 1.7 V, 85 C (schematic), with the second stage 24 copies of the load unit: about 1 pF on
+  each first-stage node (V6). Fix: the second stage on PMOS unit stacks of the bias convention with
+  its own 4/1 output unit (M6), no copy of the load unit on X, a CMFB on NMOS devices beside M6 and a
+  quarter-scale replica. On the extraction the phase margin at trim +/-127 then fell to 53.7 deg at
+  ff, -40 C (M6 16 units, nulling device 2.5/0.5). Attempts (stability_dm_trim at ff_hot -40 C and
+  settle at ss_cold 85 C, extracted, `signoff sim signoff/saccade.toml stab --corner ff_hot` and
+  `settle --corner ss_cold`):
+  1. M6 16 units, nulling 2.5/0.5: 53.7 deg, 173 ns. Nulling 1.5/0.5: 56.3 deg, 160.6 ns; with Cc
+     29x29 um: 64.3 deg but 234.8 ns.
+  2. M6 24 units (stacks 40, replica 20), nulling 2.5/0.5: 60.3 deg, 157.0 ns; 1.5/0.5: 63.0 deg,
+     179.6 ns; Cc 26x26 with 2.5/0.5: 62.5 deg, 176.9 ns; with 2.2/0.5: 63.05 deg, 181.3 ns.
+  3. M6 24 units, nulling 2/0.5, Cc 25x25: 61.3 deg, 166.4 ns. Kept: the margin at ff, -40 C against
+     the settling at ss, 85 C; the 160 ns aim of the plan is missed by 7 ns, the row (200 ns) is met.
+  ota1 now draws about 266 uA at tt (tail 10, second stage 2x100, replica 50, trim reference 2.5,
+  cascode biases 3.75).
+- 1/f noise of the loads was over the plan's budget: ota1's in-band input-referred noise (differential,
+  10 Hz-7.8 kHz, .noise) was 34.4 uV rms at tt with 4/1 standard NMOS loads, 99 % of it their 1/f
+  noise (V2). Fix: low-Vt 2/4 load units, split 5:4 between the diode and the cross-coupled half (the
+  cross half 0.8 of the diode half, so the first stage's gain is defined: V3): L = 4 and low Vt give
+  3x less 1/f current than the standard device for the same area and 4x less than L = 1; low Vt also
+  puts X about 0.11 V lower, which the pair gets as headroom. Now 5.01-5.91 uV rms at
+  every corner and both temperature ends (1/f 4.64-5.23 uV, thermal 1.89-2.75 uV; worst ss_cold 85 C),
+  with each pair device's Vsd - Vdsat at least 353 mV (ff_hot 85 C) (noise bench, row ota1_noise at
+  most 10 uV, `signoff run signoff/saccade.toml`, extracted ota1). The largest contributors at tt,
+  85 C are the loads (2.68 and 2.40 uV each) and the pair devices (2.04 uV each).
 - Record (V3), open-loop DC gain over mismatch, 200 fixed seeds at tt, ss_cold and ff_hot (schematic,
   `make gain200`, that is `signoff sim signoff/saccade.toml gain --corner C --samples 200 -j 2` for C
   in tt, ss_cold and ff_hot; the bench runs one temperature a corner: 27, -40 and 85 C). Min, median,
@@ -85,6 +127,34 @@ run that made them; all are schematic simulations unless marked.
   at ff_hot. ota2 76.36, 78.00, 79.36 dB at tt; 73.29, 75.17, 76.87 dB at ss_cold; 78.75, 80.23,
   81.44 dB at ff_hot. Of 200 samples at each corner, none of either OTA is negative (at or below
   0 dB) and none is under 50 dB. The least is the same seed at every corner: 183 for ota1, 1 for ota2.
+
+## Second OTA (cells/ota2.sch, generated by cells/gen/ota.py)
+- ota2 has ota1's topology at a quarter of its currents and the same 1:1 cross-coupled loads as the
+  first cut: the same fix as ota1 (V3), split low-Vt 2/4 loads with the cross half 0.8 of the diode
+  half; the gain bench's record is under the first OTA.
+- With the second stage on unit stacks the phase margin in phi1 fell to 38.95 deg at ss, -40 C (Cc
+  16x16 um, nulling device 2/0.5; stab bench, `signoff sim signoff/saccade.toml stab --corner
+  ss_cold`). Fix: Cc 22x22 um (0.97 pF) and a 0.7/1 nulling device: least stability_dm 67.3 deg at
+  ff, -40 C.
+- The common-mode kick of the stab bench came back only to 17 mV off VCM in integ2 at ff, -40 C (the
+  bench allows 10 mV). Cause: the channel charge of the 1/0.15 CMFB gates at VCMREF and VPR. Fix: minimum gates,
+  0.42/0.42, as in ota1.
+
+## Layout of ota1 (layout/ota1.tcl, layout/merge.py)
+- Magic's extraction lists every finger as its own device (815), so neither the rows' decks nor the
+  stab bench's node names matched the schematic. Fix: layout/merge.py merges parallel fingers of one
+  gate, source and drain net into one instance with mult, as the schematic writes them, and names each
+  after its schematic instance (815 -> 114 devices, 106 named), with tests.
+- merge.py read the extraction's perimeters with float() and failed on ps=1.0281k once the layout
+  grew. Fix: SPICE numbers are read with their scale suffix, with a test of a garbled one.
+- On the extraction the stab bench's differential loop read a margin from a common-mode response: the
+  drawn halves are not equal, and Tian's one-sided injection mixed the two loops. Fix (bench): the
+  differential loop is read from the two halves' difference, the common-mode loop at the outputs'
+  mean.
+- Area: the first full drawing took 49,566 um2; rows ordered by their nets, capacitors in two strips
+  and shared spine columns gave 34,377 um2; after the redesign (split loads, M6 with its replica,
+  40 PMOS stacks, CMFB devices 8/2, 14x14 refresh caps) ota1 is 54,391 um2 (`signoff run
+  signoff/ota1.toml`, figure ota1.area_um2).
 
 ## Clock generator and wake (cells/clkgen.sch)
 - The hd library's delay cells are too fast for a 3 ns gap at ff (dlygate4sd3_1: 0.34 ns; about 8 a
@@ -97,11 +167,10 @@ run that made them; all are schematic simulations unless marked.
 - The kit's xschem symbols nand4b_*/nand4bb_* drop the A_N pin when netlisted; CLKB is a separate
   inv_1 instead.
 - Wake from a power-down entered while converting failed at -40 C: RDY rose 7 ns after PD's release
-  instead of 16 cycles later (wake bench, start b). Cause: not the circuit: ngspice's trapezoidal
-  integration with 1-5 ns steps corrupted a dfrbp latch at the release of its reset (the same deck
-  with a 0.02 ns step, or with Gear integration, resets cleanly; one flop alone is clean). Fix: every
-  deck runs with Gear integration (signoff/saccade.toml, [spice] options); settle figures agree within
-  0.4 ns with the trapezoidal runs.
+  instead of 16 cycles later (wake bench, start b). First read as trapezoidal integration corrupting a
+  dfrbp latch at the release of its reset (the same deck with a 0.02 ns step, or with Gear
+  integration, reset cleanly), and every deck ran with Gear integration for a while. The cause was the
+  one found later for the miscount at ff, -40 C (V1, under Integration and benches): Gear only hid it.
 
 ## Integration and benches
 - Whole-macro decks ran at 14 s a clock cycle. Cause: ngspice's largest step defaults to the .tran
@@ -126,28 +195,64 @@ run that made them; all are schematic simulations unless marked.
   supply-charge integrator (a current into a capacitor alone) had no DC path. Fix (benches/macro.inc):
   every bench level ramps with VDD, as circuits on the same supply would, and the integrator starts at
   0 V with a 1 TOhm path; the operating point now converges at once.
-- Still open: the wake bench at ff, 1.9 V, -40 C passed with RDY after 4, 8 and 12 clocks in three of
-  its six starts (a127, am127, c1), so those starts looked fast (`signoff run signoff/saccade.toml
-  --only faults`, its clean run). Fix of the measurement: meas/wake.py now refuses a run whose RDY
-  does not rise on the 16th clock after PD's fall, so a wrong count can no longer pass as a fast wake.
-  The miscount itself is not understood. Read from decks that saved the counter's nodes: the RDY flop
-  (dfrbp_2) went to 1 with no edge at its clock (Q2N), its D (S8) or its reset, once at a CLK fall
-  and once at PD's release; the clkgen bench alone, and the dc and conv decks, count right at every
-  corner they run. Attempts, each on the wake deck at ff (schematic, `ngspice -b` on the deck that
-  `signoff sim signoff/saccade.toml wake --corner ff_hot` writes): largest step 2 ns (ff -40 C: am127,
-  b and c0 miscount; ff 85 C: b), 1 ns (c0, c1), reltol 1e-4 (a0, c1), trtol 1 (a0), the .ic line
-  dropped (a127 alone, 10 clocks). So it is not the time step alone, and the earlier note that put the
-  same symptom down to trapezoidal integration is in doubt. Next: the counter's flops with their
-  internal nodes saved, an ideal-supply check of the hd cells' reset at ff, and a synchronous counter
-  as a rival. The startup row stays in signoff/pending meanwhile; where the count is right its worst
-  figure is 9.12 us (row 10).
+- The wake bench at ff, 1.9 V, -40 C passed with RDY after 4, 8 and 12 clocks in three of its six
+  starts (a127, am127, c1), so those starts looked fast (`signoff run signoff/saccade.toml --only
+  faults`, its clean run). Fix of the measurement first: meas/wake.py refuses a run whose RDY does not
+  rise on the 16th clock after PD's fall, so a wrong count can no longer pass as a fast wake. Attempts
+  that did not find the cause (the wake deck at ff, schematic): largest step 2 ns and 1 ns, reltol
+  1e-4, trtol 1, the .ic line dropped; each moved which starts miscounted. Cause (V1): a simulation
+  artefact, not the counter. The kit's SPICE of the sky130_fd_sc_hd cells has no junction areas and no
+  wiring capacitance, so a latch's internal nodes hold about 2 fF and Newton lands a master latch in
+  its other state at the first steps after a clock breakpoint (clkgen alone at ff, 1.9 V, -40 C with
+  an ideal supply: 3 of 8 starts, offset by k x 37 ps, miscounted; with 1 fF on every node all
+  counted right). Fix: the hd cells simulate from the kit's layout extracted with capacitance (ad/as,
+  pd/ps and wire capacitors; signoff/saccade.toml lists each as a cell with parasitics "c"), and
+  clkgen is a level above them. With trapezoidal integration and the KLU solver the wake bench puts RDY
+  on the 16th clock in all six starts at ff, 1.9 V, -40 C (7.63 us each) and at 85 C (`signoff run
+  signoff/saccade.toml`, wake, ff_hot); the startup row is met at every corner and both temperature ends: 8.62-8.63 us, RDY's
+  16th clock, with ota1 extracted.
+- stability_cm could not fail (V4): the ringing estimator printed its 73.8 deg bound whenever it saw
+  no ringing, so a CMFB that did not act read the same. Fix (bench): the loops are measured in .ac,
+  each OTA in its integrator with the loads of phi1 and of phi2 and the CMFB control node given a DC
+  path for the operating point only: Tian's injections break the differential loops; the CMFB loop,
+  which closes inside the cell through the sense capacitors, is read from the closed-loop response to
+  a common-mode signal injected at the outputs, and a transient common-mode kick must move the output
+  common mode by at least 30 mV and come back within 10 mV of VCM after 10 cycles, or the run fails.
+  The same bench and settle_trim run at trim codes +127 and -127 (V5).
+- The Ron·C rows ran at -40 C only (V10); mobility-limited switches are slowest hot. They now run at
+  ss_cold at -40 and 85 C: 3.52 ns worst at -40 C (transmission gates and clamps) and 3.77 ns at 85 C (VREFP),
+  VCMI 3.71 and VREFN 3.01 ns at 85 C, each worse hot than cold but the gates (`signoff run
+  signoff/saccade.toml`, switch bench, schematic).
+- The crossings (V8), each block's shortest bench at ss, 1.7 V, -40 C; ff, 1.7 V, 85 C with res and
+  cap low; ss, 1.7 V, 85 C with res and cap low; ff, 1.9 V, -40 C with res and cap high (`make
+  crossings`, that is `signoff sim benches/crossings.toml BENCH --corner C --samples 0`; ota1
+  extracted):
+
+@XTABLE@
+
+  The comparator's numerical trip point at ff, 1.7 V, 85 C is under the comparator; the row
+  comparator_decision now runs at ff_hot and at 1.7 V in each run, so that case stays a row.
 - The planted fault (the trim sign switch steering both signs to X1) raised an error instead of failing
   trim_range: the trim bench's alive check demanded the right sign on both sides (-16 as well as +16),
   so it refused the run, and its LSB was the mean over -127..+127, about 0 under that fault. Fix: the
   trim bench proves the OTA and the DAC alive on the positive side (a mean step of at least 0.02 mV and
   a +16-code step of 16 LSB +/-30 %, right sign) and lets range_mv judge the negative side, where a
   wrong sign gives a negative range; trimsearch keeps the two-sided check.
-- Still open (R12): the whole macro takes 2.3 s per clock cycle on one thread (conv at tt alone: 536
-  clock periods in 20.8 min of CPU, `time make convert`), against the plan's 1.5 s. Cause: Gear
-  integration, chosen for the wake decks (see above), is slower than the trapezoidal runs that measured 1.4 s
-  (an earlier ota1, 12.4 min). Not yet fixed.
+- The whole macro took 2.3 s per clock cycle on one thread (conv at tt alone: 536 clock periods in
+  20.8 min of CPU, `time make convert`), against the plan's 1.5 s (R12) and 1.2 s with its parasitics
+  (V14). Cause: Gear integration, chosen for the wake decks (above), is slower than the trapezoidal
+  runs. Attempts (conv at tt, CPU seconds per clock cycle, one thread, with other runs beside it):
+  1. Gear, schematic ota1: 2.3 s; Gear with ota1 extracted: 4.7 s.
+  2. Trapezoidal integration with the default sparse solver once V1 was fixed at its cause: 2.3-3.2 s.
+  3. Trapezoidal integration with KLU (signoff/saccade.toml, [spice] options "method=trap klu"):
+     about 1.8 s under a whole run's load on an earlier machine of this kind; the extracted and the
+     schematic ota1 ran alike, so the time is the whole macro's, not the extraction's.
+  The latest machine is slower: a whole run took 46.8 min of wall time and 329 CPU-minutes (`time
+  signoff run signoff/saccade.toml`, 8 cores; 147 CPU-minutes on the earlier machine for the same
+  decks before the last ota1 change, which costs nothing measurable: idd at tt ran 3.8 min before it and
+  3.95 min after, side by side). There the whole macro takes 3.3 s a cycle on one thread (idd at tt,
+  72 cycles in 3.9 min); 3.0 min without the hd cells' extraction and 2.9 min with every block
+  schematic (`signoff sim signoff/saccade.toml idd --corner tt -j 1`, three runs side by side).
+  The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
+- The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
+  the default sparse solver back after the configuration's options (.option sparse), and says so.
