@@ -77,12 +77,14 @@ gain200: cells pex
 	  echo "values: build/gain200/$$c/spec/values.csv"; \
 	done; exit $$rc
 
-# each block's shortest bench at the corners that cross supply, temperature and passives (V8)
+# each block's shortest bench at the corners that cross supply, temperature and passives (V8); each
+# corner with its own temperature, which a row's `at` list would otherwise replace
 XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab
-XCORNERS ?= x_ss_1v7_cold x_ff_1v7_hot x_ss_rc_low x_ff_rc_high
+XCORNERS ?= x_ss_1v7_cold:-40 x_ff_1v7_hot:85 x_ss_rc_low:85 x_ff_rc_high:-40
 crossings: cells pex
-	@for b in $(XBENCHES); do for c in $(XCORNERS); do \
-	  echo "== $$b $$c"; signoff sim benches/crossings.toml $$b --corner $$c --samples 0 || echo "== $$b $$c FAILED"; \
+	@for b in $(XBENCHES); do for ct in $(XCORNERS); do c=$${ct%%:*}; t=$${ct##*:}; \
+	  echo "== $$b $$c $$t C"; signoff sim benches/crossings.toml $$b --corner $$c --at temp=$$t --samples 0 \
+	  --out build/crossings/$$c.$$b || echo "== $$b $$c FAILED"; \
 	done; done
 
 clean:

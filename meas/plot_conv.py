@@ -3,7 +3,8 @@
 # ==========================================================================
 """Plot of the conv bench: the sinc3-filtered bitstream against the same filter on the input.
 
-Usage: python3 -m meas.plot_conv RECORD.dat OUT.png (RECORD from benches/conv.sp, schematic run)."""
+Usage: python3 -m meas.plot_conv RECORD.dat OUT.png (RECORD from benches/conv.sp, ota1 extracted, the
+other blocks schematic)."""
 import sys
 
 import matplotlib
@@ -32,7 +33,7 @@ def main():
     ax.plot(k, fb, label="bitstream x 0.9 V, sinc3(32)", lw=1, color="C0")
     ax.set_xlabel(f"cycle after RDY (+{lag} cycles of delay removed)")
     ax.set_ylabel("differential (V)")
-    ax.set_title(f"conv, tt, schematic: rms error {err:.3f} % of 1.8 V", fontsize=9)
+    ax.set_title(f"conv, tt, ota1 extracted: rms error {err:.3f} % of 1.8 V", fontsize=9)
     ax.legend(fontsize=7, loc="lower left")
     ax.grid(alpha=0.3)
     fig.tight_layout()

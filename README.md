@@ -71,7 +71,7 @@ that are not drawn).
 ![conv at tt, ota1 extracted: sinc3-filtered bitstream against the same filter on the input](doc/plots/convert.png)
 
 *conv at tt (ota1 extracted), from `make convert`: the filtered bitstream lies on the filtered input
-(@CONVPCT@ % rms of the 1.8 V span).*
+(0.028 % rms of the 1.8 V span; 19.6 min on one thread).*
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/): trim_sign_both_views (the
 trim DAC's sign switch steering both signs to one load node, in the schematic generator and the
