@@ -66,7 +66,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - first OTA too slow with a weak-inversion pair (budgets)
      - serious
      - PMOS low-Vt pair 170/1.5 (16 fingers) at 10 uA, Miller Cc 25x25 um with a 2/0.5 nulling device, second stage on PMOS unit stacks with its own 4/1 output units (24 a side, about 66 uA), no copy of the load unit on the first-stage nodes (V6)
-     - settle (at -40 and 85 C) and stab rows: settle 100.4-166.9 ns, settle_trim 173.4 ns (row 200; the plan's 160 ns aim missed by 7 ns); stability_dm 65.1-78.9 deg, stability_dm_trim at least 60.87 deg; extracted ota1
+     - settle (at -40 and 85 C) and stab rows: settle 100.4-166.9 ns, settle_trim 173.4 ns (row 200; the 160 ns aim missed by 7 ns); stability_dm 65.1-78.9 deg, stability_dm_trim at least 60.87 deg; extracted ota1
    * - R10
      - trim range and LSB at the edge of both rows (budgets)
      - serious
@@ -81,7 +81,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time (budgets)
      - serious
      - clkgen of hd cells; conv 512 cycles with a coherent fs/512 sine; only measured nodes saved; long decks first
-     - README, Run times: whole run 46.8 min on 8 cores, 329 CPU-minutes; the whole macro 3.3 s a clock cycle alone: over the aims (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
+     - README, Run times: whole run 46.8 min on 8 cores, 329 CPU-minutes (CI on a clean clone 59.4 min); the whole macro 3.3 s a clock cycle alone: over the aims (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
    * - C1
      - the strobe at the fall of the early phase could change d while phi2 and the d·phi2 gates are on: a bottom plate moves by 0.9 V mid-transfer, a pattern-dependent error the dc_convert row would not see (second review of the plan)
      - serious
@@ -106,7 +106,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - 1:1 cross-coupled loads leave the first stage's differential gain to mismatch (its sign changed in 4-14 of 200 samples)
      - serious
      - cross half 4/5 of the diode half in both OTAs; gain bench with a DC servo for the operating point only
-     - own rows ota1_gain, ota2_gain (at least 50 dB, 20 samples): 79.64 and 77.48 dB least; `make gain200`: 200 seeds at tt, ss_cold, ff_hot, none under 75.18 dB (ota1) or 73.29 dB (ota2), none negative
+     - own rows ota1_gain, ota2_gain (at least 50 dB, 20 samples): 79.64 and 77.48 dB least; `make gain200`: 200 seeds at tt, ss_cold, ff_hot, none under 75.91 dB (ota1, extracted) or 73.70 dB (ota2), none negative
    * - V4
      - stability_cm could not fail: the ringing estimator printed its 73.8 deg bound whenever it saw no ringing
      - serious
@@ -161,4 +161,4 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
      - serious
      - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md
-     - whole run 46.8 min, 329 CPU-minutes on this machine, 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+     - whole run 46.8 min, 329 CPU-minutes on this machine; CI on a clean clone 59.4 min, 409 CPU-minutes (green); 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
