@@ -273,6 +273,11 @@ run that made them; all are schematic simulations unless marked.
   3.067 instead of 3.204 ns (`signoff sim signoff/saccade.toml clkgen --corner ff_hot --at
   temp=-40`, on a copy): the step moves the figure by more than its margin's tenth, so it stays
   at 0.2 ns.
+  Where the time goes (idd at tt with `rusage all` added to a copy of the deck, through `signoff sim`):
+  14,029 time points for about 72 cycles (195 a cycle against the 100 that the 5 ns largest step
+  forces; 2,026 rejected), 61,232 Newton iterations (4.4 a point), and device evaluation 173 s of the
+  224 s (2.8 ms an iteration; factoring 23 s, solving 6 s). Next: fewer iterations a point and fewer
+  rejected points, not the solver.
   The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
 - The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
   the default sparse solver back after the configuration's options (.option sparse), and says so.
