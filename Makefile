@@ -82,10 +82,10 @@ gain200: cells pex
 XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab
 XCORNERS ?= x_ss_1v7_cold:-40 x_ff_1v7_hot:85 x_ss_rc_low:85 x_ff_rc_high:-40
 crossings: cells pex
-	@for b in $(XBENCHES); do for ct in $(XCORNERS); do c=$${ct%%:*}; t=$${ct##*:}; \
+	@rc=0; for b in $(XBENCHES); do for ct in $(XCORNERS); do c=$${ct%%:*}; t=$${ct##*:}; \
 	  echo "== $$b $$c $$t C"; signoff sim benches/crossings.toml $$b --corner $$c --at temp=$$t --samples 0 \
-	  --out build/crossings/$$c.$$b || echo "== $$b $$c FAILED"; \
-	done; done
+	  --out build/crossings/$$c.$$b || { echo "== $$b $$c FAILED"; rc=1; }; \
+	done; done; exit $$rc
 
 clean:
 	rm -rf build

@@ -108,11 +108,12 @@ run that made them; all are schematic simulations unless marked.
      179.6 ns; Cc 26x26 with 2.5/0.5: 62.5 deg, 176.9 ns; with 2.2/0.5: 63.05 deg, 181.3 ns.
   3. M6 24 units, nulling 2/0.5, Cc 25x25: 61.3 deg, 166.4 ns. Kept: the margin at ff, -40 C against
      the settling at ss, 85 C; the 160 ns aim is missed by 7 ns, the row (200 ns) is met.
-  ota1 now draws about 266 uA at tt (tail 10, second stage 2x100, replica 50, trim reference 2.5,
-  cascode biases 3.75).
+  ota1 now draws about 266 uA at tt (an estimate from its sizes, cells/gen/ota.py: tail 10, second
+  stage 2x100, replica 50, trim reference 2.5, cascode biases 3.75); the idd row measures 348.1 uA for
+  the whole macro (`signoff run signoff/saccade.toml`, extracted ota1).
 - 1/f noise of the loads was over the plan's budget: ota1's in-band input-referred noise (differential,
   10 Hz-7.8 kHz, .noise) was 34.4 uV rms at tt with 4/1 standard NMOS loads, 99 % of it their 1/f
-  noise (V2). Fix: low-Vt 2/4 load units, split 5:4 between the diode and the cross-coupled half (the
+  noise (V2; .noise on ota1 alone, schematic). Fix: low-Vt 2/4 load units, split 5:4 between the diode and the cross-coupled half (the
   cross half 0.8 of the diode half, so the first stage's gain is defined: V3): L = 4 and low Vt give
   3x less 1/f current than the standard device for the same area and 4x less than L = 1; low Vt also
   puts X about 0.11 V lower, which the pair gets as headroom. Now 5.01-5.91 uV rms at
