@@ -89,3 +89,12 @@ crossings: cells pex
 
 clean:
 	rm -rf build
+
+# ---- offset reader: the Icarus benches and the stock OpenROAD flow, outside signoff ----
+# results in build/logic and build/flow; signoff runs the same commands as the benches logic and flow
+.PHONY: logic-bench logic-flow
+logic-bench: pydeps
+	$(PYTHON) -m tb.run_logic
+
+logic-flow: pydeps
+	flow/run.sh
