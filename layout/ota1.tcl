@@ -1,9 +1,7 @@
 # ==========================================================================
 # ota1.tcl: ota1 layout, drawn from the kit's device generators
 # ==========================================================================
-# Run from build/layout:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ota1.tcl
-# Coordinates in um. Sizes follow cells/gen/ota.py (OTA1); each size is one line here.
+# coordinates in um; sizes as in cells/ota1.sch
 
 # ---------------- sizes: amplifier core ----------------
 set pair_w  [expr {170 / 16.0}]  ;# input pair finger: W=170 nf=16 a side, lvt
