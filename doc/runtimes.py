@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
-"""Print the run-time table of README.md from the run folders of a `signoff run` (design review R12).
-
-Usage, from the repository root after `signoff run signoff/saccade.toml` (or `make test`):
-    python3 doc/runtimes.py [build/signoff/saccade]
-Each run's wall time is the time from its deck's creation (run.sp) to the last file its run wrote.
-Runs share the machine's cores, so a figure is the run's time under that load, not alone. The whole
-macro's seconds per clock cycle come from the conv record: its last time point over the 500 ns clock.
-"""
+# ==========================================================================
+# runtimes.py: run-time table of README.md from a signoff run
+# ==========================================================================
 import os
 import sys
 
+# python3 doc/runtimes.py [build/signoff/saccade]
+# wall time: from run.sp to the last file written, under the run's load;
+# seconds per clock cycle from the conv record's last time point
 TCLK = 500e-9  # the benches' clock period (benches/macro.inc, tclk)
 
 

@@ -1,12 +1,6 @@
 # ==========================================================================
 # bitstream.py: sampling BS, the sinc filter, tracking error, DC mean, headroom
 # ==========================================================================
-"""Bitstream measurements: sampling BS, the sinc filter, tracking error, DC mean, headroom.
-
-The modulator's signal transfer is a pure delay of two clock cycles (v[n] = u[n-2] + shaped
-quantisation noise; "Architecture and budgets", section "Block diagram"), so the tracking error is
-taken at the lag, of 0..4 cycles, that fits best, and that lag is printed with the figure.
-"""
 import numpy as np
 
 from .wave import WaveError, crossings, value_at
@@ -40,6 +34,8 @@ def sinc_filter(x, n, order=3):
     return x
 
 
+# signal transfer: a pure delay of two cycles (Architecture and budgets, section Block diagram);
+# error at the best lag of 0..4 cycles, lag printed with it
 def track_error_pct(bits, u, vref=0.9, span=1.8, n=32, order=3, lags=range(0, 5)):
     """rms of sinc(bits·vref) - sinc(u) at the best lag, in % of span; returns (pct, lag).
 

@@ -1,7 +1,6 @@
 # ==========================================================================
 # conv.py: post script of benches/conv.sp
 # ==========================================================================
-"""Post script of benches/conv.sp: tracking error, headroom and DAC timing of the sine run."""
 from .bitstream import RUN_COLUMNS, read_run, track_error_pct
 from .runfile import record_path, run_main
 from .wave import emit, read_table

@@ -1,7 +1,6 @@
 # ==========================================================================
 # dc.py: post script of benches/dc.sp
 # ==========================================================================
-"""Post script of benches/dc.sp: bitstream mean against the DC input, 320 cycles from RDY."""
 import numpy as np
 
 from .bitstream import RUN_COLUMNS, mean_error_pct, read_run

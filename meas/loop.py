@@ -1,31 +1,21 @@
 # ==========================================================================
 # loop.py: loop gain from injections in .ac, and its phase margin
 # ==========================================================================
-"""Loop gain from two .ac injections, and the phase margin at its crossover.
-
-T is the return ratio: positive real at low frequency for negative feedback, so the phase margin is
-180 deg plus T's phase (unwrapped from the lowest frequency) where |T| crosses 1.
-
-- Tian's method (a loop broken by a 0 V source in series, node x on the load side, current i through
-  the source from x to the driving side, and a current source into x): run 1 drives the voltage
-  source, run 2 the current source;
-  T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)).
-- A loop that closes inside a cell (no place to break it): a current injected at node A (the output),
-  then at node B (the control node), and the voltages of both nodes in each run;
-  T = -vA(at B) vB(at A) / (vA(at A) vB(at B)), the loop gain between the two nodes, everything
-  else in the circuit left as it is.
-"""
 import numpy as np
 
 from .wave import WaveError
 
 
+# return ratio T: positive real at low frequency; phase margin = 180 deg + phase of T at |T| = 1
+# Tian: 0 V source in the loop, x on the load side, i from x to the driving side;
+# run 1 drives the voltage source, run 2 the current source into x
 def tian(v1, i1, v2, i2):
     """Return ratio from Tian's voltage (1) and current (2) injection runs, complex arrays."""
     v1, i1, v2, i2 = (np.asarray(a, complex) for a in (v1, i1, v2, i2))
     return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 
+# loop closed inside a cell: current at node A (output), then at node B (control)
 def two_node(va_a, vb_a, va_b, vb_b):
     """Loop gain between nodes A and B from current injections at A (run a) and at B (run b)."""
     va_a, vb_a, va_b, vb_b = (np.asarray(a, complex) for a in (va_a, vb_a, va_b, vb_b))

@@ -1,14 +1,6 @@
-"""Post script of benches/noise.sp: in-band input-referred noise, total, 1/f and thermal apart.
-
-The deck writes ngspice's noise1 plot (`write noise.raw`, filetype ascii): the frequency, the
-input- and output-referred spectra (V/sqrt(Hz)) and, for every device, its total and each of its
-generators (V/sqrt(Hz) at the output; a device's total is the root sum of squares of its generators).
-The gain at each frequency is onoise_spectrum / inoise_spectrum; each generator's density is divided
-by it and the squares are integrated over the band (trapezoid in linear frequency). A generator is a
-vector with no children; the 1/f ones end in '.1overf', every other one counts as thermal (channel,
-series and substrate resistances, gate currents). The generators must add up (sum of squares) to the
-output spectrum within 2 % at every frequency, or the record is refused.
-"""
+# ==========================================================================
+# noise.py: in-band input noise from benches/noise.sp
+# ==========================================================================
 import math
 import os
 
@@ -17,7 +9,10 @@ import numpy as np
 from .runfile import record_path, run_main
 from .wave import WaveError, emit
 
-TOL = 0.02
+# record: ngspice noise1 plot, ascii rawfile (`write noise.raw`)
+# generator: a vector with no children; 1/f ends in .1overf, every other one thermal
+# densities at the output over the gain onoise/inoise, squares integrated (trapezoid)
+TOL = 0.02  # generators against the output spectrum, sum of squares
 
 
 def read_raw(path):

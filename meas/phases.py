@@ -1,7 +1,6 @@
 # ==========================================================================
 # phases.py: phase windows of a whole-macro record
 # ==========================================================================
-"""Phase windows of a whole-macro record, counted from RDY's rise."""
 import numpy as np
 
 from .wave import WaveError, crossings

@@ -1,10 +1,6 @@
 # ==========================================================================
 # plot_conv.py: plot of the conv bench
 # ==========================================================================
-"""Plot of the conv bench: the sinc3-filtered bitstream against the same filter on the input.
-
-Usage: python3 -m meas.plot_conv RECORD.dat OUT.png (RECORD from benches/conv.sp, ota1 extracted, the
-other blocks schematic)."""
 import sys
 
 import matplotlib
@@ -21,6 +17,7 @@ from .wave import read_table  # noqa: E402
 N, ORDER = 32, 3
 
 
+# python3 -m meas.plot_conv RECORD.dat OUT.png (RECORD from benches/conv.sp)
 def main():
     record, out = sys.argv[1], sys.argv[2]
     run = read_run(read_table(record, need=RUN_COLUMNS), NCYCLES)

@@ -1,7 +1,6 @@
 # ==========================================================================
 # runfile.py: where a post script finds its records, and how it fails
 # ==========================================================================
-"""Where a bench's post script finds the record its deck wrote: $SIGNOFF_DIR/NAME, or a path given."""
 import os
 import sys
 

@@ -1,9 +1,6 @@
 # ==========================================================================
 # settle.py: post script of benches/settle.sp
 # ==========================================================================
-"""Post script of benches/settle.sp: the first integrator's full-scale step settling time.
-
-The step is the one of the second phi2 after RDY (STEP_CYCLE): from phi2's rise to P2E's fall."""
 import numpy as np
 
 from .phases import windows

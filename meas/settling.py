@@ -1,7 +1,6 @@
 # ==========================================================================
 # settling.py: settling time of a step to a band
 # ==========================================================================
-"""Settling time of a step to a band (the loops' phase margins come from .ac: meas/loop.py)."""
 import numpy as np
 
 

@@ -1,16 +1,6 @@
 # ==========================================================================
 # stab.py: post script of benches/stab.sp
 # ==========================================================================
-"""Phase margins of both OTAs' loops from the .ac records, and the common-mode kick's recovery.
-
-Records (in $SIGNOFF_DIR, or the folder given): stab-dmK-TAG-phN-{v,i}.dat (Tian's two runs) and
-stab-cmK-TAG-phN-{o,c}.dat (current at the outputs, then at CMC), K = 1, 2 (ota1, ota2), TAG = 0,
-p127, m127 (trim code), N = 1, 2 (phase); stab-tran.dat (the kick). Every one must be there.
-Figures: pm_{dm,cm}_intK_TAG_phN and fc_..._mhz; pm_dm_deg and pm_cm_deg, the least at trim code 0;
-pm_dm_trim_deg and pm_cm_trim_deg, the least at codes +127 and -127; cm_kick_intK_mv, the kick seen,
-and cm_back_intK_mv, the output common mode's distance from VCM KICK_BACK cycles later (no figure
-at all unless every kick is seen and comes back within BAND).
-"""
 import os
 
 import numpy as np
@@ -19,6 +9,8 @@ from .loop import phase_margin, tian, two_node
 from .runfile import record_folder, run_main
 from .wave import WaveError, crossings, emit, read_table, value_at
 
+# records: stab-dmK-TAG-phN-{v,i}.dat (Tian), stab-cmK-TAG-phN-{o,c}.dat (outputs, then CMC),
+# stab-tran.dat (the kick); K ota, TAG trim code, N phase; every one required
 AC_COLUMNS = ("vr", "vi", "ir", "ii")
 TRAN_COLUMNS = ("v(op1)", "v(on1)", "v(op2)", "v(on2)", "v(vcm)", "v(p2e)", "v(vdd)")
 TAGS = ("0", "p127", "m127")

@@ -1,15 +1,6 @@
 # ==========================================================================
 # wake.py: post script of benches/wake.sp
 # ==========================================================================
-"""Post script of benches/wake.sp: time from power-down release to settled bias and common modes.
-
-For each start, the bias line VBP and the two OTAs' output common modes are sampled at every rising
-edge of CLK after PD's last fall. Their settled values are the means of the last SETTLED samples.
-The start's time is that of the first sample from which every later sample stays in its band; a start
-still out of band among its last SETTLED samples has not settled in the record, and its time is the
-whole record after PD's fall. settle_us is the latest of the starts.
-RDY must rise on the WAKE_EDGES-th rising edge of CLK after PD's fall and stay high: a wake counter that
-counts wrong gives no figure (an early RDY would otherwise shorten the time and pass)."""
 import os
 
 import numpy as np
@@ -17,11 +8,14 @@ import numpy as np
 from .runfile import record_folder, run_main
 from .wave import WaveError, crossings, emit, read_table, value_at
 
+# samples at each CLK rise after PD's last fall; settled value = mean of the last SETTLED;
+# a start still out of band in its last SETTLED samples counts the whole record
 STARTS = ("a0", "a127", "am127", "b", "c0", "c1")
 COLUMNS = ("v(rdy)", "v(vdd)", "v(clk)", "v(pd)", "v(xdut.vbp)", "v(xdut.y1p)", "v(xdut.y1n)",
            "v(xdut.y2p)", "v(xdut.y2n)")
 BANDS = {"vbp": 0.3e-3, "cm1": 10e-3, "cm2": 10e-3}
 SETTLED = 4
+# an early RDY would shorten the time: a wrong count gives no figure
 WAKE_EDGES = 16  # "Architecture and budgets", section Modes (wake): RDY at the 16th clock after PD's release
 
 

@@ -1,18 +1,13 @@
 # ==========================================================================
 # wave.py: reading ngspice wrdata tables, crossings, figures
 # ==========================================================================
-"""Read ngspice `wrdata` tables (written with `set wr_singlescale` and `set wr_vecnames`).
-
-A table has one header line of vector names, the first being the time scale, then one row of
-numbers per time point. Anything else (a missing file, a missing vector, a text cell, too few rows,
-time that does not increase) raises WaveError: a garbled record never becomes a figure.
-"""
 import math
 import os
 
 import numpy as np
 
 
+# ngspice wrdata tables (wr_singlescale, wr_vecnames): one header line, then rows
 class WaveError(Exception):
     """The record cannot be read as a waveform table."""
 

@@ -1,4 +1,6 @@
-"""Known-answer tests of layout/merge.py (ota1's extraction with its parallel fingers merged)."""
+# ==========================================================================
+# test_layout_merge.py: known-answer tests of layout/merge.py
+# ==========================================================================
 import os
 import subprocess
 import sys

@@ -1,7 +1,6 @@
 # ==========================================================================
 # test_meas.py: known-answer tests of the measurement code
 # ==========================================================================
-"""Known-answer tests of the measurement code (meas/)."""
 import math
 
 import numpy as np

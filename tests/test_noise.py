@@ -1,4 +1,6 @@
-"""Known-answer tests of meas/noise.py (the noise bench's reader and band integration)."""
+# ==========================================================================
+# test_noise.py: known-answer tests of meas/noise.py
+# ==========================================================================
 import math
 import subprocess
 import sys
