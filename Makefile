@@ -1,11 +1,12 @@
-# Saccade-Sigma: build the leaf cells from their xschem sources, run the unit tests and sign-off.
-# `make test` is what CI runs (.ci/run); `make convert` runs the sine bench at typical and plots it.
+# ==========================================================================
+# Makefile: build, unit tests and sign-off of Saccade-Sigma
+# ==========================================================================
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bias clkgen ota1 ota2 comparator scnet1 scnet2
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-# every configuration in signoff/; NAME.limits.toml files are the included (locked) limits, not configurations
+# configurations in signoff/; NAME.limits.toml: included locked limits
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -17,8 +18,7 @@ all: cells
 pydeps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# xschem writes the subcircuit with the kit symbols' junction-area expressions; a pin that misses its
-# label would appear as an unnamed net, which the check after it refuses.
+# ---- leaf cells: xschem netlists with the kit symbols' junction areas; an unlabelled pin fails ----
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/cells -N $*.spice $< >build/cells/$*.log 2>&1
@@ -27,7 +27,7 @@ build/cells/%.spice: cells/%.sch
 
 cells: $(NETLISTS)
 
-# ota1 drawn by layout/ota1.tcl with the kit's device generators, in Magic batch mode.
+# ---- ota1 layout: layout/ota1.tcl in Magic, batch mode ----
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/ota1.gds
 build/layout/ota1.gds: layout/ota1.tcl
@@ -35,41 +35,42 @@ build/layout/ota1.gds: layout/ota1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota1.tcl >magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; tail -20 build/layout/magic.log; exit 1; }
 
-# ota1's simulated netlist: Magic's extraction (devices and wiring capacitance, layout/extract.tcl),
-# its parallel fingers merged into m-multiplied devices, ports checked against the schematic's.
+# ---- ota1 extraction: capacitance only, fingers merged, ports checked against the schematic ----
 pex: build/layout/ota1_merged.spice
 build/layout/ota1_merged.spice: build/layout/ota1.gds build/cells/ota1.spice layout/extract.tcl layout/merge.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >extract.log 2>&1 </dev/null
 	@test -s build/layout/ota1_ext.spice || { echo "magic wrote no build/layout/ota1_ext.spice (build/layout/extract.log)"; exit 1; }
 	$(PYTHON) layout/merge.py build/layout/ota1_ext.spice $@ build/cells/ota1.spice
 
+# ---- layout picture ----
 layout-png: doc/plots/ota1_layout.png
 doc/plots/ota1_layout.png: build/layout/ota1.gds layout/plot.py
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< $@
 
+# ---- unit tests, sign-off (every configuration, each verdict last), CI ----
 unit: pydeps
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, whole; the last line of each is its verdict.
 signoff: cells pex
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
 test: cells unit signoff
 
+# ---- sine bench at typical and its plot ----
 convert: cells pex pydeps
 	signoff sim signoff/saccade.toml conv --corner tt
 	@mkdir -p doc/plots
 	$(PYTHON) -m meas.plot_conv build/signoff/saccade.sim.conv/spec/conv/tt/conv.dat doc/plots/convert.png
 
 # ---- records outside CI (results in doc/design-notes.md) ----
-# comparator input offset over 200 fixed mismatch seeds at tt (V9)
+# comparator input offset, 200 fixed mismatch seeds, tt (V9)
 cmpoffset200: cells pex
 	signoff sim signoff/saccade.toml cmpoffset --corner tt --samples 200
 	@echo "values: build/signoff/saccade.sim.cmpoffset/spec/values.csv"
 
-# each OTA's signed open-loop DC gain over 200 fixed mismatch seeds at tt, ss_cold and ff_hot (V3)
+# each OTA's signed open-loop DC gain, 200 seeds, tt, ss_cold, ff_hot (V3)
 gain200: cells pex
 	@rc=0; for c in tt ss_cold ff_hot; do \
 	  echo "== gain $$c"; \
@@ -77,8 +78,8 @@ gain200: cells pex
 	  echo "values: build/gain200/$$c/spec/values.csv"; \
 	done; exit $$rc
 
-# each block's shortest bench at the corners that cross supply, temperature and passives (V8); each
-# corner with its own temperature, which a row's `at` list would otherwise replace
+# each block's shortest bench at the crossing corners (V8); --at temp keeps each corner's own
+# temperature, which a row's `at` list would otherwise replace
 XBENCHES ?= clkgen switch comparator cmpoffset trim settle stab
 XCORNERS ?= x_ss_1v7_cold:-40 x_ff_1v7_hot:85 x_ss_rc_low:85 x_ff_rc_high:-40
 crossings: cells pex

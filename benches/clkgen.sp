@@ -1,19 +1,8 @@
 * ==========================================================================
-* clkgen.sp: check bench: non-overlap gap, wake sequence, running and power-down supply current
+* clkgen.sp: clock generator: non-overlap, wake, supply current
 * ==========================================================================
-* The sign-off tool supplies the models, the temperature, .param vdd, and the sky130_fd_sc_hd cells
-* (extracted from the kit's layout with capacitance); clkgen is the level above them, included here. Figures are printed as 'name = number'; a failed check prints no
-* figure for it and the deck ends with 'quit 1'.
-*
-* Time line (CLK 2 MHz, rising edges at 0, 0.5 us, ...; phi1 = CLK low, phi2 = CLK high):
-*   0 .. 1.01 us    PD = 1 (power-down state checked at 0.9 us)
-*   1.01 us         PD falls, just after a CLK rising edge: wake counter starts
-*   ~9.0 us         16th CLK rising edge after PD's fall: RDY rises
-*   9.375 .. 12 us  D toggles (edges in mid phi1, stable during phi2); D = 0 before and after
-*   12.1 us         PD rises again while the clock runs (phi2 active)
-*   12.25 us        CLK stops low; 13.0 .. 13.45 us power-down current, CLK low
-*   13.5 us         CLK rises once and stays high; 14.0 .. 14.45 us power-down current, CLK high
 
+* hd cells: the kit's layout extracted with capacitance; clkgen the level above
 .include $ROOT/build/cells/clkgen.spice
 .csparam vddc={vdd}
 
@@ -68,6 +57,7 @@ cpreb preb 0 30f
 cbs bs 0 50f
 crdy rdy 0 20f
 
+* a failed check prints no figure and ends with quit 1
 .control
 set num_threads=1
 tran 10p 14.5u 0 0.2n

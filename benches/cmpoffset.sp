@@ -1,10 +1,6 @@
 * ==========================================================================
 * cmpoffset.sp: comparator input offset by successive approximation
 * ==========================================================================
-* Offset = differential input (INP - INN) at which D turns from 0 to 1, at VCM 0.85 V.
-* Each trial is a fresh transient (no memory of the last decision): RST released at 100 ns, one CK
-* rise at 300 ns, D read at 600 ns. 12 halvings from 0 over +-64 mV: 0.03 mV resolution.
-* Alive first: +50 mV must give D = 1 and -50 mV D = 0, else no figure.
 
 * ---- tolerances: at reltol 1e-3 the trip point moved by up to 3 mV between runs ----
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
@@ -33,6 +29,7 @@ cdb    db    0     10f
 .control
 set num_threads=1
 let bad = 0
+* offset: INP - INN at which D turns 0 -> 1, VCM 0.85 V; a fresh transient a trial
 * ---- alive: +50 mV and -50 mV ----
 let k = 0
 while k < 2

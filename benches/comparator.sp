@@ -1,15 +1,6 @@
 * ==========================================================================
-* comparator.sp: decision time at +-1 mV differential around VCM (design review R3)
+* comparator.sp: decision time at +-1 mV around VCM (R3)
 * ==========================================================================
-* The sign-off tool supplies the models, .temp, .param vdd and the cell (subcircuit comparator).
-* CK is 2 MHz, high 200 ns (inside phi1 in the macro), 0.5 ns edges through 1 kOhm; RST is released at
-* 500 ns. The inputs come through 1 kOhm with 0.5 pF at the pins (ota2's outputs and their load), and
-* change 150 ns before each CK rise. Cycle pattern (mV, differential): +1, -1, -100, +1, +100, -1, so each
-* 1 mV decision is measured both after the same and after the opposite full-scale decision; D must be
-* 1, 0, 0, 1, 1, 0. D and DB carry 10 fF (the clkgen gates they drive).
-* The six cycles run twice: at the corner's supply, then at 1.7 V.
-* Prints tdec_ns (worst of the eight 1 mV decisions, CK rise at VDD/2 to D at VDD/2), ok (1 when all
-* twelve decisions are right) and icomp_ua (the larger average supply current over six cycles).
 
 * ---- tolerances: at reltol 1e-3 the 1 mV decisions came out inverted at ff, 1.7 V, 85 C (a
 * numerical trip point, not the circuit's: the same deck at 1e-6 decides right there) ----
@@ -21,6 +12,7 @@ vck cks 0 pulse(0 {vdd} 900n 0.5n 0.5n 200n 500n)
 rck cks ck 1k
 vrst rsts 0 pwl(0 {vdd} 500n {vdd} 501n 0)
 rrst rsts rst 1k
+* cycles (mV): +1, -1, -100, +1, +100, -1; D must be 1, 0, 0, 1, 1, 0
 * cycle k has its CK rise at 900n + k*500n; its input is set at 750n + k*500n
 vinp inps 0 pwl(0 0.85 750n 0.85 751n 0.8505 1250n 0.8505 1251n 0.8495 1750n 0.8495 1751n 0.80
 + 2250n 0.80 2251n 0.8505 2750n 0.8505 2751n 0.90 3250n 0.90 3251n 0.8495)
@@ -31,9 +23,11 @@ rinn inns inn 1k
 cinp inp 0 0.5p
 cinn inn 0 0.5p
 xc vdd vss inp inn ck rst d db comparator
+* clkgen gates on D and DB
 cd d 0 10f
 cdb db 0 10f
 
+* tdec_ns: worst 1 mV decision, CK rise to D at VDD/2; ok: all twelve right
 .control
 set num_threads=1
 let fail = 0

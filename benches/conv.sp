@@ -1,9 +1,6 @@
 * ==========================================================================
-* conv.sp: a -6 dBFS sine through 1 kOhm, whole macro on transistors
+* conv.sp: a -6 dBFS sine, whole macro on transistors
 * ==========================================================================
-* Figures (by meas/conv.py): track_err_pct, bitstream and input through the same sinc3 filter, aligned,
-* rms, % of the 1.8 V span; headroom_v, least distance of any integrator output to either rail; and
-* dac_moves, the number of times d changed while phi2 or a d·phi2 gate was high (second review of the plan, case C1).
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -26,6 +23,7 @@ linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* record for meas/conv.py: tracking error, headroom, DAC moves (case C1)
 wrdata conv.dat v(bs) v(rdy) v(vdd) v(inp_s) v(inn_s) v(xdut.p1) v(xdut.p2) v(xdut.dp2) v(xdut.np2) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc
 .end

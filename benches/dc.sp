@@ -1,8 +1,6 @@
 * ==========================================================================
-* dc.sp: Saccade-Sigma with a DC input at +FS/2 (0.45 V differential) through 1 kOhm, 320 cycles from RDY
+* dc.sp: DC input at +FS/2 through 1 kOhm, 320 cycles
 * ==========================================================================
-* Figures (by meas/dc.py): mean_err_pct, |mean(v)·0.9 V - 0.45 V| in % of the 1.8 V span, and
-* dac_moves, the times d changed while phi2 or a d·phi2 gate was high (R3; second review of the plan, case C1).
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -20,6 +18,7 @@ linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* record for meas/dc.py: mean error, DAC moves (R3, case C1)
 wrdata dc.dat v(bs) v(rdy) v(vdd) v(inp_s) v(inn_s) v(xdut.p1) v(xdut.p2) v(xdut.dp2) v(xdut.np2) v(xdut.d) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .endc
 .end

@@ -1,17 +1,6 @@
-* gain: open-loop differential DC gain of ota1 and of ota2, signed, from .ac at 1 Hz
-* Each OTA open loop as in its integrator: inputs at VCMI = 0.45 V, outputs at VCMREF = VCM = 0.85 V,
-* bias from the project's bias cell (10 uA into IREF), ota1's trim code 0, clocks held in phase 1, PRE
-* and PD low. DC paths for the operating point only, through noiseless 1 GOhm resistors (1000 times
-* the 1 pS gmin that ngspice puts on every node):
-* - each CMFB control node CMC (internal, no DC path of its own) gets 1 GOhm to the level its charge
-*   balance sets in steady state, CMC = VPR + (output CM - VCMREF);
-* - each differential input gets a servo with a 1e12 s time constant that nulls the output difference at
-*   DC, cancelling the sample's offset; at 1 Hz its loop gain is below 1e-8, so the gain read there is
-*   the OTA's own (the dominant pole is above 1 kHz).
-* The gain is Re(v(outp,outn)/v(vac)) at 1 Hz, its phase within 5 degrees of 0 or of 180: a positive
-* gain prints 20·log10(gain) in dB, a negative one prints -|20·log10|gain|| (never above 0, so it fails
-* any row in dB). Figures: ota1_gain_db, ota2_gain_db. A failed operating point prints no figure and
-* ends with quit 1.
+* ==========================================================================
+* gain.sp: open-loop DC gain of ota1 and ota2, signed
+* ==========================================================================
 vvdd vdd 0 {vdd}
 vss vss 0 0
 iref vdd iref 10u
@@ -35,11 +24,14 @@ vt6 t6 0 0
 vts ts 0 0
 vac vac 0 dc 0 ac 1
 * ---- ota1 ----
+* operating point only: noiseless 1 GOhm, 1000x the 1 pS gmin on every node
+* servo: 1e12 s, nulls the output difference at DC only; loop gain < 1e-8 at 1 Hz
 e1p i1p vcmi vol = '0.5*v(vac) - 0.5*v(s1)'
 e1n i1n vcmi vol = '-0.5*v(vac) + 0.5*v(s1)'
 e1s s1i 0 o1p o1n 1
 r1s s1i s1 1e9 noisy=0
 c1s s1 0 1e3
+* CMC: no DC path of its own; its charge-balance level VPR + (CM - VCMREF)
 e1c c1dc 0 vol = 'v(x1.vpr) + 0.5*(v(o1p) + v(o1n)) - v(vcm)'
 r1c c1dc x1.cmc 1e9 noisy=0
 x1 vdd vss i1p i1n o1p o1n vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
@@ -53,6 +45,7 @@ e2c c2dc 0 vol = 'v(x2.vpr) + 0.5*(v(o2p) + v(o2n)) - v(vcm)'
 r2c c2dc x2.cmc 1e9 noisy=0
 x2 vdd vss i2p i2n o2p o2n vcm vbp vbpc p1 p1b p2 p2b pre preb pd ota2
 
+* gain: Re(v(outp,outn)/v(vac)) at 1 Hz; a negative gain prints -|dB|
 .control
 set num_threads=1
 op

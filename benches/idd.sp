@@ -1,8 +1,6 @@
 * ==========================================================================
-* idd.sp: supply current of Saccade-Sigma converting at 2 MHz, input shorted at VCM (whole macro)
+* idd.sp: supply current converting, input shorted at VCM
 * ==========================================================================
-* The bench references (IREF, VREFP/VREFN, VCM, VCMI, input) are not counted: only the VDD pin.
-* idd_ua is the mean over 40 whole cycles from 10 cycles after RDY's rise; no RDY, no figure.
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -18,6 +16,7 @@ run
 meas tran vddm find v(vdd) at=1u
 let vh = vddm / 2
 meas tran trdy when v(rdy)=$&vh rise=1
+* VDD pin only, bench references not counted; 40 cycles from RDY + 10; no RDY, no figure
 let t1 = trdy + 10*500n
 let t2 = trdy + 50*500n
 meas tran q1 find v(qdd) at=$&t1

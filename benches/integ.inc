@@ -1,21 +1,11 @@
 * ==========================================================================
-* integ.inc: both integrators and the comparator, their loops probed, with bench-made phases
+* integ.inc: both integrators and the comparator, loops probed
 * ==========================================================================
-* Shared by the stab and settle_trim decks. The bias cell, integ1 (scnet1 around ota1) loaded by its
-* next stage integ2 (scnet2 around ota2), and integ2 loaded by the comparator, connected as in
-* spice/integ1.spice, integ2.spice and saccade.spice, except that each OTA's outputs (op*, on*) reach
-* the rest of the circuit (yp*, yn*) through a probe: a 0 V source in series and a current source
-* beside it, both 0 at DC. The phase lines come from the bench (held at the levels of phase ph for
-* .op and .ac, clocked at 2 MHz in a transient); the wake lines sit at their converting levels.
-* The deck sets, before the include: ph (1 or 2), trim (signed code), ksrv (1: DC servo),
-* vfc1, vfc2, dsum1, dsum2 (held DC levels), dmt1, dmt2 (servo targets of the output differences),
-* refdm (VREFP - VREFN), uin (differential input), dskip (1: d = 0 in the first phi2), tclk.
-*
-* Operating point only: an OTA's DC levels are open in an integrator (capacitors alone reach the
-* summing nodes and the CMFB control node CMC), so each gets a DC path of 1 GOhm, to a level set by a
-* servo (ksrv = 1: output common mode at VCM, output difference at its target) or held (ksrv = 0).
-* 1 GOhm against the summing nodes' 10 pF and CMC's 2 pF is a corner below 100 Hz. In a transient the
-* paths are off (time > 0): the switched-capacitor CMFB acts alone.
+
+* the deck sets: ph, trim, ksrv, vfc1, vfc2, dsum1, dsum2, dmt1, dmt2, refdm, uin, dskip, tclk
+* each OTA output reaches the next stage through a probe: 0 V in series, current source beside, both 0 at DC
+* operating point only: 1 GOhm to summing nodes and CMC (a corner below 100 Hz), servo (ksrv = 1)
+* or held (ksrv = 0); off in a transient (time > 0): the switched-capacitor CMFB acts alone
 
 * ---- supply and bench references (20 Ohm and 1 nF at each pin, as in benches/macro.inc) ----
 Vdd vdd 0 {vdd}

@@ -1,18 +1,8 @@
 * ==========================================================================
-* macro.inc: the bench around the whole Saccade-Sigma macro, shared by the whole-macro decks
+* macro.inc: the bench around the whole Saccade-Sigma macro
 * ==========================================================================
-* The deck that includes it sets, before the include:
-*   tclk   clock period (500 ns)              tpd    time at which PD falls
-*   uin    DC differential input (V)           ucm    input common-mode shift from VCM (V)
-*   fin    sine frequency (0 = DC)             ua     sine amplitude, differential (V)
-*   refcm  common-mode shift of VREFP/VREFN (0 in operation)   refdm  VREFP - VREFN (0.9 V)
-*   trim   signed trim code (-127..127)
-*   vdd0, tramp   VDD starts at vdd0 and ramps to {vdd} by tramp (vdd0 = vdd: no ramp)
-*   tpd2, tpd3    PD is high again from tpd2 to tpd3 (1 = never)
-*   tcs, clkstop  the clock stops at tcs, held low (clkstop = 0) or high (1)
-* Every bench signal reaches a pin through a real source impedance with real edges: the references
-* through 20 Ohm with 1 nF of decoupling at the pin, the input through 1 kOhm with 10 pF at the pin,
-* logic through 100 Ohm with 1 ns edges. IREF comes from its own bench supply (not counted in IDD).
+* the deck sets: tclk tpd uin ucm fin ua refcm refdm trim vdd0 tramp tpd2 tpd3 tcs clkstop
+* sources: references 20 Ohm + 1 nF, input 1 kOhm + 10 pF, logic 100 Ohm, 1 ns edges
 Vdd vdd 0 pwl(0 {vdd0} {tramp} {vdd})
 * The bench's levels (references, VCM, VCMI, the input's DC and IREF) come from circuits on the same
 * supply, so they ramp with VDD: kr goes from vdd0/vdd to 1 by tramp, and each level is its V source

@@ -1,20 +1,7 @@
-* noise: ota1's in-band input-referred noise, differential, 10 Hz-7.8 kHz, from .noise (default solver)
-* ota1 open loop as in the first integrator: inputs at VCMI = 0.45 V, CMFB reference VCMREF = VCM = 0.85 V,
-* bias from the project's bias cell (10 uA into IREF), trim code 0, clocks held in phase 1, PRE and PD low.
-* DC paths for the operating point only, through noiseless 1 GOhm resistors (1000 times the 1 pS gmin
-* that ngspice puts on every node, so the path wins at DC):
-* - the CMFB control node CMC (internal to ota1, no DC path of its own) gets 1 GOhm to the level its
-*   charge balance sets in steady state, CMC = VPR + (output CM - VCMREF) (ecmc below); it acts on the
-*   common mode alone, and the figure is differential;
-* - the differential input gets a servo (esrv) with a 1e12 s time constant that nulls the output
-*   difference at DC only, so the open-loop outputs sit at the operating point of the closed loop.
-* Figures (by meas/noise.py, from the densities this deck writes to noise.raw): vn_uv (total),
-* vn_flicker_uv and vn_thermal_uv (the 1/f generators of every device, and all the others, each
-* divided by the gain at its frequency and integrated apart). Printed here: pair_headroom_mv (the worse
-* of M1 and M2: Vsd - |Vdsat|, positive = saturated) and load_vgs_mv (the diode load's Vgs, the first
-* stage's output CM). A failed analysis prints no figure and ends with quit 1.
-* Solver: ngspice's .noise does not run on KLU, which the configuration's options select for every
-* deck; this deck sets the default sparse solver back (.option sparse, after the header's options).
+* ==========================================================================
+* noise.sp: ota1's in-band input noise, 10 Hz-7.8 kHz, .noise
+* ==========================================================================
+* default sparse solver: .noise does not run on KLU, the configuration's solver
 .option sparse
 .csparam vddc = {vdd}
 vvdd vdd 0 {vdd}
@@ -41,16 +28,20 @@ vt6 t6 0 0
 vts ts 0 0
 * differential input: the AC source (vac) and the servo's correction, around VCMI
 vac vac 0 dc 0 ac 1
+* operating point only: noiseless 1 GOhm, 1000x the 1 pS gmin on every node
+* servo: 1e12 s, nulls the output difference at DC only
 einp inp vcmi vol = '0.5*v(vac) - 0.5*v(srv)'
 einn inn vcmi vol = '-0.5*v(vac) + 0.5*v(srv)'
 esrvi srvi 0 outp outn 1
 rsrv srvi srv 1e9 noisy=0
 csrv srv 0 1e3
+* CMC: no DC path of its own; acts on the common mode alone
 * CMC's operating-point path (steady state of the switched-capacitor CMFB)
 ecmc cmcdc 0 vol = 'v(xota.vpr) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 rcmc cmcdc xota.cmc 1e9 noisy=0
 xota vdd vss inp inn outp outn vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
 
+* noise.raw for meas/noise.py; pair_headroom_mv: Vsd - |Vdsat| of M1, M2
 .control
 set num_threads=1
 op

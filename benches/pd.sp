@@ -1,15 +1,11 @@
 * ==========================================================================
-* pd.sp: power-down supply current of Saccade-Sigma at 85 C, clock stopped, bench reference excluded
+* pd.sp: power-down supply current at 85 C, clock stopped
 * ==========================================================================
-* VDD ramps up in 1 us with PD held high (as the architecture requires); the clock runs for 4 cycles
-* (in power-down it reaches no latch) and then stops, once low and once high. Before the current is
-* read, every latch node (the comparator's outputs and SR latch, the clock generator's state and
-* outputs) must sit within 50 mV of a rail (R5); if not, no figure is printed and the deck fails.
-* ipd_ua is the worse of the two clock levels: the mean VDD current over the last 2 us.
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
 .include $ROOT/spice/saccade.spice
+* VDD ramps in 1 us with PD high; the clock stops at 3 us, low, then high
 .param tclk=500n tpd=1 vdd0=0 tramp=1u tpd2=1 tpd3=1 tcs=3u clkstop=0
 .param uin=0 ucm=0 refcm=0 refdm=0.9 trim=0 fin=0 ua=0
 .include $ROOT/benches/macro.inc
@@ -26,6 +22,7 @@ while level < 2
   run
   let bad = 0
   meas tran vddm find v(vdd) at=6u
+  * every latch node within 50 mV of a rail (R5), or no figure
   foreach n bs rdy xdut.d xdut.db xdut.ckc xdut.rst xdut.p1 xdut.p2 xdut.p1e xdut.p2e xdut.dp2 xdut.np2 xdut.sumcl xdut.outcl xdut.outsh xdut.pre
     meas tran vn find v($n) at=6u
     if (vn > 0.05) & (vn < vddm - 0.05)
@@ -37,6 +34,7 @@ while level < 2
     echo "pd: a latch node is not at a rail; no figure"
     quit 1
   end
+  * mean VDD current over the last 2 us, bench reference excluded
   meas tran q1 find v(qdd) at=6u
   meas tran q2 find v(qdd) at=8u
   let ipd = (q2 - q1) * 1e-9 / 2u * 1e6

@@ -1,28 +1,6 @@
 * ==========================================================================
-* stab.sp: loop gain of both OTAs in their integrators (.ac), and a common-mode kick that must recover
+* stab.sp: loop gain of both OTAs (.ac) and a CM kick
 * ==========================================================================
-* Circuit (benches/integ.inc): the bias cell, integ1 loaded by integ2, integ2 loaded by the
-* comparator, each OTA's outputs probed, phases from the bench: held at phase 1 or phase 2 (d = 1) for
-* .op and .ac, clocked in the transient. Each operating point is found by the servo of integ.inc
-* (ksrv = 1), then held (ksrv = 0) for the .op and .ac that are measured; the held point must land
-* within 2 mV (common mode) and 5 mV (difference) of the servo's targets, or the run fails.
-*
-* Loops (figures by meas/stab.py):
-* - differential: Tian's two injections at the break (voltage in series, then current beside it),
-*   antisymmetric on the two outputs, give each OTA's differential loop gain with both sides loaded;
-*   read as differential halves, (v(yp) - v(yn))/2 and (i(vbp) - i(vbn))/2, so that the common-mode
-*   response of an unbalanced extraction (its wiring is not mirror-exact) cancels instead of entering
-*   the one-sided formula;
-* - common mode: the CMFB loop closes inside the cell (sense capacitors from the outputs to CMC), so it
-*   is not broken: a common-mode current is injected at the outputs, then at CMC (its DC path's node,
-*   no new port), and the closed-loop responses of both nodes (the outputs as their mean) give the
-*   loop gain between them,
-*   T = -v_out(i_cmc)·v_cmc(i_out) / (v_out(i_out)·v_cmc(i_cmc)).
-* Each at trim codes 0, +127 and -127 (ota1's sinks take current from one load) and in both phases.
-* - transient: 8 cycles after start a common-mode charge kicks both integrators' outputs; each output
-*   common mode must move by at least 30 mV from its value before the kick, and be back within 10 mV
-*   of VCM (the alive band of R7) at the end of the 10th phi2 after it (meas/stab.py), or the run fails.
-* Tail headroom (R1): each OTA tail device's Vsd - Vdsat at the phase-2 operating point, trim 0.
 
 * ---- bench parameters (integ.inc) ----
 .param ph=2 trim=0 ksrv=1 tclk=500n uin=0 dskip=0
@@ -87,6 +65,7 @@ while ic < 3
       echo "stab: the held operating point is off its servo's; no figure"
       quit 1
     end
+    * tail headroom (R1): Vsd - Vdsat at phase 2, trim 0
     if (code eq 0) & (ph eq 2)
       let m = abs(@m.xo1.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo1.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
       let m = m * 1000
@@ -108,6 +87,7 @@ while ic < 3
       alter @vbn{$k}[acmag] = 1
       alter @vbn{$k}[acphase] = 180
       ac dec 20 1k 1g
+      * differential halves: an unbalanced extraction's CM response cancels
       let vr = real(v(yp{$k}) - v(yn{$k})) / 2
       let vi = imag(v(yp{$k}) - v(yn{$k})) / 2
       let ir = real(i(vbp{$k}) - i(vbn{$k})) / 2

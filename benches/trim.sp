@@ -1,13 +1,6 @@
-* trim: ota1 trim DAC range and carry steps, ota1 in unity gain, CMFB reference at VCMI
-* Vos = V(OUTP) - V(OUTN) with OUTP -> INN and OUTN -> INP, so Vos is the input-referred offset;
-* code +m (TS = 0) must move Vos up. Every point starts from .ic with PRE high for 1.5 us (R4/R7).
-* Prints: range_mv = min(Vos(+127) - Vos(0), Vos(0) - Vos(-127)) in mV (signed), and the step at each
-* carry in LSB of the mean positive step (Vos(+127) - Vos(0)) / 127. Alive checks (R7) come first at
-* every point: output CM within 10 mV of VCMREF, outputs off the rails, the run complete; then the DAC's
-* positive side: a mean step of at least 0.02 mV and a +16-code step of 16 LSB +/-30 % with the right
-* sign. The negative side is what range_mv judges: a sign bit that steers the wrong way gives a negative
-* range (and step_m16_lsb, the -16-code step, near -1), not a refused run. (trimsearch keeps the
-* two-sided check: its SAR needs both signs.) Any failure prints no figure and ends with quit 1.
+* ==========================================================================
+* trim.sp: ota1 trim DAC range and carry steps, unity gain
+* ==========================================================================
 
 * The bias cell is bench circuitry here, not part of the block under test: its schematic netlist is
 * included so that ota1's own configuration, which lists ota1 alone, runs this deck too (V13).
@@ -59,9 +52,13 @@ clp outp 0 1p
 cln outn 0 1p
 cip inp 0 0.2p
 cin inn 0 0.2p
+* unity gain: OUTP -> INN, OUTN -> INP; Vos input-referred; code +m (TS = 0) moves Vos up
 xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+* every point from .ic, PRE high for 1.5 us (R4/R7)
 .ic v(outp)=0.45 v(outn)=0.45 v(inp)=0.45 v(inn)=0.45
 
+* range_mv: min(Vos(+127) - Vos(0), Vos(0) - Vos(-127)), signed: a wrong sign bit gives
+* a negative range, not a refused run; alive checks (R7) first; a failure: quit 1
 .control
 set num_threads=1
 * codes: 0, the carries 0->1 1->2 3->4 7->8 15->16 31->32 63->64, +127, -127, +/-16

@@ -1,14 +1,6 @@
-* trimsearch: ota1 offset trim by sign-magnitude SAR at 27 C, then the held code over -40/27/85 C x 1.7/1.9 V
-* ota1 in unity gain (OUTP -> INN, OUTN -> INP), CMFB reference at VCMI, clocks running; every point starts
-* from .ic with PRE high for 1 us; Vos = mean(V(OUTP) - V(OUTN)) over the last clock period (3.0..3.5 us).
-* The mismatch sample (MC_MM_SWITCH and the seed come from the header) is kept across alterparam/reset;
-* the temperature is set with 'set temp' after each reset (a reset restores the header's .temp).
-* Alive checks (R7) at every point: run complete, output CM within 10 mV of VCMREF, outputs off the rails,
-* and Vos(code + 16) - Vos(code - 16) = 32 LSB +/-30 % with the right sign (lsb_nom = 0.180 mV, the trim
-* bench at tt 27 C; the PTAT spread over -40..85 C and the corners is -9 %..+10 % at the corners measured).
-* Prints per sample: code, correction (Vos(0)), each held point, the worst output CM error of all its
-* points (cm_err_worst_mv, against the 10 mV alive limit), resid_mv, held_mv. A failure prints no
-* figure and ends with quit 1.
+* ==========================================================================
+* trimsearch.sp: ota1 offset trim by SAR, then the held code
+* ==========================================================================
 
 vvdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,10 +44,14 @@ clp outp 0 1p
 cln outn 0 1p
 cip inp 0 0.2p
 cin inn 0 0.2p
+* unity gain: OUTP -> INN, OUTN -> INP; CMFB reference at VCMI
 xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+* every point from .ic, PRE high for 1 us; Vos: mean over 3.0-3.5 us
 .ic v(outp)=0.45 v(outn)=0.45 v(inp)=0.45 v(inn)=0.45
 .csparam vddc = {vdd}
 
+* mismatch sample kept across alterparam/reset; set temp after each reset
+* alive (R7): CM within 10 mV, off the rails, +/-16 codes 32 LSB +/- 30 %; a failure: quit 1
 .control
 set num_threads=1
 let vnow = vddc

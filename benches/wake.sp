@@ -1,15 +1,6 @@
 * ==========================================================================
-* wake.sp: Saccade-Sigma from power-down release to settled bias and common modes (whole macro)
+* wake.sp: from power-down release to settled bias (whole macro)
 * ==========================================================================
-* Six starts (R4; second review of the plan, case C2): VDD ramped with PD high at trim codes 0, +127 and -127; PD entered
-* for 5 us while converting and released; and every integrator output and summing node forced by .ic
-* to the low rail, then to the high rail (the CMFB control nodes start from the operating point). Input shorted at VCM.
-* Figures (by meas/wake.py): settle_us, the latest over the starts of the time from PD's fall until the
-* bias line VBP stays within 0.3 mV (1 % of a mirror's current even at the weak-inversion limit
-* gm/Id = 1/(n·kT/q)) and both OTAs' output common modes within 10 mV of their settled values (the
-* mean over the last 4 of 24 cycles), sampled once a cycle at CLK's rise; rdy_us as a check, and a run
-* whose RDY does not rise on the 16th clock gives no figure (at ff the counter miscounts in some starts:
-* doc/design-notes.md and signoff/pending).
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/spice/integ1.spice
 .include $ROOT/spice/integ2.spice
@@ -18,10 +9,12 @@
 .param uin=0 ucm=0 refcm=0 refdm=0.9 trim=0 fin=0 ua=0
 * rampon = 1: VDD ramps from 0; ichigh = 1: the .ic nodes start at VDD instead of 0
 .param rampon=1 vdd0={rampon ? 0 : vdd} ichigh=0 icv={ichigh ? vdd : 0}
+* six starts (R4, case C2): ramp at codes 0, +127, -127; PD re-entry; .ic low, then high
 .include $ROOT/benches/macro.inc
 .ic v(xdut.y1p)={icv} v(xdut.y1n)={icv} v(xdut.y2p)={icv} v(xdut.y2n)={icv}
 + v(xdut.xi1.sump)={icv} v(xdut.xi1.sumn)={icv} v(xdut.xi2.sump)={icv} v(xdut.xi2.sumn)={icv}
 .tran 2n 14u 0 5n
+* record for meas/wake.py: VBP within 0.3 mV, CMs within 10 mV; RDY on the 16th clock
 .control
 save v(rdy) v(vdd) v(clk) v(pd) v(xdut.vbp) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 set wr_singlescale

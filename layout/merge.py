@@ -1,20 +1,6 @@
 # ==========================================================================
 # merge.py: ota1's extraction with its parallel fingers merged
 # ==========================================================================
-# Usage: python3 layout/merge.py EXTRACTED.spice OUT.spice [SCHEMATIC.spice]
-# Magic extracts each finger of a multi-finger device as a device of its own (ota1: 611 devices where the
-# schematic has 101 instances, most of them the trim DAC's 5 um fingers), which makes every transient
-# several times slower. Fingers in parallel (same model, gate, bulk, W and L, drain and source alike in
-# either order) are one device with mult = m = k, as the schematic writes them: the kit scales a
-# device's mismatch by 1/sqrt(l*w*mult), so one draw of the merged device has the spread of the k
-# independent fingers together. Junction areas and perimeters are the fingers' means (m multiplies
-# them back to the sum). Every other line, each wire capacitor among them, is copied unchanged.
-# Given the schematic, a merged device takes the name of the one schematic instance with its model, gate,
-# bulk, drain and source (either order), L and W a finger (XMT1 for the tail), so that a bench's
-# probe of an instance (@m.xo1.xmt1...) reads the same device on either netlist; the rest (dummies, and
-# any group that matches no instance or several) keep Magic's names.
-# A device line that cannot be read, or one already multiplied, or ports in another order than the
-# schematic's (when it is given), stop the run with a non-zero exit.
 import sys
 
 JUNCTION = ("ad", "as", "pd", "ps")
@@ -72,6 +58,8 @@ def fmt(v):
     return f"{v:.9g}"
 
 
+# a merged device takes its schematic instance's name, so a probe (@m.xo1.xmt1...) reads it on
+# either netlist; dummies and ambiguous groups keep Magic's names
 def schematic_names(text):
     """{(model, drain and source, gate, bulk, L): [(W a finger, instance), ...]} of the schematic's
     MOS instances."""
@@ -100,6 +88,9 @@ def schematic_name(names, key, w):
     return hits[0] if len(hits) == 1 else None
 
 
+# parallel fingers (same model, gate, bulk, W, L; drain and source either way): one device, mult = m = k;
+# the kit scales mismatch by 1/sqrt(l*w*mult): one draw spreads as the k fingers together;
+# junctions: the fingers' means (m multiplies them back); every other line copied unchanged
 def merge(text, names=None):
     """The merged netlist and (devices in, devices out); names (schematic_names) renames the groups
     that match one schematic instance."""

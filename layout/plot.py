@@ -1,12 +1,12 @@
 # ==========================================================================
 # plot.py: a small PNG of a drawn layout
 # ==========================================================================
-# Usage: $PYTHON_EXE layout/plot.py LAYOUT.gds OUT.png  (KLayout's Python module, kit layer colours)
 import os
 import sys
 
 import klayout.lay as lay
 
+# kit layer colours
 LYP = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.tech/klayout/tech/sky130A.lyp')
 WIDTH, HEIGHT = 900, 900
 

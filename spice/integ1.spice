@@ -1,11 +1,7 @@
 * ==========================================================================
 * integ1.spice: the first integrator, scnet1 around ota1
 * ==========================================================================
-* scnet1 (Cs1 = 2 pF, Ci1 = 8 pF, switches, clamps) around ota1 (two-stage Miller OTA with its
-* switched-capacitor CMFB and the trim DAC at its loads).
-* y1 = Y1P - Y1N gains a1·(u - v·Vref) in each phi2, a1 = Cs1/Ci1 = 1/4
-* ("Architecture and budgets", section "Block diagram").
-* The output common mode is held at VCM by ota1's CMFB (VCMREF = VCM); the summing nodes sit at VCMI.
+* a1 = b1 = Cs1/Ci1 = 1/4 (Architecture and budgets, section Block diagram); CM held by the CMFB at VCM
 .subckt integ1 VDD VSS VINP VINN VREFP VREFN VCM VCMI Y1P Y1N VBP VBPC
 + P1 P1B P1E P2 P2B P2E DP2 DP2B NP2 NP2B SUMCL OUTCL OUTCLB OUTSH OUTSHB PRE PREB PD
 + T0 T1 T2 T3 T4 T5 T6 TS

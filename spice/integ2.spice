@@ -1,9 +1,7 @@
 * ==========================================================================
 * integ2.spice: the second integrator, scnet2 around ota2
 * ==========================================================================
-* scnet2 (Cs2 = 0.5 pF samples y1, Cd2 = 0.25 pF for the DAC, Ci2 = 1 pF) around ota2 (ota1's topology scaled down, no trim).
-* y2 = Y2P - Y2N gains a2·y1 - b2·v·Vref in each phi2, a2 = 1/2, b2 = 1/4
-* ("Architecture and budgets", section "Block diagram").
+* a2 = 1/2, b2 = 1/4 (Architecture and budgets, section Block diagram)
 .subckt integ2 VDD VSS Y1P Y1N VREFP VREFN VCM VCMI Y2P Y2N VBP VBPC
 + P1 P1B P1E P2 P2B P2E DP2 DP2B NP2 NP2B SUMCL OUTCL OUTCLB OUTSH OUTSHB PRE PREB PD
 xsc VDD VSS Y1P Y1N VREFP VREFN VCM VCMI SUMP SUMN Y2P Y2N P1 P1B P1E P2 P2B P2E DP2 DP2B NP2 NP2B
