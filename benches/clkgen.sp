@@ -10,51 +10,51 @@
 vdd vdd 0 {vdd}
 
 * CLK: 1 ns edges through 100 Ohm; runs until 12.25 us, low until 13.5 us, then high
-vclkr clkr 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
-vclkh clkh 0 pwl(0 0 13.5u 0 13.501u {vdd})
-bclk clks 0 v = v(clkr) * (time < 12.3u ? 1 : 0) + v(clkh)
-rclk clks clk 100
+vclkr clkr 0   pulse(0 {vdd} 0 1n 1n 249n 500n)
+vclkh clkh 0   pwl(0 0 13.5u 0 13.501u {vdd})
+bclk  clks 0   v = v(clkr) * (time < 12.3u ? 1 : 0) + v(clkh)
+rclk  clks clk 100
 
 * PD through 1 kOhm, 1 ns edges
-vpd pds 0 pwl(0 {vdd} 1.01u {vdd} 1.011u 0 12.1u 0 12.101u {vdd})
+vpd pds 0  pwl(0 {vdd} 1.01u {vdd} 1.011u 0 12.1u 0 12.101u {vdd})
 rpd pds pd 1k
 
 * D (the comparator's SR-latch output): 0 until RDY and in power-down, then 1 1 0 1 1 0 ...
 * with edges at mid phi1; through 1 kOhm
 vdr dr 0 pulse(0 {vdd} 9.375u 1n 1n 999n 1500n)
-bd ds 0 v = v(dr) * (time < 12.05u ? 1 : 0)
-rd ds d 1k
+bd  ds 0 v = v(dr) * (time < 12.05u ? 1 : 0)
+rd  ds d 1k
 
 xdut vdd 0 clk pd d p1 p1b p1e p2 p2b p2e dp2 dp2b np2 np2b ckc rst sumcl outcl outclb outsh outshb
 + pre preb bs rdy clkgen
 
 * loads: the next stages' gate capacitance
 * P1/P1B/P2/P2B: up to 16 low-Vt switch gates each (scnet1, scnet2, CMFB refresh): 0.2 pF
-cp1 p1 0 200f
+cp1  p1  0 200f
 cp1b p1b 0 200f
-cp2 p2 0 200f
+cp2  p2  0 200f
 cp2b p2b 0 200f
 * P1E/P2E: about 8 NMOS top-plate switches
 cp1e p1e 0 100f
 cp2e p2e 0 100f
 * DAC steering gates (VREFN NMOS on DP2/NP2, VREFP PMOS on DP2B/NP2B) in scnet1 and scnet2
-cdp2 dp2 0 50f
+cdp2  dp2  0 50f
 cdp2b dp2b 0 50f
-cnp2 np2 0 50f
+cnp2  np2  0 50f
 cnp2b np2b 0 50f
 * comparator clock and reset (StrongARM tail/precharge gates, SR-latch reset)
 cckc ckc 0 30f
 crst rst 0 30f
 * wake-sequence clamps and presets (TG gates in both integrators and CMFBs)
-csum sumcl 0 40f
-cocl outcl 0 40f
+csum  sumcl  0 40f
+cocl  outcl  0 40f
 coclb outclb 0 40f
-cosh outsh 0 20f
+cosh  outsh  0 20f
 coshb outshb 0 20f
-cpre pre 0 30f
-cpreb preb 0 30f
+cpre  pre    0 30f
+cpreb preb   0 30f
 * bitstream pin and ready flag
-cbs bs 0 50f
+cbs  bs  0 50f
 crdy rdy 0 20f
 
 * a failed check prints no figure and ends with quit 1

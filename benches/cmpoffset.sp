@@ -6,30 +6,29 @@
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * ---- supply, clock, reset --------------------------------------------------
-vdd    vdd   0     {vdd}
-vss    vss   0     0
-vck    cks   0     pulse(0 {vdd} 300n 0.5n 0.5n 200n 500n)
-rck    cks   ck    1k
-vrst   rsts  0     pwl(0 {vdd} 100n {vdd} 101n 0)
-rrst   rsts  rst   1k
+vdd  vdd  0   {vdd}
+vss  vss  0   0
+vck  cks  0   pulse(0 {vdd} 300n 0.5n 0.5n 200n 500n)
+rck  cks  ck  1k
+vrst rsts 0   pwl(0 {vdd} 100n {vdd} 101n 0)
+rrst rsts rst 1k
 
 * ---- inputs: ota2's outputs and their load ---------------------------------
-vinp   inps  0     0.85
-vinn   inns  0     0.85
-rinp   inps  inp   1k
-rinn   inns  inn   1k
-cinp   inp   0     0.5p
-cinn   inn   0     0.5p
+vinp inps 0   0.85
+vinn inns 0   0.85
+rinp inps inp 1k
+rinn inns inn 1k
+cinp inp  0   0.5p
+cinn inn  0   0.5p
 
 * ---- comparator, loaded by clkgen's gates ------------------------------------
 xc     vdd vss inp inn ck rst d db comparator
-cd     d     0     10f
-cdb    db    0     10f
+cd  d  0 10f
+cdb db 0 10f
 
 .control
 set num_threads=1
 let bad = 0
-* offset: INP - INN at which D turns 0 -> 1, VCM 0.85 V; a fresh transient a trial
 * ---- alive: +50 mV and -50 mV ----
 let k = 0
 while k < 2
@@ -59,6 +58,7 @@ if bad = 1
   quit 1
 end
 * ---- successive approximation of the trip point ----
+* offset: INP - INN at which D turns 0 -> 1, VCM 0.85 V; a fresh transient a trial
 let vt = 0
 let st = 0.032
 let n = 0

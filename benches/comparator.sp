@@ -6,11 +6,11 @@
 * numerical trip point, not the circuit's: the same deck at 1e-6 decides right there) ----
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-vck cks 0 pulse(0 {vdd} 900n 0.5n 0.5n 200n 500n)
-rck cks ck 1k
-vrst rsts 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+vdd  vdd  0   {vdd}
+vss  vss  0   0
+vck  cks  0   pulse(0 {vdd} 900n 0.5n 0.5n 200n 500n)
+rck  cks  ck  1k
+vrst rsts 0   pwl(0 {vdd} 500n {vdd} 501n 0)
 rrst rsts rst 1k
 * cycles (mV): +1, -1, -100, +1, +100, -1; D must be 1, 0, 0, 1, 1, 0
 * cycle k has its CK rise at 900n + k*500n; its input is set at 750n + k*500n
@@ -20,11 +20,11 @@ vinn inns 0 pwl(0 0.85 750n 0.85 751n 0.8495 1250n 0.8495 1251n 0.8505 1750n 0.8
 + 2250n 0.90 2251n 0.8495 2750n 0.8495 2751n 0.80 3250n 0.80 3251n 0.8505)
 rinp inps inp 1k
 rinn inns inn 1k
-cinp inp 0 0.5p
-cinn inn 0 0.5p
+cinp inp  0   0.5p
+cinn inn  0   0.5p
 xc vdd vss inp inn ck rst d db comparator
 * clkgen gates on D and DB
-cd d 0 10f
+cd  d  0 10f
 cdb db 0 10f
 
 * tdec_ns: worst 1 mV decision, CK rise to D at VDD/2; ok: all twelve right

@@ -7,9 +7,8 @@
 .include $ROOT/spice/saccade.spice
 .param tclk=500n tpd=1u vdd0={vdd} tramp=1n tpd2=1 tpd3=1 tcs=1 clkstop=0
 .param uin=0 ucm=0 refcm=0 refdm=0.9 trim=0
-* coherent: one period in 256 cycles (fs/256 = 7.81 kHz, the band's edge), -6 dBFS = 0.45 V
-* differential amplitude. 256 cycles, not 512: conv is CI's longest single run (V14), and one whole
-* period still reaches both peaks of the input and of the integrator states
+* coherent: one period in 256 cycles (fs/256 = 7.81 kHz, band edge); -6 dBFS = 0.45 V differential
+* 256 cycles, not 512: CI's longest run (V14); one period reaches both peaks
 .param fin={1/(256*tclk)} ua=0.45
 .include $ROOT/benches/macro.inc
 * 16 wake cycles to RDY, then 256 cycles and a few more for the sampling edges

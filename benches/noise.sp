@@ -4,40 +4,39 @@
 * default sparse solver: .noise does not run on KLU, the configuration's solver
 .option sparse
 .csparam vddc = {vdd}
-vvdd vdd 0 {vdd}
-vss vss 0 0
+vvdd vdd 0    {vdd}
+vss  vss 0    0
 iref vdd iref 10u
 xbias vdd vss iref pd vbp vbpc bias
-vcm vcm 0 0.85
+vcm  vcm  0 0.85
 vcmi vcmi 0 0.45
 * clocks held: phase 1 (P1 high), P2 low; PRE low, PD low; trim code 0
-vp1 p1 0 {vdd}
-vp1b p1b 0 0
-vp2 p2 0 0
-vp2b p2b 0 {vdd}
-vpre pre 0 0
+vp1   p1   0 {vdd}
+vp1b  p1b  0 0
+vp2   p2   0 0
+vp2b  p2b  0 {vdd}
+vpre  pre  0 0
 vpreb preb 0 {vdd}
-vpd pd 0 0
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 0
-vt6 t6 0 0
-vts ts 0 0
+vpd   pd   0 0
+vt0   t0   0 0
+vt1   t1   0 0
+vt2   t2   0 0
+vt3   t3   0 0
+vt4   t4   0 0
+vt5   t5   0 0
+vt6   t6   0 0
+vts   ts   0 0
 * differential input: the AC source (vac) and the servo's correction, around VCMI
 vac vac 0 dc 0 ac 1
 * operating point only: noiseless 1 GOhm, 1000x the 1 pS gmin on every node
 * servo: 1e12 s, nulls the output difference at DC only
-einp inp vcmi vol = '0.5*v(vac) - 0.5*v(srv)'
-einn inn vcmi vol = '-0.5*v(vac) + 0.5*v(srv)'
-esrvi srvi 0 outp outn 1
-rsrv srvi srv 1e9 noisy=0
-csrv srv 0 1e3
-* CMC: no DC path of its own; acts on the common mode alone
-* CMC's operating-point path (steady state of the switched-capacitor CMFB)
-ecmc cmcdc 0 vol = 'v(xota.vpr) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+einp  inp  vcmi vol = '0.5*v(vac) - 0.5*v(srv)'
+einn  inn  vcmi vol = '-0.5*v(vac) + 0.5*v(srv)'
+esrvi srvi 0    outp outn 1
+rsrv  srvi srv  1e9 noisy=0
+csrv  srv  0    1e3
+* CMC: no DC path of its own; operating-point path at the CMFB's steady state, common mode alone
+ecmc cmcdc 0        vol = 'v(xota.vpr) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 rcmc cmcdc xota.cmc 1e9 noisy=0
 xota vdd vss inp inn outp outn vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
 

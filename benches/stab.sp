@@ -1,5 +1,5 @@
 * ==========================================================================
-* stab.sp: loop gain of both OTAs (.ac) and a CM kick
+* stab.sp: both OTAs' loop gains (.ac), common-mode kick
 * ==========================================================================
 
 * ---- bench parameters (integ.inc) ----

@@ -2,41 +2,41 @@
 * trim.sp: ota1 trim DAC range and carry steps, unity gain
 * ==========================================================================
 
-* The bias cell is bench circuitry here, not part of the block under test: its schematic netlist is
-* included so that ota1's own configuration, which lists ota1 alone, runs this deck too (V13).
+* bias cell: bench circuitry, not under test; its schematic included so that ota1's own
+* configuration, which lists ota1 alone, runs this deck too (V13)
 .include $ROOT/build/cells/bias.spice
 
 .csparam vddc = {vdd}
 vvdd vdd 0 {vdd}
-vss vss 0 0
+vss  vss 0 0
 * bias: the project's bias cell (VBP/VBPC), fed by the bench reference current, 10 uA into IREF
 iref vdd iref 10u
 xbias vdd vss iref pd vbp vbpc bias
 vcmi vcmi 0 0.45
 * clocks: 2 MHz, non-overlapping 238 ns phases, 1 ns edges, through 1 kOhm
-vp1 p1s 0 pulse(0 {vdd} 5n 1n 1n 238n 500n)
-vp1b p1bs 0 pulse({vdd} 0 5n 1n 1n 238n 500n)
-vp2 p2s 0 pulse(0 {vdd} 255n 1n 1n 238n 500n)
-vp2b p2bs 0 pulse({vdd} 0 255n 1n 1n 238n 500n)
-rp1 p1s p1 1k
+vp1  p1s  0   pulse(0 {vdd} 5n 1n 1n 238n 500n)
+vp1b p1bs 0   pulse({vdd} 0 5n 1n 1n 238n 500n)
+vp2  p2s  0   pulse(0 {vdd} 255n 1n 1n 238n 500n)
+vp2b p2bs 0   pulse({vdd} 0 255n 1n 1n 238n 500n)
+rp1  p1s  p1  1k
 rp1b p1bs p1b 1k
-rp2 p2s p2 1k
+rp2  p2s  p2  1k
 rp2b p2bs p2b 1k
 * PRE presets the CMFB capacitors for 1.5 us, then releases (edge 1 ns)
-vpre pres 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
-vpreb prebs 0 pwl(0 0 1.5u 0 1.501u {vdd})
-rpre pres pre 1k
+vpre  pres  0    pwl(0 {vdd} 1.5u {vdd} 1.501u 0)
+vpreb prebs 0    pwl(0 0 1.5u 0 1.501u {vdd})
+rpre  pres  pre  1k
 rpreb prebs preb 1k
-vpd pd 0 0
+vpd   pd    0    0
 * trim bits (altered per point in .control), through 1 kOhm
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-vt3 t3s 0 0
-vt4 t4s 0 0
-vt5 t5s 0 0
-vt6 t6s 0 0
-vts tss 0 0
+vt0 t0s 0  0
+vt1 t1s 0  0
+vt2 t2s 0  0
+vt3 t3s 0  0
+vt4 t4s 0  0
+vt5 t5s 0  0
+vt6 t6s 0  0
+vts tss 0  0
 rt0 t0s t0 1k
 rt1 t1s t1 1k
 rt2 t2s t2 1k
@@ -48,10 +48,10 @@ rts tss ts 1k
 * unity gain through a switch's worth of wiring (2 kOhm), loads of the modulator's order
 rfp outp inn 2k
 rfn outn inp 2k
-clp outp 0 1p
-cln outn 0 1p
-cip inp 0 0.2p
-cin inn 0 0.2p
+clp outp 0   1p
+cln outn 0   1p
+cip inp  0   0.2p
+cin inn  0   0.2p
 * unity gain: OUTP -> INN, OUTN -> INP; Vos input-referred; code +m (TS = 0) moves Vos up
 xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
 * every point from .ic, PRE high for 1.5 us (R4/R7)

@@ -155,12 +155,9 @@ proc dev {name type x y args} {
 
 # ---------------- trim DAC sink array ----------------
 
-# One row: nf = n + 2 fingers of W=fw L=fl (generator, gate contacts on top only), origin (xc, yr).
-# Strip j at xc + (j - nf/2) * fpitch; finger i between strips i and i+1; strips 1, 3, .. VSS, 2, 4, .. drain,
-# both end strips on their neighbour's net, so the end dummies are shorted (gate tied to their outer strip).
-# m2 over the row: VSS line (y -0.425), drain line (y +0.115), both run right to the buses;
-# gate groups on m1 over their gate contacts, the first by m2 at y +0.57 left to its bus, the others by
-# m2 tracks trkp apart above the row.
+# one sink row: n + 2 fingers fw/fl, origin (xc, yr); odd strips VSS, even strips drain;
+# end dummies shorted to their outer strip
+# m2: VSS line y -0.425, drain line y +0.115; gate groups: first at y +0.57, others trkp apart above
 proc dac_row {name xc yr gates drain xbus} {
     global fw fl fpitch
     set n [llength $gates]
@@ -205,8 +202,7 @@ proc dac_row {name xc yr gates drain xbus} {
     return [expr {$g - 1}]
 }
 
-# The whole array with its buses (met3, vertical) and p-tap ring; lower-left corner at (x0, y0).
-# Left buses: gate nets; right buses: VSS, SK (bits' drains), RSR (reference drain). Returns the bus x.
+# sink array, lower-left (x0, y0); met3 buses: gates left, VSS/SK/RSR right; p-tap ring
 proc trim_array {x0 y0} {
     global dacrows rown fpitch rowp trkp buspw tapn
     set nf [expr {$rown + 2}]
@@ -255,11 +251,8 @@ proc trim_array {x0 y0} {
 }
 
 # ---------------- rows of devices, their channels and the spine bank ----------------
-# Every device comes from the kit's generator (topc: gate contacts on top). Each source/drain strip gets a via1
-# and a met2 stub straight up into the channel above its row; each gate group an m1 bar over its contacts and one
-# stub. In the channel every net of the row has one met3 track, and each stub lands on its own net's track
-# (via2). A net that leaves its row (or is a port) has a met4 spine in the bank left of the rows, reached by a
-# via3 at the left end of each of its tracks. Nothing else crosses a row.
+# stubs: met2 from each strip and gate bar up into the channel; tracks: met3, one a net a channel;
+# spines: met4, left of the rows, for nets that leave their row; nothing else crosses a row
 set trkpitch 0.7     ;# met3 track pitch in a channel (0.34 wide + 0.3 space, rounded up)
 set spinep   0.7     ;# met4 spine pitch (0.3 wide, its 0.4 via pads 0.35 from the next spine)
 set devgap   0.5     ;# between neighbouring devices of a row
@@ -288,8 +281,7 @@ proc v3 {x y} {
     R m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# One multi-finger device: strips (nf + 1 nets) and gates (nf nets), diffusion bottom at yb, centred at xc.
-# Appends its stubs {x y net} to the caller's list; returns {left right}.
+# one multi-finger device: strips nf + 1 nets, gates nf nets, centred at xc; stubs {x y net}
 proc fingers {name model W L strips gates xc yb stubsv} {
     upvar $stubsv stubs
     set nf [llength $gates]
@@ -331,8 +323,7 @@ proc fingers {name model W L strips gates xc yb stubsv} {
     return [list [expr {$xc - $nf / 2.0 * $p - 0.3}] $right]
 }
 
-# Unit array: each unit is two fingers around one drain strip {drain gate1 gate2}; sources on the rest;
-# one shorted dummy finger at each end (gate, both strips on the source net).
+# unit array: {drain gate1 gate2} a unit, sources between; a shorted dummy at each end
 proc uarray {name model W L src units xc yb stubsv} {
     upvar $stubsv stubs
     set strips [list $src $src]; set gates [list $src]
@@ -363,9 +354,8 @@ proc width_of {el} {
     return [list $half $r]
 }
 
-# One row: elements {d NAME MODEL W L NF D G S}, {u NAME MODEL W L SRC UNITS} or {f NAME MODEL W L STRIPS GATES}, left to right from x0, with
-# a guard ring (p-tap ring for n rows; n-well with n-tap ring for p rows) tied to VSS or VDD, and its channel.
-# Records the row's tracks in the global list tracks: {net y xmin xmax}. Returns the y above the channel.
+# one row from x0: elements d (device), u (unit array), f (fingers); guard ring; channel
+# tracks {net y xmin xmax}
 set tracks {}
 proc row {kind x0 yb elements} {
     global tracks trkpitch devgap
@@ -424,9 +414,8 @@ proc row {kind x0 yb elements} {
 }
 
 
-# MIM capacitor from the kit's generator, met3 plate's top-left corner at (xl, yt). Top plate (first net): a
-# met4 strap down past the plate to a via3 and a met3 leg; bottom plate: a met3 leg from its own plate. Both
-# legs run down into the capacitor channel; recorded in legs {x ytop net}. Returns the plate's right edge.
+# MIM capacitor, plate top-left (xl, yt); legs {x ytop net} down into the capacitor channel:
+# top plate by a met4 strap and via3, bottom plate by met3
 set legs {}
 proc mim {name top bot W L xl yt} {
     global legs
@@ -462,7 +451,7 @@ foreach {net bx} [lsort -stride 2 -index 1 -real [dict get $xbus]] {
 }
 
 # ---- device rows, bottom to top ----
-# n: nfet_01v8 / nfet_01v8_lvt rows over a p-tap ring; p: pfet rows in an n-well with an n-tap ring.
+# n: NMOS rows, p-tap ring; p: PMOS rows, n-well and n-tap ring
 set N nfet_01v8; set NL nfet_01v8_lvt; set P pfet_01v8; set PL pfet_01v8_lvt
 set swn {}
 foreach k {0 1 2 3 4 5 6} {

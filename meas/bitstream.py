@@ -1,5 +1,5 @@
 # ==========================================================================
-# bitstream.py: sampling BS, the sinc filter, tracking error, DC mean, headroom
+# bitstream.py: sampling BS, sinc filter, tracking error, headroom
 # ==========================================================================
 import numpy as np
 

@@ -1,5 +1,5 @@
 # ==========================================================================
-# loop.py: loop gain from injections in .ac, and its phase margin
+# loop.py: loop gain from .ac injections, phase margin
 # ==========================================================================
 import numpy as np
 

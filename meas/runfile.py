@@ -1,5 +1,5 @@
 # ==========================================================================
-# runfile.py: where a post script finds its records, and how it fails
+# runfile.py: a post script's records, and how it fails
 # ==========================================================================
 import os
 import sys

@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_loop.py: known-answer tests of the loop-gain code and the stab post script
+# test_loop.py: tests of the loop-gain code and stab post script
 # ==========================================================================
 import os
 import subprocess

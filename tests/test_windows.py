@@ -1,5 +1,5 @@
 # ==========================================================================
-# test_windows.py: known-answer tests of the phase windows, the settle step and the records
+# test_windows.py: tests of phase windows, settle step, records
 # ==========================================================================
 import math
 import os
