@@ -1,34 +1,30 @@
 * ==========================================================================
 * cmpoffset.sp: comparator input offset by successive approximation
 * ==========================================================================
-* Offset = differential input (INP - INN) at which D turns from 0 to 1, at VCM 0.85 V.
-* Each trial is a fresh transient (no memory of the last decision): RST released at 100 ns, one CK
-* rise at 300 ns, D read at 600 ns. 12 halvings from 0 over +-64 mV: 0.03 mV resolution.
-* Alive first: +50 mV must give D = 1 and -50 mV D = 0, else no figure.
 
 * ---- tolerances: at reltol 1e-3 the trip point moved by up to 3 mV between runs ----
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 * ---- supply, clock, reset --------------------------------------------------
-vdd    vdd   0     {vdd}
-vss    vss   0     0
-vck    cks   0     pulse(0 {vdd} 300n 0.5n 0.5n 200n 500n)
-rck    cks   ck    1k
-vrst   rsts  0     pwl(0 {vdd} 100n {vdd} 101n 0)
-rrst   rsts  rst   1k
+vdd  vdd  0   {vdd}
+vss  vss  0   0
+vck  cks  0   pulse(0 {vdd} 300n 0.5n 0.5n 200n 500n)
+rck  cks  ck  1k
+vrst rsts 0   pwl(0 {vdd} 100n {vdd} 101n 0)
+rrst rsts rst 1k
 
 * ---- inputs: ota2's outputs and their load ---------------------------------
-vinp   inps  0     0.85
-vinn   inns  0     0.85
-rinp   inps  inp   1k
-rinn   inns  inn   1k
-cinp   inp   0     0.5p
-cinn   inn   0     0.5p
+vinp inps 0   0.85
+vinn inns 0   0.85
+rinp inps inp 1k
+rinn inns inn 1k
+cinp inp  0   0.5p
+cinn inn  0   0.5p
 
 * ---- comparator, loaded by clkgen's gates ------------------------------------
 xc     vdd vss inp inn ck rst d db comparator
-cd     d     0     10f
-cdb    db    0     10f
+cd  d  0 10f
+cdb db 0 10f
 
 .control
 set num_threads=1
@@ -62,6 +58,7 @@ if bad = 1
   quit 1
 end
 * ---- successive approximation of the trip point ----
+* offset: INP - INN at which D turns 0 -> 1, VCM 0.85 V; a fresh transient a trial
 let vt = 0
 let st = 0.032
 let n = 0
