@@ -53,7 +53,8 @@ def power_spectrum(x):
 
 def analyse(x, fs=FS, osr=OSR, f0=None, vref=VREF):
     """In-band figures of a record x (V): signal, noise and distortion powers, SNDR, SNR, THD (dB),
-    the tone's level in dBFS (full scale: a sine of amplitude vref) and its bin."""
+    the tone's level in dBFS (full scale: a sine of amplitude vref) and its bin. THD counts the
+    harmonics' lobes with the noise under them (a bound); SNDR counts them less that noise."""
     x = np.asarray(x, dtype=float)
     if x.ndim != 1 or not np.all(np.isfinite(x)):
         raise RecordError("a record is one-dimensional and finite")
@@ -100,7 +101,7 @@ def analyse(x, fs=FS, osr=OSR, f0=None, vref=VREF):
         "pd":        pd_only,
         "sndr_db":   db(ps / (pn + pd_only)),
         "snr_db":    db(ps / pn),
-        "thd_db":    db(pd_only / ps) if pd_only > 0 else -math.inf,
+        "thd_db":    db(pd / ps),
         "noise_db":  db(pn / (vref ** 2 / 2.0)),
     }
 
