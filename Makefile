@@ -89,3 +89,29 @@ crossings: cells pex
 
 clean:
 	rm -rf build
+
+# ==========================================================================
+# behavioural model outside CI (results in doc/design-notes.md, section Model)
+# ==========================================================================
+MODEL_CORNERS ?= tt ss_cold ff_hot
+
+.PHONY: sndr sndr-sweep spectrum64k
+# the model bench at every corner, each at -40, 27 and 85 C (the sndr row's list), then the plot
+sndr: cells pex
+	@rc=0; for c in $(MODEL_CORNERS); do \
+	  echo "== model $$c"; \
+	  signoff sim signoff/saccade.toml model --corner $$c --samples 0 -j 2 --out build/model/$$c || { echo "== model $$c FAILED"; rc=1; }; \
+	done; \
+	mkdir -p doc/plots; \
+	$(PYTHON) -m model.report corners doc/plots/model_spectrum.png $(MODEL_CORNERS:%=build/model/%) || rc=1; exit $$rc
+
+# SNDR against the input level, on the block runs of tt at 27 C
+sndr-sweep: cells pex
+	signoff sim signoff/saccade.toml model --corner tt --samples 0 --at temp=27 --out build/model/sweep
+	$(PYTHON) -m model.report sweep build/model/sweep
+
+# one 2^16-point spectrum at tt, 27 C, and the share of each noise
+spectrum64k: cells pex
+	signoff sim signoff/saccade.toml model --corner tt --samples 0 --at temp=27 --out build/model/s64k
+	@mkdir -p doc/plots
+	$(PYTHON) -m model.report spectrum64k doc/plots/model_spectrum64k.png build/model/s64k

@@ -1,6 +1,8 @@
 # ==========================================================================
 # model/bench.py: the model bench: block runs, then SNDR of a -6 dBFS sine
 # ==========================================================================
+import dataclasses
+import json
 import math
 import os
 import resource
@@ -56,6 +58,10 @@ def main():
     print("model: OTA noise is an estimate from .noise (ngspice has no periodic noise analysis), "
           "injected as seeded noise shaped to its white and 1/f densities; ota1's offset is the "
           "offset_trimmed row's bound")
+    # the corner's parameters beside the run, for the plots and sweeps outside CI (make sndr)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"), "w") as f:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "seed": seed,
+                   "params": dataclasses.asdict(p)}, f, indent=1)
     res, y1pk, y2pk = run_model(p, seed)
     print(f"model: {N_CYCLES} cycles, tone {res['f0_hz']:.1f} Hz at {res['sig_dbfs']:.2f} dBFS, "
           f"OSR {OSR}, seed {seed}")
