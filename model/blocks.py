@@ -78,7 +78,7 @@ OTA_DECK = """\
 * .noise does not run on KLU, which the header selects: the default sparse solver for this deck
 .option sparse
 {sources}
-vstp stp 0 pwl(0 0 20n 0 21n {step} 500n {step} 501n -{step})
+vstp stp 0 pwl(0 0 20n 0 21n {step} 300n {step} 301n -{step})
 {ota1}
 {ota2}
 .control
@@ -102,7 +102,7 @@ let p1 = 180/pi*cph(v(o1p,o1n)/v(vac1))
 let p2 = 180/pi*cph(v(o2p,o2n)/v(vac2))
 let f = real(frequency)
 wrdata ac.dat f m1 p1 m2 p2
-tran 0.2n 1u
+tran 0.2n 1.2u
 let d1 = v(o1p) - v(o1n)
 let d2 = v(o2p) - v(o2n)
 wrdata tran.dat d1 d2
@@ -203,9 +203,9 @@ def crossing(t, y, level, t_from, rising):
 
 
 def slew(t, d):
-    """Differential slew (V/s), the slower of the rise after 20 ns and the fall after 500 ns."""
+    """Differential slew (V/s), the slower of the rise after 20 ns and the fall after 300 ns."""
     up = (SLEW_TO - SLEW_FROM) / (crossing(t, d, SLEW_TO, 20e-9, True) - crossing(t, d, SLEW_FROM, 20e-9, True))
-    dn = (SLEW_TO - SLEW_FROM) / (crossing(t, d, -SLEW_TO, 500e-9, False) - crossing(t, d, -SLEW_FROM, 500e-9, False))
+    dn = (SLEW_TO - SLEW_FROM) / (crossing(t, d, -SLEW_TO, 300e-9, False) - crossing(t, d, -SLEW_FROM, 300e-9, False))
     if up <= 0 or dn <= 0:
         raise BlockError("tran record: slew of the wrong sign")
     return float(min(up, dn))

@@ -155,10 +155,10 @@ def test_gain_negative_and_no_crossing():
 
 
 def ramp_record(up_sr, dn_sr):
-    t = np.linspace(0, 1e-6, 10001)
+    t = np.linspace(0, 1.2e-6, 12001)
     d = np.where(t < 20e-9, 0.0, np.minimum((t - 20e-9) * up_sr, 1.2))
-    after = t >= 500e-9
-    d[after] = np.maximum(1.2 - (t[after] - 500e-9) * dn_sr, -1.2)
+    after = t >= 300e-9
+    d[after] = np.maximum(1.2 - (t[after] - 300e-9) * dn_sr, -1.2)
     return t, d
 
 
