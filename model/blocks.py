@@ -73,6 +73,11 @@ x{k} vdd vss i{k}p i{k}n o{k}p o{k}n vcm vbp vbpc p1 p1b p2 p2b pre preb pd {ext
 
 OTA_DECK = """\
 * model block run: ota1 and ota2 open loop: DC gain and GBW (.ac), slew (.tran), noise (.noise)
+* Each OTA as in its integrator: inputs at VCMI, CMFB reference VCM, bias cell from 10 uA, ota1's
+* trim code 0, clocks held in phase 1, each output loaded by its phi2 load (Ci in series with Cs).
+* DC paths for the operating point only, through noiseless 1 GOhm resistors: the CMFB control node
+* CMC to the level its charge balance sets (VPR + output CM - VCM); the input to a servo with a
+* 1e12 s time constant that nulls the output difference at DC and holds still in .ac, .tran, .noise.
 .include {header}
 .include {netlist}
 * .noise does not run on KLU, which the header selects: the default sparse solver for this deck
