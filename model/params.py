@@ -66,6 +66,10 @@ class Params:
     def replace(self, **kw):
         return dataclasses.replace(self, **kw)
 
+    def quiet(self):
+        """The same loop with no kT/C and no OTA noise (a transistor transient's devices are silent)."""
+        return dataclasses.replace(self, ktc=False, vn_th_1=0.0, vn_kf_1=0.0, vn_th_2=0.0, vn_kf_2=0.0)
+
     def ideal(self):
         return (math.isinf(self.a0_1) and math.isinf(self.a0_2) and math.isinf(self.gbw_1)
                 and math.isinf(self.gbw_2) and math.isinf(self.sr_1) and math.isinf(self.sr_2))

@@ -49,6 +49,11 @@ def test_ideal_sine_sndr():
     assert 0.5 < y1 < 0.72 and 0.3 < y2 < 0.6
 
 
+def test_quiet_drops_noise_only():
+    p = Params.nominal().replace(ktc=True, vn_th_1=1e-8, vn_kf_2=1e-12, a0_1=1e3).quiet()
+    assert not p.ktc and p.vn_th_1 == 0.0 and p.vn_kf_2 == 0.0 and p.a0_1 == 1e3
+
+
 # ---- finite gain: the first step against the charge balance ----
 def test_finite_gain_step():
     p = Params.nominal().replace(a0_1=100.0)
