@@ -282,3 +282,67 @@ run that made them; all are schematic simulations unless marked.
   The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
 - The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
   the default sparse solver back after the configuration's options (.option sparse), and says so.
+
+## Behavioural model (model/)
+
+The loop of Architecture and budgets, section Block diagram, cycle by cycle (model/loop.py), with
+its coefficients from the netlist's capacitors (model/netlist.py) and its non-idealities from block
+runs at the corner (model/blocks.py); the `model` bench (`python3 -m model.bench`) runs both and
+prints SNDR for a -6 dBFS tone at 33 fs/2^16 = 1007.1 Hz over 2^16 cycles (Hann window, in-band
+bins 3-256, harmonics 2-9 as distortion).
+
+- What the model holds: each integrator's charge balance with the OTA's finite DC gain (leak and
+  gain error); settling in phi2 (240 ns), slewing at the OTA's differential slew then linear with
+  tau = 1/(2 pi beta GBW), beta = Ci/(Ci + the Cs it integrates); kT/C of Cs1, Cs2 and Cd2 at the
+  run's temperature (4kT/C a sample, input-referred); each OTA's input-referred noise, fitted as a
+  white density plus kf/f over 10 Hz-7.8 kHz from .noise and injected as seeded noise (white part
+  over the closed loop's noise bandwidth, pi/2 beta GBW): an estimate, since ngspice has no
+  periodic noise analysis; the comparator's offset and hysteresis; each capacitor instance's
+  mismatch drawn with the kit's sigma 2.8 %/sqrt(W L MF) (um^2; the czero line of
+  libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice); ota1's offset after trim at
+  the offset_trimmed row's bound, 0.15 mV. Not in it: the OTAs' output swing (no clipping), the
+  summing nodes' parasitic capacitance, ota1's recovery in phi1 while Cs2 samples it, switch
+  resistance and charge injection.
+- Block runs (model/blocks.py, in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST): one
+  deck with both OTAs open loop as in benches/gain.sp (the same DC paths for the operating point
+  only), each output loaded by its phi2 load: .ac from 1 Hz to 1 GHz (DC gain, GBW), a 0.2 V
+  differential input step in .tran (slew between 0.2 and 0.6 V of differential output, the slower
+  edge), .noise with the default solver; one comparator deck (a ramp of +/-2 mV in 0.25 mV steps up
+  and down, one strobe a cycle: offset and hysteresis to 0.25 mV).
+- Figures (model, ota1 extracted, the rest schematic; `make sndr`, which runs `signoff sim
+  signoff/saccade.toml model --corner C --samples 0 -j 2` at tt, ss_cold and ff_hot, each at -40,
+  27 and 85 C, 2026-12-25):
+
+  | corner | -40 C | 27 C | 85 C |
+  |---|---|---|---|
+  | tt | 82.71 dB | 82.93 dB | 83.34 dB |
+  | ss_cold | 83.78 dB | 82.83 dB | 83.65 dB |
+  | ff_hot | 83.79 dB | 83.38 dB | 82.58 dB |
+
+  Worst 82.58 dB (ff_hot, 85 C): the sndr row (78 dB) is met; the 84 dB stretch is missed at every
+  point. Block figures over the nine runs: ota1 A0 77.5-82.8 dB, GBW 8.8-13.2 MHz, slew 6.2-8.1
+  V/us differential; ota2 A0 75.2-80.3 dB, GBW 11.5-15.0 MHz, slew 7.5-9.8 V/us; ota1 white
+  density 21.8-31.7 nV/sqrt(Hz), 1/f at 1 kHz 56.5-63.5 nV/sqrt(Hz); comparator offset 0 mV and
+  hysteresis 0.25 mV (no mismatch sample; both at the ramp's resolution); peak |y1| 0.61 V and
+  |y2| 0.47 V differential (0.31 and 0.24 V a side, inside the 0.36 V a side of the plan).
+  One run: about 30 s of ngspice CPU and 3 s of Python (cpu_ngspice_s, cpu_python_s in the bench's
+  output), 27-30 s in that run, 64 s once under a whole run's load.
+- The spread of one record: the same tt, 27 C parameters over seeds 1-20 give 82.19-83.81 dB (mean
+  82.96, sigma 0.48 dB; model.report's run_model in a loop, not a make target); the bench keeps seed 1.
+- What each part costs (model, `make spectrum64k`, tt 27 C, seed 1; in-band noise): the ideal loop
+  alone 85.29 dB (quantization 2.35e-10 V^2, above the plan's 1.5e-10); with kT/C only 83.73 dB;
+  with OTA noise only 84.84 dB; with finite gain and settling only 84.04 dB; all together 82.93 dB.
+  The stretch (84 dB) has about 1.3 dB over the ideal loop for every circuit noise: out of reach on
+  this loop with these capacitors. doc/plots/model_spectrum64k.png.
+- SNDR against the level (model, `make sndr-sweep`, tt 27 C): -60 dBFS 29.7, -40 48.7, -20 70.8,
+  -12 77.8, -9 81.0, -6 82.4, -4 83.2, -3 83.7 (peak), -2 82.8, -1 78.1 dB; the noise floor is about
+  -90 dBFS at low levels. At -2 and -1 dBFS peak |y2| is 0.74 and 0.99 V differential, past the
+  0.72 V of the plan's swing: the model does not clip, so these two points are optimistic.
+- Fault cd2_copied_from_ci2 (Cd2p and Cd2n given Ci2's MF=4, b2 = 1): the model reads b2 = 1 and
+  SNDR falls to 70.48-71.89 dB at the nine points (`signoff run signoff/saccade.toml --only faults
+  -j 2`, the fault's own run; the check's clean run was stopped before it ended, see below).
+- The first slew deck reversed its step at 500 ns and stopped at 1 us: at ss_cold, -40 C the output
+  left its rail late and never crossed -0.6 V in the record, so the bench failed there. Fix: the
+  reverse step at 300 ns and 1.2 us of transient.
+- The comparator ramp first held a level at 0 V, where the decision is the simulator's: hysteresis
+  read 0.5 mV at one point and 0 at another. The levels now sit at half steps (+/-0.125 mV, ...).
