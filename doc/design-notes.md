@@ -326,7 +326,7 @@ bins 3-256, harmonics 2-9 as distortion).
   hysteresis 0.25 mV (no mismatch sample; both at the ramp's resolution); peak |y1| 0.61 V and
   |y2| 0.47 V differential (0.31 and 0.24 V a side, inside the 0.36 V a side of the plan).
   One run: about 30 s of ngspice CPU and 3 s of Python (cpu_ngspice_s, cpu_python_s in the bench's
-  output), 27-30 s in that run, 64 s once under a whole run's load.
+  output), 27-30 s of ngspice in that run, 64 s once with another run beside it.
 - The spread of one record: the same tt, 27 C parameters over seeds 1-20 give 82.19-83.81 dB (mean
   82.96, sigma 0.48 dB; model.report's run_model in a loop, not a make target); the bench keeps seed 1.
 - What each part costs (model, `make spectrum64k`, tt 27 C, seed 1; in-band noise): the ideal loop
