@@ -158,7 +158,10 @@ quit 0
 
 
 # ---- running ngspice ----
-def run_deck(workdir, name, text, log):
+def run_deck(workdir, name, text, log, outputs=()):
+    for o in outputs:
+        if os.path.exists(os.path.join(workdir, o)):
+            os.remove(os.path.join(workdir, o))
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
@@ -300,7 +303,7 @@ def corner_params(workdir=None, log=print):
         f0=NOISE_BAND[0], f1=NOISE_BAND[1],
         ota1=OTA.format(k=1, cl=cl1, extra="t0 t1 t2 t3 t4 t5 t6 ts "),
         ota2=OTA.format(k=2, cl=cl2, extra=""))
-    run_deck(workdir, "model_ota", ota, log)
+    run_deck(workdir, "model_ota", ota, log, ("ac.dat", "tran.dat", "noise1.raw", "noise2.raw"))
     ac = read_table(os.path.join(workdir, "ac.dat"), need=("f", "m1", "p1", "m2", "p2"))
     tr = read_table(os.path.join(workdir, "tran.dat"), need=("time", "d1", "d2"))
     a0_1, gbw_1 = gain_gbw(ac["f"], ac["m1"], ac["p1"])
@@ -322,7 +325,7 @@ def corner_params(workdir=None, log=print):
     tstop = 300e-9 + len(vals) * 500e-9
     cmp_deck = CMP_DECK.format(header=env["header"], netlist=env["netlist"], ramp=" ".join(pts),
                                tstop=f"{tstop:.4e}")
-    run_deck(workdir, "model_cmp", cmp_deck, log)
+    run_deck(workdir, "model_cmp", cmp_deck, log, ("cmp.dat",))
     cm = read_table(os.path.join(workdir, "cmp.dat"), need=("time", "v(dif)", "v(d)", "v(vdd)"))
     cmp_vos, cmp_hyst = comparator_fig(cm["time"], cm["v(dif)"], cm["v(d)"], cm["v(vdd)"])
 
