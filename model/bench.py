@@ -46,8 +46,10 @@ def main():
     p = corner_params()
     for name, val in (("a1", p.a1), ("a2", p.a2), ("b2", p.b2), ("cs1_pf", p.cs1 * 1e12),
                       ("ota1_a0_db", 20 * math.log10(p.a0_1)), ("ota1_gbw_mhz", p.gbw_1 / 1e6),
-                      ("ota1_sr_v_us", p.sr_1 / 1e6), ("ota2_a0_db", 20 * math.log10(p.a0_2)),
+                      ("ota1_sr_v_us", p.sr_1 / 1e6), ("ota1_swing_v", p.swing_1),
+                      ("ota2_a0_db", 20 * math.log10(p.a0_2)),
                       ("ota2_gbw_mhz", p.gbw_2 / 1e6), ("ota2_sr_v_us", p.sr_2 / 1e6),
+                      ("ota2_swing_v", p.swing_2),
                       ("ota1_vn_white_nv", p.vn_th_1 * 1e9),
                       ("ota1_vn_1k_nv", math.sqrt(p.vn_kf_1 / 1e3) * 1e9),
                       ("ota2_vn_white_nv", p.vn_th_2 * 1e9),

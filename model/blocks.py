@@ -227,6 +227,14 @@ def read_noise(path):
     return read_raw(path)
 
 
+def swing(d):
+    """Differential output limit (V): the smaller of the two saturated levels of the step record."""
+    hi, lo = float(np.max(d)), float(-np.min(d))
+    if hi <= SLEW_TO or lo <= SLEW_TO:
+        raise BlockError(f"tran record: the output reached only +{hi:.3f} / -{lo:.3f} V")
+    return min(hi, lo)
+
+
 def noise_fit(raw, band=NOISE_BAND):
     """Input-referred white density (V/sqrt(Hz)) and 1/f coefficient (V^2: density^2 = kf/f), from
     the thermal and the 1/f generators, each divided by the gain and fitted over the band."""
@@ -309,6 +317,7 @@ def corner_params(workdir=None, log=print):
     a0_1, gbw_1 = gain_gbw(ac["f"], ac["m1"], ac["p1"])
     a0_2, gbw_2 = gain_gbw(ac["f"], ac["m2"], ac["p2"])
     sr_1, sr_2 = slew(tr["time"], tr["d1"]), slew(tr["time"], tr["d2"])
+    sw_1, sw_2 = swing(tr["d1"]), swing(tr["d2"])
     th_1, kf_1 = noise_fit(read_noise(os.path.join(workdir, "noise1.raw")))
     th_2, kf_2 = noise_fit(read_noise(os.path.join(workdir, "noise2.raw")))
     if a0_1 <= 1 or a0_2 <= 1:
@@ -335,6 +344,7 @@ def corner_params(workdir=None, log=print):
         sig_cs1=caps["cs1"][1], sig_ci1=caps["ci1"][1], sig_cs2=caps["cs2"][1],
         sig_cd2=caps["cd2"][1], sig_ci2=caps["ci2"][1],
         a0_1=a0_1, gbw_1=gbw_1, sr_1=sr_1, a0_2=a0_2, gbw_2=gbw_2, sr_2=sr_2,
+        swing_1=sw_1, swing_2=sw_2,
         temp_c=float(env["temp"]), ktc=True,
         vn_th_1=th_1, vn_kf_1=kf_1, vn_th_2=th_2, vn_kf_2=kf_2,
         vos1=VOS1_TRIMMED, cmp_vos=cmp_vos, cmp_hyst=cmp_hyst)

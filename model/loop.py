@@ -5,7 +5,7 @@
 #   y1[n+1] = y1[n] + a1 (u[n] - v[n] Vref)
 #   y2[n+1] = y2[n] + a2 y1[n] - b2 v[n] Vref
 #   v[n+1]  = sign(y2[n+1]),  v[0] = -1 (d = 0 at RDY's rise)
-# with each integrator's finite gain, its settling in phi2, kT/C and OTA noise, the comparator's
+# with each integrator's finite gain, its settling in phi2, its output's saturation, kT/C and OTA noise, the comparator's
 # offset and hysteresis and the capacitors' mismatch.
 import math
 
@@ -122,6 +122,7 @@ def simulate(u, p=None, rng=None, trace=None):
     o1 = o1.tolist()
     o2 = o2.tolist()
 
+    lim1, lim2 = p.swing_1, p.swing_2
     thr0 = p.cmp_vos
     hh = 0.5 * p.cmp_hyst
     y1 = y2 = 0.0
@@ -140,7 +141,8 @@ def simulate(u, p=None, rng=None, trace=None):
             y1n -= settle_error(y1n - y1, tau1, sr1, tp)
         if settle2:
             y2n -= settle_error(y2n - y2, tau2, sr2, tp)
-        y1, y2 = y1n, y2n
+        y1 = min(max(y1n, -lim1), lim1)
+        y2 = min(max(y2n, -lim2), lim2)
         v = 1.0 if y2 > thr0 - hh * v else -1.0
     if trace is not None:
         trace["y1"] = t1

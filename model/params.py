@@ -45,6 +45,8 @@ class Params:
     a0_2:     float = INF
     gbw_2:    float = INF
     sr_2:     float = INF
+    swing_1:  float = INF       # differential output limit, V (the saturated output)
+    swing_2:  float = INF
 
     # ---- noise: kT/C at temp_c; OTA input-referred, differential ----
     temp_c:   float = 27.0
@@ -72,4 +74,5 @@ class Params:
 
     def ideal(self):
         return (math.isinf(self.a0_1) and math.isinf(self.a0_2) and math.isinf(self.gbw_1)
-                and math.isinf(self.gbw_2) and math.isinf(self.sr_1) and math.isinf(self.sr_2))
+                and math.isinf(self.gbw_2) and math.isinf(self.sr_1) and math.isinf(self.sr_2)
+                and math.isinf(self.swing_1) and math.isinf(self.swing_2))

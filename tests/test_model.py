@@ -62,6 +62,20 @@ def test_finite_gain_step():
     assert tr["y1"][1] == pytest.approx((0.25 * 0.1 + 0.25 * 0.9) / (1 + 1.25 / 100), rel=1e-12)
 
 
+def test_output_clips_at_swing():
+    tr = {}
+    loop.simulate(np.full(40, 0.85), Params.nominal().replace(swing_1=0.3, swing_2=0.2), trace=tr)
+    assert np.max(np.abs(tr["y1"])) == pytest.approx(0.3) and np.max(np.abs(tr["y2"])) <= 0.2
+
+
+def test_swing_picks_smaller_rail_in_both_orders():
+    t, d = ramp_record(8e6, 5e6)
+    assert blocks.swing(np.where(d > 0, d, 0.8 * d)) == pytest.approx(0.96)
+    assert blocks.swing(np.where(d > 0, 0.8 * d, d)) == pytest.approx(0.96)
+    with pytest.raises(blocks.BlockError):
+        blocks.swing(np.minimum(d, 0.5))
+
+
 # ---- settling: linear, slew then linear, slew to the end ----
 def test_settle_linear():
     assert loop.settle_error(0.1, 10e-9, math.inf, 50e-9) == pytest.approx(0.1 * math.exp(-5), rel=1e-12)

@@ -300,8 +300,9 @@ bins 3-256, harmonics 2-9 as distortion).
   periodic noise analysis; the comparator's offset and hysteresis; each capacitor instance's
   mismatch drawn with the kit's sigma 2.8 %/sqrt(W L MF) (um^2; the czero line of
   libs.ref/sky130_fd_pr/spice/sky130_fd_pr__cap_mim_m3_1.model.spice); ota1's offset after trim at
-  the offset_trimmed row's bound, 0.15 mV. Not in it: the OTAs' output swing (no clipping), the
-  summing nodes' parasitic capacitance, ota1's recovery in phi1 while Cs2 samples it, switch
+  the offset_trimmed row's bound, 0.15 mV; each output clipped at the OTA's saturated differential
+  output in the step record (1.63-1.66 V at tt: the rails, not the linear range). Not in it: the
+  output stage's distortion before the rails, the summing nodes' parasitic capacitance, ota1's recovery in phi1 while Cs2 samples it, switch
   resistance and charge injection.
 - Block runs (model/blocks.py, in $SIGNOFF_DIR, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST): one
   deck with both OTAs open loop as in benches/gain.sp (the same DC paths for the operating point
@@ -337,7 +338,9 @@ bins 3-256, harmonics 2-9 as distortion).
 - SNDR against the level (model, `make sndr-sweep`, tt 27 C): -60 dBFS 29.7, -40 48.7, -20 70.8,
   -12 77.8, -9 81.0, -6 82.4, -4 83.2, -3 83.7 (peak), -2 82.8, -1 78.1 dB; the noise floor is about
   -90 dBFS at low levels. At -2 and -1 dBFS peak |y2| is 0.74 and 0.99 V differential, past the
-  0.72 V of the plan's swing: the model does not clip, so these two points are optimistic.
+  0.72 V of the plan's swing: the model clips only at the rails (about 1.6 V), so these two points
+  are optimistic. (This sweep ran before the clipping was added; with y2 below 1 V it does not
+  reach it.)
 - Fault cd2_copied_from_ci2 (Cd2p and Cd2n given Ci2's MF=4, b2 = 1): the model reads b2 = 1 and
   SNDR falls to 70.48-71.89 dB at the nine points (`signoff run signoff/saccade.toml --only faults
   -j 2`, the fault's own run; the check's clean run was stopped before it ended, see below).
