@@ -61,7 +61,10 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir:
         raise WaveError("SIGNOFF_DIR is not set")
-    p = corner_params(workdir)
+    # the transistors' devices are silent in a transient and their capacitors nominal: the model
+    # runs as they do, without kT/C, OTA noise or a capacitor mismatch draw
+    p = corner_params(workdir).quiet().replace(sig_cs1=0.0, sig_ci1=0.0, sig_cs2=0.0, sig_cd2=0.0,
+                                               sig_ci2=0.0)
     run = run_transistors(workdir)
     u = float(np.mean(run["u"]))
     bits_m = 2.0 * simulate(np.full(NCYCLES, u), p, np.random.default_rng(SEED)) - 1.0

@@ -1,6 +1,8 @@
 # ==========================================================================
 # tests/test_agree.py: the agreement figure of model/agree.py
 # ==========================================================================
+import os
+
 import numpy as np
 import pytest
 
@@ -19,7 +21,7 @@ def test_symmetric():
     a = np.where(np.arange(320) % 4 == 0, -1.0, 1.0)
     b = np.where(np.arange(320) % 8 == 0, -1.0, 1.0)
     assert diff_pct(a, b) == pytest.approx(diff_pct(b, a))
-    assert diff_pct(a, b) == pytest.approx(0.125 * 0.9 / 1.8 * 100)
+    assert diff_pct(a, b) == pytest.approx(0.25 * 0.9 / 1.8 * 100)    # means 0.5 and 0.75
 
 
 @pytest.mark.parametrize("a, b", [
@@ -33,8 +35,9 @@ def test_refused(a, b):
         diff_pct(a, b)
 
 
-def test_deck_is_the_dc_rows(tmp_path):
-    d = transistor_deck("/r", "/h/header.spice", "/n/cells.spice")
+def test_deck_is_the_dc_rows():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    d = transistor_deck(root, "/h/header.spice", "/n/cells.spice")
     assert d.splitlines()[1] == ".include /h/header.spice"
     assert d.splitlines()[2] == ".include /n/cells.spice"
-    assert "$ROOT" not in d and ".include /r/benches/macro.inc" in d
+    assert "$ROOT" not in d and f".include {root}/benches/macro.inc" in d
