@@ -108,7 +108,7 @@ run that made them; all are schematic simulations unless marked.
      179.6 ns; Cc 26x26 with 2.5/0.5: 62.5 deg, 176.9 ns; with 2.2/0.5: 63.05 deg, 181.3 ns.
   3. M6 24 units, nulling 2/0.5, Cc 25x25: 61.3 deg, 166.4 ns. Kept: the margin at ff, -40 C against
      the settling at ss, 85 C; the 160 ns aim is missed by 7 ns, the row (200 ns) is met.
-  ota1 now draws about 266 uA at tt (an estimate from its sizes, cells/gen/ota.py: tail 10, second
+  ota1 now draws about 266 uA at tt (an estimate from its sizes in cells/ota1.sch: tail 10, second
   stage 2x100, replica 50, trim reference 2.5, cascode biases 3.75); the idd row measures 348.1 uA for
   the whole macro (`signoff run signoff/saccade.toml`, extracted ota1).
 - 1/f noise of the loads was over the plan's budget: ota1's in-band input-referred noise (differential,
