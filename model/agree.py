@@ -11,7 +11,7 @@ from meas.bitstream import RUN_COLUMNS, read_run
 from meas.runfile import run_main
 from meas.wave import WaveError, emit, read_table
 
-from .blocks import corner_params
+from .blocks import CMP_VOS_MM, corner_params
 from .loop import simulate
 
 # ---- window (Architecture and budgets, section Modes) ----
@@ -61,10 +61,11 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR")
     if not workdir:
         raise WaveError("SIGNOFF_DIR is not set")
-    # the transistors' devices are silent in a transient and their capacitors nominal: the model
-    # runs as they do, without kT/C, OTA noise or a capacitor mismatch draw
-    p = corner_params(workdir).quiet().replace(sig_cs1=0.0, sig_ci1=0.0, sig_cs2=0.0, sig_cd2=0.0,
-                                               sig_ci2=0.0)
+    # the model as the transistors run: devices silent in a transient, no mismatch (capacitors, ota1's
+    # trimmed offset, the comparator's offset), so no kT/C, OTA noise or mismatch terms
+    p = corner_params(workdir)
+    p = p.quiet().replace(sig_cs1=0.0, sig_ci1=0.0, sig_cs2=0.0, sig_cd2=0.0, sig_ci2=0.0,
+                          vos1=0.0, cmp_vos=p.cmp_vos - CMP_VOS_MM)
     run = run_transistors(workdir)
     u = float(np.mean(run["u"]))
     bits_m = 2.0 * simulate(np.full(NCYCLES, u), p, np.random.default_rng(SEED)) - 1.0

@@ -15,6 +15,7 @@ from .netlist import loop_caps
 from .params import Params
 
 VOS1_TRIMMED = 0.15e-3     # offset_trimmed row's bound (Specification, binding rows), V
+CMP_VOS_MM   = 30e-3       # comparator's mismatch offset: the comparator_offset row's bound, V
 NOISE_BAND   = (10.0, 7.8e3)
 SLEW_FROM    = 0.2         # differential output crossings that time the slew, V
 SLEW_TO      = 0.6
@@ -347,5 +348,5 @@ def corner_params(workdir=None, log=print):
         swing_1=sw_1, swing_2=sw_2,
         temp_c=float(env["temp"]), ktc=True,
         vn_th_1=th_1, vn_kf_1=kf_1, vn_th_2=th_2, vn_kf_2=kf_2,
-        vos1=VOS1_TRIMMED, cmp_vos=cmp_vos, cmp_hyst=cmp_hyst)
+        vos1=VOS1_TRIMMED, cmp_vos=cmp_vos + CMP_VOS_MM, cmp_hyst=cmp_hyst)
     return p
