@@ -88,9 +88,6 @@ crossings: cells pex
 	  --out build/crossings/$$c.$$b || { echo "== $$b $$c FAILED"; rc=1; }; \
 	done; done; exit $$rc
 
-clean:
-	rm -rf build
-
 # ---- offset reader: the Icarus benches and the stock OpenROAD flow, outside signoff ----
 # results in build/logic and build/flow; signoff runs the same commands as the benches logic and flow
 .PHONY: logic-bench logic-flow
@@ -99,9 +96,8 @@ logic-bench: pydeps
 
 logic-flow: pydeps
 	flow/run.sh
-# ==========================================================================
-# behavioural model outside CI (results in doc/design-notes.md, section Model)
-# ==========================================================================
+
+# ---- behavioural model outside CI (results in doc/design-notes.md, section Behavioural model) ----
 MODEL_CORNERS ?= tt ss_cold ff_hot
 
 .PHONY: sndr sndr-sweep spectrum64k
@@ -124,3 +120,16 @@ spectrum64k: cells pex
 	signoff sim signoff/saccade.toml model --corner tt --samples 0 --at temp=27 --out build/model/s64k
 	@mkdir -p doc/plots
 	$(PYTHON) -m model.report spectrum64k doc/plots/model_spectrum64k.png build/model/s64k
+
+# ---- datasheet figures: the trim transfer curve (tt, three temperatures) and the area estimate ----
+.PHONY: trim-plot area
+trim-plot: cells pex pydeps
+	signoff sim signoff/saccade.toml trim --corner tt --samples 0 --out build/trimplot
+	@mkdir -p doc/plots
+	$(PYTHON) -m meas.plot_trim doc/plots/trim_curve.png build/trimplot/spec/trim/tt_temp_{-40,27,85}/run.log
+
+area: cells layout
+	$(PYTHON_EXE) doc/area.py build/layout/ota1.gds build/cells
+
+clean:
+	rm -rf build

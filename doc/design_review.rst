@@ -150,7 +150,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
    * - V12
      - with ota1 extracted in saccade.toml a patch to its schematic alone no longer reaches the rows
      - serious
-     - the trim-sign fault planted in the schematic generator and the layout script together (trim_sign_both_views), so LVS matches and trim_range fails
+     - the trim-sign fault planted in the schematic (cells/ota1.sch) and the layout script together (trim_sign_both_views), so LVS matches and trim_range fails
      - faults check of `signoff run signoff/saccade.toml` passed; the layout fault pair_finger_swapped fails LVS (`signoff run signoff/ota1.toml`)
    * - V13
      - a configuration that lists ota1 alone has no bias cell for its trim bench
@@ -160,5 +160,5 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
    * - V14
      - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
      - serious
-     - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md
-     - whole run 46.8 min, 329 CPU-minutes on this machine; CI on a clean clone 59.4 min, 409 CPU-minutes (green); 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+     - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md; a 20 ns largest step in the whole-macro decks saved a fifth of the Newton iterations but made the wake counter miscount at ff, -40 C, so the 5 ns step stays (doc/design-notes.md, attempt 4)
+     - whole run with the model, agree, logic and flow benches 63.3 min, 423 CPU-minutes on this machine (SIGNOFF PASS); 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures

@@ -6,13 +6,17 @@ import os
 import sys
 
 # python3 doc/runtimes.py [build/signoff/saccade]
-# wall time: from run.sp to the last file written, under the run's load;
+# wall time: from run.sp (a deck) or command.log.cmd (a command) to the last file written, under
+# the run's load;
 # seconds per clock cycle from the conv record's last time point
 TCLK = 500e-9  # the benches' clock period (benches/macro.inc, tclk)
 
 
 def run_seconds(folder):
-    start = os.path.getmtime(os.path.join(folder, "run.sp"))
+    first = [f for f in ("run.sp", "command.log.cmd") if os.path.isfile(os.path.join(folder, f))]
+    if not first:
+        raise ValueError(f"{folder}: neither a deck (run.sp) nor a command (command.log.cmd)")
+    start = os.path.getmtime(os.path.join(folder, first[0]))
     end = max(os.path.getmtime(os.path.join(folder, f)) for f in os.listdir(folder))
     if end <= start:
         raise ValueError(f"{folder}: no file written after its deck")

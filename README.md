@@ -20,8 +20,10 @@ Controlled Technique For Operational Amplifier Compensation", section II). It ha
 Status: the whole modulator converts on transistors (every block is transistors; the clock generator
 is sky130_fd_sc_hd cells, simulated from the kit's layout extracted with capacitance). The first OTA
 (ota1: amplifier, output CMFB and trim DAC) is drawn in Magic (layout/ota1.tcl) and every whole-macro
-row and both offset rows simulate its extraction. The behavioural model, the offset reader and the
-datasheet are not built yet: see signoff/pending.
+row and both offset rows simulate its extraction. The behavioural model (model/) gives SNDR from block
+runs at each corner and agrees with the transistors; the offset reader (rtl/offset_reader.sv) passes
+its Icarus benches and the stock OpenROAD flow. The datasheet is doc/datasheet.md. Open: the run time
+(signoff/pending).
 
 ## Results
 
@@ -29,9 +31,11 @@ Command for every row: `signoff run signoff/saccade.toml` (the whole table, each
 it names: tt is 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, res and cap high; ff_hot is ff, 1.9 V,
 85 C, res and cap low; rows with "-40 and 85 C" run both at each corner); one row while working:
 `signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run of 2026-12-25 on
-this commit's circuits (build/signoff/saccade/spec/table.md).
+this commit's circuits (build/signoff/saccade/spec/table.md): SPEC PASS, every one of the 34 rows
+met, the stretch SNDR row printed and missed.
 
-Kind: "extracted" is a run with ota1's extraction (Magic, capacitance only) and every other block from
+Kind: "model" is the behavioural model with its parameters from block runs at the same corner (ota1
+extracted in those runs); "extracted" is a run with ota1's extraction (Magic, capacitance only) and every other block from
 its schematic, the hd cells from the kit's layout with capacitance; "schematic" is a run of blocks that
 are not drawn (the tool's table says "met on the schematic" for every row, since it lists the blocks
 that are not drawn).
@@ -46,9 +50,9 @@ that are not drawn).
 | offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.458 mV: met | as above | extracted |
 | ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.0129 uA, ff_hot | 0.0041-0.0129 uA | extracted |
 | idd (at most 400 uA, tt) | idd.idd_ua | 348.1 uA | tt only | extracted |
-| convert (at most 2 %, tt) | conv.track_err_pct | 0.0284 % | tt only | extracted |
+| convert (at most 2 %, tt) | conv.track_err_pct | 0.039 % | tt only | extracted |
 | convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.488 V | tt only | extracted |
-| dc_convert (at most 2 %) | dc.mean_err_pct | 0.3125 %, ss_cold | 0.000-0.3125 % (one count in 320) | extracted |
+| dc_convert (at most 2 %) | dc.mean_err_pct | 0.3125 %, ss_cold and ff_hot | 0.000-0.3125 % (one count in 320) | extracted |
 | dac_hold (own, C1: 0) | dc.dac_moves | 0 | 0 at every corner | extracted |
 | stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 65.10 deg, ff_hot -40 C | 65.10-78.93 deg | extracted |
 | stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 96.90 deg, ff_hot 85 C | 96.90-101.36 deg | extracted |
@@ -62,22 +66,30 @@ that are not drawn).
 | comparator_decision (own, R3: at most 50 ns at 1 mV, ss_cold and ff_hot) | comparator.tdec_ns | 1.95 ns, ss_cold | 1.07-1.95 ns | schematic |
 | comparator_offset (own, V9: at most 30 mV, 20 samples) | cmpoffset.offset_mv | 11.42 mV, sample 14 | 0.11-11.42 mV | schematic |
 | clk_gap (own: at least 3 ns, -40 and 85 C) | clkgen.gap_ns | 3.20 ns, ff_hot -40 C | 3.20-8.94 ns | hd cells extracted |
-| sndr (at least 78 dB) | model.sndr_db | **unmet: not built** (the behavioural model comes later) | - | model |
-| sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **unmet: not built** | - | model |
-| model_agree (at most 2 %) | agree.diff_pct | **unmet: not built** | - | model |
-| logic_bench, logic_reset (0) | logic.* | **unmet: not built** (the offset reader comes later) | - | logic |
-| flow_routed, flow_setup, flow_hold | flow.* | **unmet: not built** | - | flow |
+| sndr (at least 78 dB, -40/27/85 C) | model.sndr_db | 82.49 dB, tt 27 C | 82.49-83.94 dB | model |
+| sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **missed**: 82.49 dB | as above | model |
+| model_agree (at most 2 %) | agree.diff_pct | 0 % | 0 at every corner (the model's 320 bits have the transistors' mean) | model and extracted |
+| logic_bench (0) | logic.failures | 0 | no corner (Icarus) | RTL |
+| logic_reset (0) | logic.unknown_outputs | 0 | no corner (Icarus) | RTL |
+| flow_routed (0) | flow.route_violations | 0 | stock OpenROAD flow | routed |
+| flow_setup (at least 0 ns, slow, 5 % derate, 20 MHz) | flow.setup_slack_ns | 34.60 ns | ss, 1.60 V, 100 C | routed |
+| flow_hold (at least 0 ns, fast, 5 % derate) | flow.hold_slack_ns | 0.186 ns | ff, 1.95 V, -40 C | routed |
 
 ![conv at tt, ota1 extracted: sinc3-filtered bitstream against the same filter on the input](doc/plots/convert.png)
 
 *conv at tt (ota1 extracted), from `make convert`: the filtered bitstream lies on the filtered input
-(0.028 % rms of the 1.8 V span; 19.6 min on one thread).*
+(0.028 % rms of the 1.8 V span in that run, 19.6 min on one thread; the same circuits read 0.029 %
+and 0.039 % in later runs, see doc/design-notes.md).*
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/): trim_sign_both_views (the
 trim DAC's sign switch steering both signs to one load node, in the schematic cells/ota1.sch and
-the layout script together, so that LVS still matches) fails trim_range; pair_finger_swapped (one input
-pair finger's drain strapped to the other side's load node in layout/ota1.tcl) fails LVS. Both faults
-checks passed in the runs above.
+the layout script together, so that LVS still matches) fails trim_range; cd2_copied_from_ci2 (scnet2's
+DAC capacitors given Ci2's multiplier, b2 = 1) moves the model's SNDR to 70.3-71.7 dB and fails sndr;
+logic_count_up_both (the offset reader's sample counter counting up on both bit values) fails
+logic_bench; pair_finger_swapped (one input pair finger's drain strapped to the other side's load node
+in layout/ota1.tcl) fails LVS. In the run above each fault failed its row (faults check: 3 of 3;
+trim_range -19.86 to -24.69 mV, sndr 70.3-71.7 dB, logic.failures 105,828); the layout fault failed
+LVS in `signoff run signoff/ota1.toml`.
 
 ## ota1 layout
 
@@ -108,9 +120,18 @@ Python packages that the project imports (requirements.txt) itself:
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending), which CI prints.
 
-Outside CI: `make gain200` and `make cmpoffset200` (each OTA's open-loop gain and the comparator's
-offset over 200 mismatch seeds), `make crossings` (each block's shortest bench at the crossing
-corners); their records are in doc/design-notes.md.
+Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
+
+| command | what it runs |
+|---|---|
+| `make sndr` | the model bench at tt, ss_cold and ff_hot, each at -40, 27 and 85 C, and doc/plots/model_spectrum.png |
+| `make sndr-sweep` | the model's SNDR against the input level (tt, 27 C) |
+| `make spectrum64k` | one 2^16-point spectrum at tt, 27 C, with each noise's share, and doc/plots/model_spectrum64k.png |
+| `make trim-plot` | the trim bench at tt (-40, 27, 85 C) and doc/plots/trim_curve.png |
+| `make area` | the whole macro's area, estimated from the drawn ota1 (doc/area.py) |
+| `make logic-bench`, `make logic-flow` | the offset reader's Icarus benches and its stock OpenROAD flow, as signoff runs them |
+| `make gain200`, `make cmpoffset200` | each OTA's open-loop gain and the comparator's offset over 200 mismatch seeds |
+| `make crossings` | each block's shortest bench at the crossing corners |
 
 ## Repository
 
@@ -121,49 +142,55 @@ corners); their records are in doc/design-notes.md.
 | spice/ | the levels above, hand-written SPICE: integ1, integ2, saccade (the top cell) |
 | benches/ | plain ngspice decks, one for each row, macro.inc (the bench around the whole macro), integ.inc (the short deck of integ1 loaded by integ2), crossings.toml (the crossing corners) |
 | meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise), with tests in tests/ |
+| model/ | the behavioural model: the loop cycle by cycle (loop.py), its parameters (params.py) from the netlist's capacitors (netlist.py) and block runs at the corner (blocks.py), the spectrum and SNDR (spectrum.py), the model bench (bench.py), the agree bench (agree.py), the records outside CI (report.py) |
+| rtl/ | offset_reader.sv, the offset reader (synthesisable SystemVerilog) |
+| tb/ | its Icarus benches (stream and reset) on the model's bitstreams, the expected outputs, the logic bench's command |
+| flow/ | the offset reader through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh, the per-corner report and its reader |
 | signoff/ | saccade.limits.toml and ota1.limits.toml (the locked limits, copied unchanged), saccade.toml, ota1.toml, pending |
-| tests/ | unit tests of the measurement and layout code, with their inputs built in the tests, and faults/ (planted faults, as patches that signoff applies to a copy) |
-| doc/ | design notes, the review table (design_review.rst), plots (convert.png from `make convert`, ota1_layout.png from `make layout-png`), runtimes.py (prints the run-time table below from a run's folders) |
+| tests/ | unit tests of the measurement, model, logic, flow and layout code; cases/ (the project's own test inputs); faults/ (planted faults, as patches that signoff applies to a copy) |
+| doc/ | the datasheet (datasheet.md), design notes, the review table (design_review.rst), plots (convert.png from `make convert`, ota1_layout.png from `make layout-png`, model_spectrum.png from `make sndr`, model_spectrum64k.png from `make spectrum64k`, trim_curve.png from `make trim-plot`), runtimes.py (the run-time table below), area.py (`make area`) |
 
 ## Run times
 
 Design review R12 and V14. From `time signoff run signoff/saccade.toml` on 2026-12-25, on 8 cores,
-one ngspice thread a run: 46.8 min of wall time and 329 CPU-minutes, over the aim of 30 min and about
-240 CPU-minutes (signoff/pending: ci_wall_minutes). The whole of CI (.ci/run) on a clean clone of the
-same circuits, `signoff run signoff/ota1.toml` (about 6 min: DRC 17 s, LVS 6 s, its trim bench 5 min)
-and the unit tests included, took 59.4 min of wall time and 409 CPU-minutes (`time bash .ci/run`,
-2026-12-25). Generated by `python3 doc/runtimes.py
-build/signoff/saccade` after that run (a run's time is from its deck's creation to the last file it
-wrote, under the load of the runs beside it, so it stands for CPU-minutes), with the budget for each
-bench beside it:
+one ngspice thread a run, with the model, agree, logic and flow benches: 63.3 min of wall time and 423
+CPU-minutes (SIGNOFF PASS), over the aim of 30 min and about 240 CPU-minutes (signoff/pending:
+ci_wall_minutes). The whole of CI (.ci/run) on a clean clone took 58.4 min and 397 CPU-minutes before
+those four benches (`time bash .ci/run`, 2026-12-25). Generated by `python3 doc/runtimes.py
+build/signoff/saccade` after that run (a run's time is from its deck's or command's start to the last
+file it wrote, under the load of the runs beside it, so it stands for CPU-minutes; the faults from
+their own folders), with the budget for each bench beside it:
 
 | bench | runs | longest run | at | all runs together (CPU-min) | budget (CPU-min) |
 |---|---|---|---|---|---|
-| clkgen | 6 | 8.8 min | tt_temp_85 | 48.2 | 15 |
-| cmpoffset | 20 | 0.3 min | tt_sample_5 | 4.7 | 3 |
-| comparator | 2 | 0.4 min | ss_cold | 0.7 | 1 |
-| conv | 1 | 18.2 min | tt | 18.2 | 6 |
-| dc | 3 | 22.4 min | ss_cold | 66.3 | 21 |
-| gain | 20 | 0.0 min | tt_sample_4 | 0.4 | 1 |
+| agree | 3 | 23.6 min | ff_hot | 70.2 | 21 |
+| clkgen | 6 | 10.6 min | tt_temp_-40 | 53.5 | 15 |
+| cmpoffset | 20 | 0.3 min | tt_sample_3 | 4.4 | 3 |
+| comparator | 2 | 0.5 min | ss_cold | 0.9 | 1 |
+| conv | 1 | 17.9 min | tt | 17.9 | 6 |
+| dc | 3 | 23.9 min | ss_cold | 68.8 | 21 |
+| flow | 1 | 2.8 min | tt | 2.8 | 3 |
+| gain | 20 | 0.0 min | tt_sample_10 | 0.5 | 1 |
 | idd | 1 | 4.8 min | tt | 4.8 | 2 |
-| noise | 6 | 0.0 min | ff_hot_temp_-40 | 0.2 | 1 |
-| pd | 3 | 1.0 min | ff_hot_temp_85 | 2.4 | 2 |
-| settle | 6 | 4.4 min | ff_hot_temp_-40 | 22.7 | 12 |
-| settle_trim | 1 | 0.8 min | ss_cold_temp_85 | 0.8 | 1 |
-| stab | 6 | 2.1 min | ff_hot_temp_-40 | 9.7 | 8 |
-| switch | 2 | 0.0 min | ss_cold_temp_85 | 0.0 | 1 |
-| trim | 9 | 2.9 min | tt_temp_27 | 20.7 | 10 |
-| trimsearch | 20 | 3.6 min | tt_sample_15 | 54.0 | 30 |
-| wake | 6 | 13.1 min | ff_hot_temp_-40 | 67.3 | 25 |
-| faults (trim_sign_both_views: trim again) | 9 | 2.6 min | ff_hot_temp_-40 | 20.4 | 10 |
-| model (to come: 9 runs of up to 2 min) | - | - | - | - | 18 |
-| agree (to come: 336 cycles at each corner) | - | - | - | - | 21 |
-| faults to come (model and logic faults rerun their rows) | - | - | - | - | 20 |
-| whole run | | | | 341.5 | 208 (of 240: 32 held back) |
+| logic | 1 | 0.1 min | tt | 0.1 | 1 |
+| model | 9 | 0.9 min | ff_hot_temp_27 | 6.7 | 18 |
+| noise | 6 | 0.1 min | ff_hot_temp_-40 | 0.3 | 1 |
+| pd | 3 | 0.9 min | ss_cold_temp_85 | 2.3 | 2 |
+| settle | 6 | 3.9 min | ff_hot_temp_-40 | 21.2 | 12 |
+| settle_trim | 1 | 0.6 min | ss_cold_temp_85 | 0.6 | 1 |
+| stab | 6 | 1.3 min | ff_hot_temp_-40 | 7.5 | 8 |
+| switch | 2 | 0.0 min | ss_cold_temp_85 | 0.1 | 1 |
+| trim | 9 | 2.7 min | tt_temp_85 | 19.7 | 10 |
+| trimsearch | 20 | 3.7 min | tt_sample_4 | 61.2 | 30 |
+| wake | 6 | 15.0 min | ff_hot_temp_-40 | 75.0 | 25 |
+| faults: trim_sign_both_views (trim again) | 9 | 1.8 min | tt_temp_85 | 14.0 | 10 |
+| faults: cd2_copied_from_ci2 (model again) | 9 | 0.8 min | ss_cold_temp_-40 | 5.6 | 18 |
+| faults: logic_count_up_both (logic again) | 1 | 0.1 min | tt | 0.1 | 1 |
+| whole run | | | | 438.2 | 211 (of 240: 29 held back) |
 
-Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc 3 x 342 cycles,
-conv 280, agree 3 x 336, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
-today's (it steps 0.2 ns over 14.5 us), the other block benches at about half. Whole macro on transistors (conv at tt): 280 clock cycles in 18.2 min, 3.89 s per
-clock cycle of wall time under the run's load; 3.3 s alone (idd at tt, `signoff sim
-signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s (signoff/pending:
-runtime_per_cycle; attempts in doc/design-notes.md).
+Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc and agree 3 x 342
+cycles each, conv 280, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
+today's (it steps 0.2 ns over 14.5 us), the other block benches at about half. Whole macro on
+transistors (conv at tt): 280 clock cycles in 17.9 min, 3.83 s per clock cycle of wall time under the
+run's load; 3.3 s alone (idd at tt, `signoff sim signoff/saccade.toml idd --corner tt -j 1`), against
+the aim of 1.2 s (signoff/pending: runtime_per_cycle; attempts in doc/design-notes.md).

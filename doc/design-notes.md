@@ -279,6 +279,16 @@ run that made them; all are schematic simulations unless marked.
   forces; 2,026 rejected), 61,232 Newton iterations (4.4 a point), and device evaluation 173 s of the
   224 s (2.8 ms an iteration; factoring 23 s, solving 6 s). Next: fewer iterations a point and fewer
   rejected points, not the solver.
+  4. Largest step of the whole-macro decks (idd at tt through `signoff sim` on copies of benches/idd.sp
+     with `rusage all`, one thread, 2026-12-25): 5 ns (as built) 14,004 time points, 61,096 Newton
+     iterations, 237 s; 20 ns 9,627 points, 48,639 iterations, 190 s; 50 ns 8,729 points, 45,245
+     iterations, 191 s; idd_ua 348.06-348.07 in all three. With 20 ns, vntol 1e-5 and abstol 1e-10
+     as well: 47,196 iterations (no gain); with trtol 14: 38,039 iterations and 6,517 points, but idd
+     349.65 uA (+0.45 %). Rejected: the wake bench with a 20 ns largest step at ff_hot, -40 C
+     (`signoff sim` on a copy of benches/wake.sp) raised RDY after 14 clock edges from PD's fall
+     instead of 16 (the three starts from a VDD ramp counted right; the start from a power-down entered
+     while converting did not): the counter's flops lose a state at the larger step, as in V1. The 5 ns
+     step stays; it is part of what makes the hd cells count right at ff, -40 C.
   The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
 - The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
   the default sparse solver back after the configuration's options (.option sparse), and says so.
@@ -349,3 +359,53 @@ bins 3-256, harmonics 2-9 as distortion).
   reverse step at 300 ns and 1.2 us of transient.
 - The comparator ramp first held a level at 0 V, where the decision is the simulator's: hysteresis
   read 0.5 mV at one point and 0 at another. The levels now sit at half steps (+/-0.125 mV, ...).
+- The comparator's offset in the model was its nominal figure (0 mV at every corner, the ramp's
+  resolution), while the comparator_offset row allows 30 mV over mismatch. Fix (model): the
+  comparator's offset is the nominal figure plus 30 mV, as ota1's offset is the offset_trimmed row's
+  bound; SNDR at tt, 27 C went from 82.93 to 82.49 dB, and the nine points of the sndr row read
+  82.49-83.94 dB (`signoff run signoff/saccade.toml`, 2026-12-25). The agreement bench runs the model
+  without it (below).
+
+## Agreement of the model with the transistors (model/agree.py)
+- The agree bench runs the dc row's deck (benches/dc.sp, read as it is, with the corner's header and
+  the whole macro's cells: ota1 extracted, the hd cells from the kit's layout) and the model with the
+  same corner's block runs, both from RDY's rise for 320 cycles at +FS/2, and prints the difference of
+  the two bitstream means in % of the 1.8 V span. The transistors' devices are silent in a transient
+  and their nominal run draws no mismatch, so the model runs quiet (no kT/C, no OTA noise) with no
+  capacitor mismatch, no ota1 offset and the comparator's nominal offset. First bits of the ideal loop
+  and of the dc records (`signoff run signoff/saccade.toml`, tt, ss_cold, ff_hot): the same pattern
+  from the first bit, which is 0 (d = 0 in the first DAC cycle), so the two records need no shift.
+- Figures: agree.diff_pct 0 % at tt, ss_cold and ff_hot (both means 0.5 or both 0.49375: the same
+  320-bit count; `signoff run signoff/saccade.toml`, 2026-12-25). One run takes 18-24 min, as long as
+  the dc run; the model's share is under a minute.
+
+## Offset reader (rtl/offset_reader.sv, tb/, flow/)
+- The stuck flag at exactly ± the cycle count never rose on a full-scale input: the first counted bit
+  follows the forced d = 0 of the first DAC cycle, and a railed loop leaving reset flips once more, so
+  the ideal loop at ±0.9 V counts the cycle count less 2. Fix: stuck rises with done when |count| is
+  within 4 of the cycle count (STUCK_SLIP = 2 bits); ±0.9 V raise it in the bench, ±15 mV do not.
+- Figures: logic.failures 0 over 122,356 checked clock edges (the model's bitstreams at 0, +5 mV,
+  -15 mV with RDY low for 300 cycles, ±0.9 V, a restart and a reset mid-count), logic.unknown_outputs
+  0 over 18 checks after reset; the stock flow routed with 0 violations, setup slack 34.60 ns at the
+  slow corner and hold slack 0.186 ns at the fast corner, each with the 5 % derate, at 20 MHz
+  (`signoff run signoff/saccade.toml`, 2026-12-25). The hold slack is thin against the SDC's clock
+  uncertainty (0.25 ns): the flow repairs hold with a 0.2 ns margin (flow/config.mk).
+- Fault logic_count_up_both (the sample counter counts up on both bit values): logic.failures
+  105,828 (the faults check of that run).
+
+## Findings not yet acted on
+- The tail device MT1 of both OTAs sits just below saturation at tt, -40 C: the stab bench prints
+  tail_ota1_mt1_margin_mv = -3.38 and tail_ota2_mt1_margin_mv = -4.32 (Vds - Vdsat; `signoff sim
+  signoff/saccade.toml stab --corner tt --samples 0`). No row judges it and every row that uses the
+  OTAs is met at -40 C; the tail's current falls with its Vds there. Not changed in this release.
+- The conv figure of one circuit differs from run to run: 0.0284 %, 0.0288 % and 0.0392 % on
+  netlists whose devices are identical (`signoff run signoff/saccade.toml` and CI). Magic's extraction
+  of one layout lists its wiring capacitors in a different order from run to run, and four of them
+  differ in the fifth digit (two builds of the same ota1.tcl, compared line by line); the
+  bitstream of a delta-sigma loop follows such a difference bit by bit, so the sine's tracking error
+  moves within its noise. Every reading is under a fiftieth of the 2 % limit.
+- Area: ota1 is drawn at 54,391 um2 against the plan's 15,000 um2 for the drawn core, and the whole
+  macro is estimated at about 103,000 um2 (`make area`: the drawn ota1, the other blocks' MIM at 1.3
+  times its plate area, their gate area at ota1's ratio of layout to gate area, the hd cells at 1.5
+  times their LEF area, and 1.2 for the level above) against the plan's 0.06 mm2. No row bounds the
+  area; the datasheet states both.
