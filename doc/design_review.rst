@@ -161,4 +161,4 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
      - serious
      - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md; a 20 ns largest step in the whole-macro decks saved a fifth of the Newton iterations but made the wake counter miscount at ff, -40 C, so the 5 ns step stays (doc/design-notes.md, attempt 4)
-     - whole run with the model, agree, logic and flow benches 63.3 min, 423 CPU-minutes on this machine (SIGNOFF PASS); 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+     - whole run with the model, agree, logic and flow benches 63.3 min, 423 CPU-minutes on this machine (SIGNOFF PASS); CI on a clean clone 66.7 min, 435 CPU-minutes (green); 3.3 s a clock cycle alone: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
