@@ -78,8 +78,8 @@ that are not drawn).
 ![conv at tt, ota1 extracted: sinc3-filtered bitstream against the same filter on the input](doc/plots/convert.png)
 
 *conv at tt (ota1 extracted), from `make convert`: the filtered bitstream lies on the filtered input
-(0.028 % rms of the 1.8 V span in that run, 19.6 min on one thread; the same circuits read 0.029 %
-and 0.039 % in later runs, see doc/design-notes.md).*
+(0.028 % rms of the 1.8 V span in that run, 19.6 min on one thread; the same circuits read 0.029 %,
+0.039 % and 0.038 % in later runs, see doc/design-notes.md).*
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/): trim_sign_both_views (the
 trim DAC's sign switch steering both signs to one load node, in the schematic cells/ota1.sch and

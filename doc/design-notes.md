@@ -398,7 +398,7 @@ bins 3-256, harmonics 2-9 as distortion).
   tail_ota1_mt1_margin_mv = -3.38 and tail_ota2_mt1_margin_mv = -4.32 (Vds - Vdsat; `signoff sim
   signoff/saccade.toml stab --corner tt --samples 0`). No row judges it and every row that uses the
   OTAs is met at -40 C; the tail's current falls with its Vds there. Not changed in this release.
-- The conv figure of one circuit differs from run to run: 0.0284 %, 0.0288 % and 0.0392 % on
+- The conv figure of one circuit differs from run to run: 0.0284 %, 0.0288 %, 0.0392 % and 0.0385 % on
   netlists whose devices are identical (`signoff run signoff/saccade.toml` and CI). Magic's extraction
   of one layout lists its wiring capacitors in a different order from run to run, and four of them
   differ in the fifth digit (two builds of the same ota1.tcl, compared line by line); the
