@@ -399,11 +399,11 @@ bins 3-256, harmonics 2-9 as distortion).
   signoff/saccade.toml stab --corner tt --samples 0`). No row judges it and every row that uses the
   OTAs is met at -40 C; the tail's current falls with its Vds there. Not changed in this release.
 - The conv figure of one circuit differs from run to run: 0.0284 %, 0.0288 %, 0.0392 % and 0.0385 % on
-  netlists whose devices are identical (`signoff run signoff/saccade.toml` and CI). Magic's extraction
-  of one layout lists its wiring capacitors in a different order from run to run, and four of them
-  differ in the fifth digit (two builds of the same ota1.tcl, compared line by line); the
-  bitstream of a delta-sigma loop follows such a difference bit by bit, so the sine's tracking error
-  moves within its noise. Every reading is under a fiftieth of the 2 % limit.
+  netlists whose devices are identical (`signoff run signoff/saccade.toml` and CI). A likely cause,
+  not tested: Magic's extraction of one layout lists its wiring capacitors in a different order from
+  run to run, and four of them differ in the fifth digit (two builds of the same ota1.tcl, compared
+  line by line), and a delta-sigma loop's bitstream can follow so small a difference, so the sine's
+  tracking error moves within its noise. Every reading is under a fiftieth of the 2 % limit.
 - Area: ota1 is drawn at 54,391 um2 against the plan's 15,000 um2 for the drawn core, and the whole
   macro is estimated at about 103,000 um2 (`make area`: the drawn ota1, the other blocks' MIM at 1.3
   times its plate area, their gate area at ota1's ratio of layout to gate area, the hd cells at 1.5
