@@ -3,7 +3,6 @@
 # ==========================================================================
 import os
 import subprocess
-import sys
 
 import numpy as np
 
@@ -16,7 +15,6 @@ from .loop import simulate
 
 # ---- window (Architecture and budgets, section Modes) ----
 NCYCLES = 320                 # from RDY's rise
-U_DC    = 0.45                # V differential, +FS/2
 VREF    = 0.9                 # V, full scale
 SPAN    = 1.8                 # V, full-scale span
 SEED    = 1                   # the model's noise and mismatch draw
@@ -47,6 +45,9 @@ def run_transistors(workdir):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     deck = os.path.join(workdir, "agree.sp")
+    record = os.path.join(workdir, "dc.dat")
+    if os.path.exists(record):
+        os.remove(record)                 # a stale record is never read
     with open(deck, "w") as f:
         f.write(transistor_deck(root, header, netlist))
     with open(os.path.join(workdir, "agree.log"), "w") as log:
@@ -54,7 +55,7 @@ def run_transistors(workdir):
                             stderr=subprocess.STDOUT).returncode
     if rc != 0:
         raise WaveError(f"ngspice exited {rc} (agree.log)")
-    return read_run(read_table(os.path.join(workdir, "dc.dat"), need=RUN_COLUMNS), NCYCLES)
+    return read_run(read_table(record, need=RUN_COLUMNS), NCYCLES)
 
 
 def main():

@@ -11,6 +11,8 @@ import time
 
 import numpy as np
 
+from meas.wave import emit
+
 from .blocks import corner_params
 from .loop import simulate
 from .params import FS, OSR
@@ -34,12 +36,6 @@ def run_model(p, seed=SEED, n=N_CYCLES, k=TONE_BIN, amp=AMPLITUDE):
     return res, float(np.max(np.abs(tr["y1"]))), float(np.max(np.abs(tr["y2"])))
 
 
-def emit(name, value, fmt="{:.6g}"):
-    if value is None or not math.isfinite(value):
-        raise ValueError(f"figure {name} is not a number: {value!r}")
-    print(f"{name} = {fmt.format(value)}")
-
-
 def main():
     t0 = time.process_time()
     seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
@@ -59,7 +55,7 @@ def main():
         emit(name, val)
     print("model: OTA noise is an estimate from .noise (ngspice has no periodic noise analysis), "
           "injected as seeded noise shaped to its white and 1/f densities; ota1's offset is the "
-          "offset_trimmed row's bound")
+          "offset_trimmed row's bound, the comparator's mismatch offset the comparator_offset row's")
     # the corner's parameters beside the run, for the plots and sweeps outside CI (make sndr)
     with open(os.path.join(os.environ["SIGNOFF_DIR"], "params.json"), "w") as f:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER"), "seed": seed,

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from model import blocks, loop, netlist
-from model.bench import emit, run_model
+from meas.wave import WaveError, emit
+from model.bench import run_model
 from model.params import Params
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "model_scnet.spice")
@@ -245,5 +246,5 @@ def test_corner_params_needs_signoff_env(monkeypatch):
 
 
 def test_emit_refuses_nan():
-    with pytest.raises(ValueError):
+    with pytest.raises(WaveError):
         emit("x", float("nan"))
