@@ -57,10 +57,14 @@ cpreb preb   0 30f
 cbs  bs  0 50f
 crdy rdy 0 20f
 
+* steps: trtol 1 holds the edges to their truncation error, 2 ns largest step between them
+* (gap 3.207 ns against 3.204 ns at a fixed 0.2 ns step, ff_hot -40 C; design notes)
+.option trtol=1
+
 * a failed check prints no figure and ends with quit 1
 .control
 set num_threads=1
-tran 10p 14.5u 0 0.2n
+tran 10p 14.5u 0 2n
 
 let vs = vddc
 let h = vs/2

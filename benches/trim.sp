@@ -55,6 +55,7 @@ cin inn  0   0.2p
 * unity gain: OUTP -> INN, OUTN -> INP; Vos input-referred; code +m (TS = 0) moves Vos up
 xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
 * every point from .ic, PRE high for 1.5 us (R4/R7)
+* largest step 5 ns: range and steps within 0.001 LSB of a 1 ns run (tt, 85 C; design notes)
 .ic v(outp)=0.45 v(outn)=0.45 v(inp)=0.45 v(inn)=0.45
 
 * range_mv: min(Vos(+127) - Vos(0), Vos(0) - Vos(-127)), signed: a wrong sign bit gives
@@ -87,7 +88,7 @@ while i < np
     alter vt$&k dc = $&lv
     let k = k + 1
   end
-  tran 1n 5u 0 1n
+  tran 1n 5u 0 5n
   let tl = time[length(time)-1]
   if tl < tstop*0.999
     echo "trim: point $&i (code $&c) did not finish"
