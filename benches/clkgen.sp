@@ -58,7 +58,7 @@ cbs  bs  0 50f
 crdy rdy 0 20f
 
 * steps: trtol 1 holds the edges to their truncation error, 2 ns largest step between them
-* (gap 3.207 ns against 3.204 ns at a fixed 0.2 ns step, ff_hot -40 C; design notes)
+* (gap at ff_hot, -40 C: 3.207 ns; 3.204 ns at a fixed 0.2 ns step, 3.210 ns at 0.05 ns)
 .option trtol=1
 
 * a failed check prints no figure and ends with quit 1

@@ -13,7 +13,7 @@ other blocks from their schematics and the clock generator's sky130_fd_sc_hd cel
 layout extracted with capacitance. The whole-macro rows are extracted in this sense.
 
 Runs. Unless a figure names another run, it comes from `signoff run signoff/saccade.toml`
-(the project's sign-off, every row at every corner it names), 2026-12-25, on this
+(the project's sign-off, every row at every corner it names), 2026-12-26, on this
 release's circuits: SIGNOFF PASS, every row of the specification met, the stretch SNDR row missed.
 Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, resistors and capacitors high;
 ff_hot is ff, 1.9 V, 85 C, resistors and capacitors low. "-40 and 85 C" means that the row runs at
@@ -106,7 +106,7 @@ blocks that are not drawn (schematic; the clock generator's cells extracted from
 | power-down supply current, 85 C | ≤ 2 | 0.0049 | 0.0041 | 0.0129 | uA | extracted |
 | wake-up: PD's release to bias within 1 % and output CM within 10 mV | ≤ 10 | 8.626 / 8.626 | 8.625 / 8.623 | 8.624 / 8.625 | us | extracted |
 | ota1 in-band input-referred noise, 10 Hz-7.8 kHz (own, .noise) | ≤ 10 | 5.09 / 5.87 | 5.16 / 5.91 | 5.01 / 5.85 | uV | extracted |
-| least non-overlap gap between the phases (own) | ≥ 3 | 5.14 / 5.46 | 8.47 / 8.94 | 3.20 / 3.47 | ns | hd cells extracted |
+| least non-overlap gap between the phases (own) | ≥ 3 | 5.11 / 5.46 | 8.44 / 8.91 | 3.21 / 3.47 | ns | hd cells extracted |
 | comparator decision time at ±1 mV (own) | ≤ 50 | - | 1.95 | 1.07 | ns | schematic |
 | worst switch Ron·C, VREFP switches (own; all switch groups ≤ 3.8 ns) | ≤ 5 | - | 3.44 / 3.77 | - | ns | schematic |
 

@@ -272,8 +272,8 @@ run that made them; all are schematic simulations unless marked.
   Also tried: the clkgen bench (48 CPU-minutes in a whole run, its 0.2 ns largest step over 14.5 us)
   with a 0.5 ns largest step ran in 5.0 min instead of 7.6 min at ff_hot -40 C, but read the gap as
   3.067 instead of 3.204 ns (`signoff sim signoff/saccade.toml clkgen --corner ff_hot --at
-  temp=-40`, on a copy): the step moves the figure by more than its margin's tenth, so it stays
-  at 0.2 ns.
+  temp=-40`, on a copy): the step moves the figure by more than its margin's tenth, so it stayed
+  at 0.2 ns until attempt 6 below.
   Where the time goes (idd at tt with `rusage all` added to a copy of the deck, through `signoff sim`):
   14,029 time points for about 72 cycles (195 a cycle against the 100 that the 5 ns largest step
   forces; 2,026 rejected), 61,232 Newton iterations (4.4 a point), and device evaluation 173 s of the
@@ -289,6 +289,32 @@ run that made them; all are schematic simulations unless marked.
      instead of 16 (the three starts from a VDD ramp counted right; the start from a power-down entered
      while converting did not): the counter's flops lose a state at the larger step, as in V1. The 5 ns
      step stays; it is part of what makes the hd cells count right at ff, -40 C.
+  5. Device bypass (`bypass=1`: ngspice skips a device whose terminal voltages moved less than the
+     tolerances; copies of the decks of the last whole run, one thread, 2026-12-26): idd at tt over 30
+     cycles 62 s instead of 90 s alone, idd_ua 348.066 against 348.069 over the deck's 72 cycles; clkgen
+     at ff_hot, -40 C 6.4 min, gap 3.202 ns. Rejected: on the trim search (tt, sample 4) it moved
+     the residual by up to 0.008 mV, the held points by up to 0.027 mV and the worst common-mode error from
+     0.87 to 2.0 mV, where the same deck without bypass gives every figure within 0.1 uV at 0.5, 1 and
+     5 ns largest steps. The skipped evaluations are as large as what the offset rows read.
+  6. The block benches' steps, each against a finer run of the same deck (one thread, side by side,
+     2026-12-26):
+     - trimsearch, 5 ns largest step instead of 1 ns: code, residual, correction and the six held
+       points within 0.1 uV of a 0.5 ns run (tt, sample 4); 1.1-1.9 min a sample through `signoff sim
+       signoff/saccade.toml trimsearch --corner tt --samples 3`, against 3.0-3.7 min in the last whole
+       run, and samples 1-3 read the same held offsets to 0.01 uV.
+     - trim, 5 ns: range and steps within 0.001 LSB of the 1 ns run (tt, 85 C), 1.8 min to 0.5 min;
+       `signoff sim signoff/saccade.toml trim --corner tt --at temp=85` reads 24.6399 mV as before.
+     - clkgen, trtol 1 (the edges held to a tighter truncation error) with a 2 ns largest step instead
+       of a fixed 0.2 ns step: gap 3.207 ns at ff_hot, -40 C against 3.204 ns at 0.2 ns and 3.210
+       ns at a fixed 0.05 ns step; RDY within 0.02 ns, the clock generator's current within 0.1 % and
+       its power-down current (0.7 nA) within 2 %; 2.2 min instead of 7.6 min. `signoff sim
+       signoff/saccade.toml clkgen --corner tt --at temp=-40`: 2.7 min (10.6 min in the last whole
+       run), gap 5.11 ns (5.14). The earlier 0.5 ns step without trtol read 3.067 ns.
+     - settle, trtol 1 with a 5 ns largest step: 166.54 ns against 166.89 ns at 1 ns (ss_cold, 85 C)
+       in the same time (3.2 and 3.4 min): no gain, kept at 1 ns.
+     - the whole macro at a 10 ns largest step (wake at ff_hot, -40 C, all six starts): 8.9 min
+       instead of 10.0 min, RDY on the 16th clock in every start but read 3.4 ns earlier: 11 % for a
+       step that attempt 4 showed to be near where the counter miscounts; kept at 5 ns.
   The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
 - The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
   the default sparse solver back after the configuration's options (.option sparse), and says so.
