@@ -191,7 +191,8 @@ CPU-minutes; the faults from their own folders), with the budget for each bench 
 Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc and agree 3 x 342
 cycles each, conv 280, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
 its figure with a fixed 0.2 ns step, the other block benches at about half. The block benches are
-within their budgets; the whole-macro decks are not. They hold about 3,770 clock cycles a run (dc
+within their budgets but cmpoffset (3.8 against 3); the whole-macro decks (settle among them) are
+not. They hold about 3,770 clock cycles a run (dc
 and agree 3 x 344 each, wake 6 x 194, conv 280, settle 6 x 23, idd 72, pd 3 x 16): 207 CPU-minutes
 at 3.3 s a cycle alone, 26 min on 8 cores before any other bench, so 30 min needs the per-cycle aim.
 Whole macro on transistors (conv at tt): 280 clock cycles in 18.2 min, 3.89 s per clock cycle of wall
