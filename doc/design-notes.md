@@ -290,15 +290,18 @@ run that made them; all are schematic simulations unless marked.
      while converting did not): the counter's flops lose a state at the larger step, as in V1. The 5 ns
      step stays; it is part of what makes the hd cells count right at ff, -40 C.
   5. Device bypass (`bypass=1`: ngspice skips a device whose terminal voltages moved less than the
-     tolerances; copies of the decks of the last whole run, one thread, 2026-12-26): idd at tt over
-     30 cycles 62 s instead of 90 s alone, idd_ua 348.066 against 348.069 over the deck's 72 cycles;
-     clkgen at ff_hot, -40 C 6.4 min, gap 3.202 ns. Rejected: on the trim search (tt, sample 4) it
-     moved the residual by up to 0.008 mV, the held points by up to 0.027 mV and the worst
-     common-mode error from 0.87 to 2.0 mV, where the same deck without bypass gives every offset
-     within 0.1 uV (and the common-mode error within 0.013 mV) at 0.5, 1 and 5 ns largest steps. The
-     skipped evaluations are as large as what the offset rows read.
-  6. The block benches' steps, each against a finer run of the same deck (one thread, side by side,
-     2026-12-26):
+     tolerances; `ngspice -b run.sp` with `rusage all` on copies of the decks of the last whole run,
+     build/signoff/saccade/spec/BENCH/CORNER/run.sp, so ota1 and the hd cells extracted, one thread,
+     2026-12-26): idd at tt over 30 cycles 62 s instead of 90 s alone, idd_ua 348.066
+     against 348.069 over the deck's 72 cycles; clkgen at ff_hot, -40 C 6.4 min, gap 3.202 ns.
+     Rejected: on the trim search (tt, sample 4) it moved the residual by up to 0.008 mV, the held
+     points by up to 0.027 mV and the worst common-mode error from 0.87 to 2.0 mV, where the same
+     deck without bypass gives every offset within 0.1 uV (and the common-mode error within 0.013 mV)
+     at 0.5, 1 and 5 ns largest steps. The skipped evaluations are as large as what the offset rows
+     read.
+  6. The block benches' steps, each against a finer run of the same deck (copies run as in attempt
+     5, side by side, 2026-12-26; ota1 extracted in trim and trimsearch, the hd cells extracted in
+     clkgen and the whole macro, as in the whole run):
      - trimsearch, 5 ns largest step instead of 1 ns: code, residual, correction and the six held
        points within 0.1 uV of a 0.5 ns run (tt, sample 4); 1.1-1.9 min a sample through `signoff sim
        signoff/saccade.toml trimsearch --corner tt --samples 3`, against 3.0-3.7 min in the last whole
