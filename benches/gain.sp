@@ -34,7 +34,7 @@ c1s s1  0    1e3
 * CMC: no DC path of its own; its charge-balance level VPR + (CM - VCMREF)
 e1c c1dc 0      vol = 'v(x1.vpr) + 0.5*(v(o1p) + v(o1n)) - v(vcm)'
 r1c c1dc x1.cmc 1e9 noisy=0
-x1 vdd vss i1p i1n o1p o1n vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+x1 vdd vss i1p i1n o1p o1n vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 * ---- ota2 ----
 e2p i2p  vcmi   vol = '0.5*v(vac) - 0.5*v(s2)'
 e2n i2n  vcmi   vol = '-0.5*v(vac) + 0.5*v(s2)'

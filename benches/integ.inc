@@ -82,7 +82,7 @@ xbias vdd 0 iref pd vbp vbpc bias
 * integ1: Cs1p's summing node is s1n, fed back from yp1 through Ci1p (ota1's INN)
 xs1 vdd 0 vinp vinn vrefp vrefn vcm vcmi s1p s1n yp1 yn1 p1 p1b p1e p2e dp2 dp2b np2 np2b
 + sumcl outcl outclb outsh outshb scnet1
-xo1 vdd 0 s1p s1n op1 on1 vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+xo1 vdd 0 s1p s1n op1 on1 vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 * integ2, sampling y1, loaded by the comparator
 xs2 vdd 0 yp1 yn1 vrefp vrefn vcm vcmi s2p s2n yp2 yn2 p1 p1b p1e p2 p2b p2e dp2 dp2b np2 np2b
 + sumcl outcl outclb outsh outshb scnet2

@@ -38,7 +38,7 @@ csrv  srv  0    1e3
 * CMC: no DC path of its own; operating-point path at the CMFB's steady state, common mode alone
 ecmc cmcdc 0        vol = 'v(xota.vpr) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 rcmc cmcdc xota.cmc 1e9 noisy=0
-xota vdd vss inp inn outp outn vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+xota vdd vss inp inn outp outn vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 
 * noise.raw for meas/noise.py; pair_headroom_mv: Vsd - |Vdsat| of M1, M2
 .control

@@ -53,7 +53,7 @@ cln outn 0   1p
 cip inp  0   0.2p
 cin inn  0   0.2p
 * unity gain: OUTP -> INN, OUTN -> INP; Vos input-referred; code +m (TS = 0) moves Vos up
-xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 * every point from .ic, PRE high for 1.5 us (R4/R7)
 * largest step 5 ns: range and steps within 0.001 LSB of a 1 ns run (tt, 85 C; design notes)
 .ic v(outp)=0.45 v(outn)=0.45 v(inp)=0.45 v(inn)=0.45

@@ -45,7 +45,7 @@ cln   outn  0    1p
 cip   inp   0    0.2p
 cin   inn   0    0.2p
 * unity gain: OUTP -> INN, OUTN -> INP; CMFB reference at VCMI
-xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts ota1
+xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 * every point from .ic, PRE high for 1 us; Vos: mean over 3.0-3.5 us
 * largest step 5 ns: every offset within 0.1 uV of a 0.5 ns run (tt, sample 4; design notes)
 .ic v(outp)=0.45 v(outn)=0.45 v(inp)=0.45 v(inn)=0.45

@@ -221,3 +221,19 @@ C {devices/capa.sym} 1380 1760 0 0 {name=CW2 m=1 value=1f footprint=1206 device=
 C {lab_pin.sym} 1380 1730 2 0 {name=l135 lab=LN}
 C {lab_pin.sym} 1380 1790 2 0 {name=l136 lab=VSS}
 T {estimated wire load} 1440 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1840 1760 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1840 1730 2 0 {name=l137 lab=D}
+C {lab_pin.sym} 1840 1790 2 0 {name=l138 lab=VSS}
+T {estimated wire load; with it the SR latch settles one way in the dc bench at ss, -40 C} 1900 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 1760 0 0 {name=CW4 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2300 1730 2 0 {name=l139 lab=DB}
+C {lab_pin.sym} 2300 1790 2 0 {name=l140 lab=VSS}
+T {estimated wire load} 2360 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2760 1760 0 0 {name=CW5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2760 1730 2 0 {name=l141 lab=SP}
+C {lab_pin.sym} 2760 1790 2 0 {name=l142 lab=VSS}
+T {estimated wire load} 2820 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3220 1760 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3220 1730 2 0 {name=l143 lab=SN}
+C {lab_pin.sym} 3220 1790 2 0 {name=l144 lab=VSS}
+T {estimated wire load} 3280 1740 0 0 0.2 0.2 {}

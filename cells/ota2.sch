@@ -23,13 +23,13 @@ C {ipin.sym} -400 480 0 0 {name=p13 lab=P2B}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=PRE}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=PREB}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=PD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT1 W=2 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MT1 W=4 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l1 lab=TC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -30 2 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 2 0 {name=l4 lab=VDD}
 T {tail: 4 unit stacks 2/2, 10 uA (mult keeps the unit bin)} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MT2 W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=MT2 W=4 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 2 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=VBPC}
 C {lab_pin.sym} 20 130 2 0 {name=l7 lab=TC}
@@ -83,25 +83,25 @@ C {devices/capa.sym} 0 1600 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ce
 C {lab_pin.sym} 0 1570 2 0 {name=l37 lab=TAIL}
 C {lab_pin.sym} 0 1630 2 0 {name=l38 lab=VSS}
 T {estimated wire load} 60 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M7A W=2 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M7A W=4 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 30 2 0 {name=l39 lab=S7A}
 C {lab_pin.sym} 400 0 0 0 {name=l40 lab=VBP}
 C {lab_pin.sym} 440 -30 2 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 440 0 2 0 {name=l42 lab=VDD}
 T {2nd stage source: 8 unit stacks, 20 uA a side} 480 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 160 0 0 {name=M7CA W=2 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 160 0 0 {name=M7CA W=4 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 190 2 0 {name=l43 lab=OUTP}
 C {lab_pin.sym} 400 160 0 0 {name=l44 lab=VBPC}
 C {lab_pin.sym} 440 130 2 0 {name=l45 lab=S7A}
 C {lab_pin.sym} 440 160 2 0 {name=l46 lab=VDD}
 T {its cascode 2/0.5} 480 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 320 0 0 {name=M7B W=2 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 320 0 0 {name=M7B W=4 L=2 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 350 2 0 {name=l47 lab=S7B}
 C {lab_pin.sym} 400 320 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 440 290 2 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 440 320 2 0 {name=l50 lab=VDD}
 T {2nd stage source, other side} 480 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=M7CB W=2 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 480 0 0 {name=M7CB W=4 L=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 510 2 0 {name=l51 lab=OUTN}
 C {lab_pin.sym} 400 480 0 0 {name=l52 lab=VBPC}
 C {lab_pin.sym} 440 450 2 0 {name=l53 lab=S7B}
@@ -143,13 +143,13 @@ C {lab_pin.sym} 400 1440 0 0 {name=l76 lab=CMC}
 C {lab_pin.sym} 440 1470 2 0 {name=l77 lab=VSS}
 C {lab_pin.sym} 440 1440 2 0 {name=l78 lab=VSS}
 T {CMFB device, other side} 480 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=MRP1 W=2 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1600 0 0 {name=MRP1 W=4 L=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1630 2 0 {name=l79 lab=SRP}
 C {lab_pin.sym} 400 1600 0 0 {name=l80 lab=VBP}
 C {lab_pin.sym} 440 1570 2 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 440 1600 2 0 {name=l82 lab=VDD}
 T {CMFB replica, a quarter of the 2nd stage: 4 stacks, 10 uA} 480 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MRP2 W=2 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1760 0 0 {name=MRP2 W=4 L=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 440 1790 2 0 {name=l83 lab=VPR}
 C {lab_pin.sym} 400 1760 0 0 {name=l84 lab=VBPC}
 C {lab_pin.sym} 440 1730 2 0 {name=l85 lab=SRP}
@@ -185,13 +185,13 @@ C {lab_pin.sym} 820 320 0 0 {name=l104 lab=PD}
 C {lab_pin.sym} 860 350 2 0 {name=l105 lab=VSS}
 C {lab_pin.sym} 860 320 2 0 {name=l106 lab=VSS}
 T {PD: CMFB reference line to VSS} 900 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MCS1 W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 480 0 0 {name=MCS1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 510 2 0 {name=l107 lab=SCS}
 C {lab_pin.sym} 820 480 0 0 {name=l108 lab=VBP}
 C {lab_pin.sym} 860 450 2 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 860 480 2 0 {name=l110 lab=VDD}
 T {cascode bias: one unit stack, 2.5 uA} 900 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MCS2 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MCS2 W=4 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 860 670 2 0 {name=l111 lab=VCN}
 C {lab_pin.sym} 820 640 0 0 {name=l112 lab=VBPC}
 C {lab_pin.sym} 860 610 2 0 {name=l113 lab=SCS}

@@ -310,7 +310,7 @@ def corner_params(workdir=None, log=print):
     ota = OTA_DECK.format(
         header=env["header"], netlist=env["netlist"], sources=SOURCES, step=SLEW_STEP,
         f0=NOISE_BAND[0], f1=NOISE_BAND[1],
-        ota1=OTA.format(k=1, cl=cl1, extra="t0 t1 t2 t3 t4 t5 t6 ts "),
+        ota1=OTA.format(k=1, cl=cl1, extra="t0 t1 t2 t3 t4 t5 t6 ts iref "),
         ota2=OTA.format(k=2, cl=cl2, extra=""))
     run_deck(workdir, "model_ota", ota, log, ("ac.dat", "tran.dat", "noise1.raw", "noise2.raw"))
     ac = read_table(os.path.join(workdir, "ac.dat"), need=("f", "m1", "p1", "m2", "p2"))
