@@ -39,7 +39,9 @@ rt5   t5s   t5   1k
 rt6   t6s   t6   1k
 rts   tss   ts   1k
 rfp   outp  inn  2k
-rfn   outn  inp  2k
+rfn   outn  inpa 2k
+* added input offset: 0 in the native search, then the carry search's (Vos moves down by vadd)
+vadd  inpa  inp  dc 0
 clp   outp  0    1p
 cln   outn  0    1p
 cip   inp   0    0.2p
@@ -52,11 +54,19 @@ xota vdd vss inp inn outp outn vcmi vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 
 .csparam vddc = {vdd}
 
 * mismatch sample kept across alterparam/reset; set temp after each reset
+* two searches at 27 C, header supply: the native offset (then the six held points), and the
+* carry search: vadd sets Vos at code 0 to 63.5 LSBs of the typical DAC, so the code lands at the
+* 63-64 carry (within a code or two of mismatch), where the DAC is weakest (W1); trimsearch.txt for meas/trimsearch.py
 * alive (R7): CM within 10 mV, off the rails, +/-16 codes 32 LSB +/- 30 %; a failure: quit 1
 .control
 set num_threads=1
 let vnow = vddc
 let lsbn = 0.180e-3
+* the LSB at tt, 27 C (trim bench, schematic and extracted alike to 1 %): the carry search's target
+let lsbt = 0.1685e-3
+let pass = 0
+let lsbs = lsbn
+let vaddv = 0
 let bad = 0
 let tstop = 3.5e-6
 
@@ -241,6 +251,7 @@ while done = 0
           else
             if sub = 1
               let r16 = (vosp - vlo)/(32*lsbn)
+              let lsbs = (vosp - vlo)/32
               if r16 < 0.7 or r16 > 1.3
                 echo "trimsearch: +/-16-code step $&r16 of 32 LSB (nominal) outside 0.7..1.3 at code $&found"
                 let bad = 1
@@ -248,20 +259,39 @@ while done = 0
               end
               let sub = 2
             else
+              let nextpt = 1
               if stage = 3
-                let resid = abs(vosp)
-                let stage = 5
-                let sub = 0
-                let hi = 0
+                if pass = 0
+                  let resid = abs(vosp)
+                  let found0 = found
+                  let vos00 = vos0
+                  let stage = 5
+                  let sub = 0
+                  let hi = 0
+                else
+                  let residc = abs(vosp)
+                  let done = 1
+                end
               else
                 let hres[hi] = vosp
                 let hi = hi + 1
                 let sub = 0
                 if hi = 6
-                  let done = 1
+                  * the carry search: back to 27 C and the header supply, Vos(0) at 63.5 LSB
+                  let nextpt = 0
+                  let pass = 1
+                  let vaddv = vos00 - 63.5*lsbt
+                  let vnow = vddc
+                  alterparam vdd = $&vnow
+                  reset
+                  set temp = 27
+                  * after reset: an alter before it would be undone
+                  alter vadd dc = $&vaddv
+                  let stage = 0
+                  let sub = 0
                 end
               end
-              if done = 0
+              if done = 0 and nextpt = 1
                 * move to held point hi: temperature and supply
                 let tnow = htemp[hi]
                 let vnow = hvdd[hi]
@@ -278,28 +308,26 @@ while done = 0
   end
 end
 if bad = 0
-  let resid_mv = resid*1000
-  let held_mv = vecmax(abs(hres))*1000
-  let corr_mv = vos0*1000
-  let p0 = hres[0]*1000
-  let p1 = hres[1]*1000
-  let p2 = hres[2]*1000
-  let p3 = hres[3]*1000
-  let p4 = hres[4]*1000
-  let p5 = hres[5]*1000
-  echo "code = $&found"
-  echo "correction_mv = $&corr_mv"
-  echo "pt_m40_1v7_mv = $&p0"
-  echo "pt_m40_1v9_mv = $&p1"
-  echo "pt_27_1v7_mv = $&p2"
-  echo "pt_27_1v9_mv = $&p3"
-  echo "pt_85_1v7_mv = $&p4"
-  echo "pt_85_1v9_mv = $&p5"
-  echo "runs = $&nrun"
+  let resid_uv = resid*1e6
+  let residc_uv = residc*1e6
+  let corr_uv = vos00*1e6
+  let corrc_uv = vos0*1e6
+  let vadd_uv = vaddv*1e6
+  let lsb_uv = lsbs*1e6
+  let h0 = hres[0]*1e6
+  let h1 = hres[1]*1e6
+  let h2 = hres[2]*1e6
+  let h3 = hres[3]*1e6
+  let h4 = hres[4]*1e6
+  let h5 = hres[5]*1e6
   let cmworst_mv = cmworst*1000
+  echo "code = $&found0"
+  echo "code_carry = $&found"
+  echo "runs = $&nrun"
   echo "cm_err_worst_mv = $&cmworst_mv"
-  echo "resid_mv = $&resid_mv"
-  echo "held_mv = $&held_mv"
+  echo "native $&found0 $&corr_uv $&resid_uv" >> trimsearch.txt
+  echo "carry $&found $&corrc_uv $&residc_uv $&vadd_uv $&lsb_uv" >> trimsearch.txt
+  echo "held $&h0 $&h1 $&h2 $&h3 $&h4 $&h5" >> trimsearch.txt
 else
   quit 1
 end
