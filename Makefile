@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cells pydeps unit signoff test convert cmpoffset200 gain200 crossings clean layout layout-png pex
+.PHONY: all cells pydeps unit signoff test convert cmpoffset200 gain200 trim200 crossings clean layout layout-png pex
 all: cells
 
 # ---- Python packages the measurement code imports ----
@@ -77,6 +77,11 @@ gain200: cells pex
 	  signoff sim signoff/saccade.toml gain --corner $$c --samples 200 -j 2 --out build/gain200/$$c || { echo "== gain $$c FAILED"; rc=1; }; \
 	  echo "values: build/gain200/$$c/spec/values.csv"; \
 	done; exit $$rc
+
+# trim DAC carry steps, 200 fixed mismatch seeds, tt (W1): least and largest step over the samples
+trim200: cells pex
+	signoff sim signoff/saccade.toml trimdac --corner tt --samples 200 -j 2 --out build/trim200
+	@echo "values: build/trim200/spec/values.csv"
 
 # each block's shortest bench at the crossing corners (V8); --at temp keeps each corner's own
 # temperature, which a row's `at` list would otherwise replace
