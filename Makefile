@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all cells pydeps unit signoff test convert cmpoffset200 gain200 crossings clean layout layout-png pex
+.PHONY: all cells pydeps unit signoff test convert cmpoffset200 gain200 crossings clean layout layout-png pex symmetry
 all: cells
 
 # ---- Python packages the measurement code imports ----
@@ -35,12 +35,18 @@ build/layout/ota1.gds: layout/ota1.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota1.tcl >magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; tail -20 build/layout/magic.log; exit 1; }
 
-# ---- ota1 extraction: capacitance only, fingers merged, ports checked against the schematic ----
+# ---- ota1 extraction: flat, capacitance only, fingers merged, canonical order, ports checked ----
 pex: build/layout/ota1_merged.spice
 build/layout/ota1_merged.spice: build/layout/ota1.gds build/cells/ota1.spice layout/extract.tcl layout/merge.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl >extract.log 2>&1 </dev/null
 	@test -s build/layout/ota1_ext.spice || { echo "magic wrote no build/layout/ota1_ext.spice (build/layout/extract.log)"; exit 1; }
 	$(PYTHON) layout/merge.py build/layout/ota1_ext.spice $@ build/cells/ota1.spice
+
+# ---- mirrored nets of the extraction: junction area, total capacitance, couplings (review W2, W5) ----
+# limits: 2 % (junction area, total capacitance), 2 % or 1 fF (each coupling); standalone for now: the
+# drawn ota1 misses it (OUTN-VPR 31.6 fF against OUTP-VPR 0.4 fF); CI is to run it once a redraw passes
+symmetry: build/layout/ota1_merged.spice layout/symmetry.py
+	$(PYTHON) layout/symmetry.py build/layout/ota1_merged.spice
 
 # ---- layout picture ----
 layout-png: doc/plots/ota1_layout.png

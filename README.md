@@ -98,8 +98,9 @@ LVS in `signoff run signoff/ota1.toml`.
 ota1 (amplifier, CMFB and trim DAC) drawn by layout/ota1.tcl from the kit's device generators and
 routed by hand: **ota1.area_um2 = 54,391** (`signoff run signoff/ota1.toml`, which also gave zero DRC
 errors in KLayout and Magic, an LVS match against the schematic, and the trim row on the extraction:
-SIGNOFF PASS). `make layout` builds build/layout/ota1.gds, `make pex` its extraction,
-`make layout-png` the plot above.
+SIGNOFF PASS). `make layout` builds build/layout/ota1.gds, `make pex` its extraction (flat, in one
+canonical order: two builds give the same bytes), `make symmetry` compares its mirrored nets (junction
+area, capacitance, couplings; the drawn ota1 misses it), `make layout-png` the plot above.
 
 ## Set-up and commands
 
@@ -138,7 +139,7 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 | folder | content |
 |---|---|
 | cells/ | leaf cells as xschem schematics: bias, clkgen, ota1 (with CMFB and trim DAC), ota2, comparator, scnet1, scnet2: the sources, edited in xschem or as text |
-| layout/ | ota1.tcl (Magic script that draws ota1), extract.tcl (its extraction, capacitance only), merge.py (parallel fingers merged as the schematic writes them), plot.py |
+| layout/ | ota1.tcl (Magic script that draws ota1), extract.tcl (its flat extraction, capacitance only), merge.py (parallel fingers merged as the schematic writes them, one canonical order and device names), symmetry.py (mirrored nets' junction area and capacitance), plot.py |
 | spice/ | the levels above, hand-written SPICE: integ1, integ2, saccade (the top cell) |
 | benches/ | plain ngspice decks, one for each row, macro.inc (the bench around the whole macro), integ.inc (the short deck of integ1 loaded by integ2), crossings.toml (the crossing corners) |
 | meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise), with tests in tests/ |
