@@ -946,6 +946,40 @@ foreach {top bot w x} {CMC OUTP 10 -112 RTP RBP 14 -99 ZA OUTP 25 -72} {
     mim $top $bot $w $w $x $cy
     mim [sw $top] [sw $bot] $w $w [expr {-$x - $w}] $cy
 }
+# a VSS shield in met2 under each capacitor, between the trim array's gate lines, tied to the rows' VSS
+# tracks: the plates see the same thing on either side (the array's units are point-symmetric only)
+proc capshield {x1 y1 x2 y2} {
+    global dnc dnr dp dx0 fl fw
+    set cut {}
+    for {set c 0} {$c < $dnc} {incr c} {
+        set xc [expr {$dx0 + ($c + 1) * $dp + 0.145 + $fl / 2.0}]
+        lappend cut [list [expr {$xc - 2.2}] [expr {$xc + 2.2}]]
+    }
+    lappend cut {-46.9 -46.0} {46.0 46.9} {-113.5 -111.8} {111.8 113.5}
+    set segs [list [list $x1 $x2]]
+    foreach c $cut {
+        lassign $c a b
+        set out {}
+        foreach s $segs {
+            lassign $s p q
+            if {$b <= $p || $a >= $q} { lappend out $s; continue }
+            if {$a > $p} { lappend out [list $p $a] }
+            if {$b < $q} { lappend out [list $b $q] }
+        }
+        set segs $out
+    }
+    foreach s $segs {
+        lassign $s p q
+        if {$q - $p < 1.0} continue
+        R m2 $p $y1 $q $y2
+        for {set r -1} {$r <= $dnr} {incr r} {
+            set yv [expr {[dac_y $r] + 0.75}]
+            if {$yv > $y1 + 0.3 && $yv < $y2 - 0.3} { v1 [expr {($p + $q) / 2.0}] $yv h }
+        }
+    }
+}
+# over the whole array below the comb: everything routed over it sees VSS, left as right
+capshield [expr {-$xe + 0.3}] [expr {[dac_y -1] - 0.3}] [expr {$xe - 0.3}] [expr {[dict get $DAC ycomb] - 0.6}]
 
 # ---------------- wiring between rows ----------------
 # in the amplifier met3 runs vertically and met4 horizontally; over the trim array met4 vertically and met3
@@ -1092,6 +1126,11 @@ foreach m {1 -1} {
     vc $I [expr {-25.0 * $m}] [zone pl 1.5 $yP $pw t] [dict get $yh $I]
     vc $I [expr {23.0 * $m}] [zone pl 1.5 $yP $pw b] [dict get $yh $I]
 }
+# ---- the input lines above the pair between VDD lines, so each sees the same
+foreach yv [list [expr {[dict get $yh INP] - 0.7}] [expr {[dict get $yh INN] + 0.7}]] {
+    R m4 -26.0 [expr {$yv - 0.15}] 26.0 [expr {$yv + 0.15}]
+    foreach x {-26.0 26.0} { v1 $x $nwA2 h; v2 $x $nwA2; vc VDD $x $nwA2 $yv; v3 $x $yv v }
+}
 # ---- Miller nulling nodes ZA, ZB down to CCA, CCB top plates
 foreach m {1 -1} {
     set Z [expr {$m > 0 ? "ZA" : "ZB"}]
@@ -1155,21 +1194,21 @@ dict for {net y} $yh {
 
 # ---------------- ports, in the schematic's order ----------------
 proc port_at {net layer x y idx} {
-    box values [um [sn $x]] [um [sn $y]] [um [sn $x]] [um [sn $y]]
+    box values [um [sn [expr {$x - 0.1}]]] [um [sn [expr {$y - 0.1}]]] [um [sn [expr {$x + 0.1}]]] [um [sn [expr {$y + 0.1}]]]
     label $net c $layer
     port make
     port index $idx
 }
-set pl [list VDD metal1 0 $nwA2  VSS metal1 0 [dict get $DAC yb]  INP metal4 0 [dict get $yh INP]  INN metal4 0 [dict get $yh INN] \
-    OUTP metal3 -44.5 [expr {$ytr + 2.0}]  OUTN metal3 44.5 [expr {$ytr + 2.0}]  VCMREF metal4 0 [dict get $yh VCMREF] \
+set pl [list VDD metal1 0 $nwA2  VSS metal1 0 [dict get $DAC yb]  INP metal4 -1.0 [dict get $yh INP]  INN metal4 -1.0 [dict get $yh INN] \
+    OUTP metal3 -44.5 [expr {$ytr + 2.0}]  OUTN metal3 44.5 [expr {$ytr + 2.0}]  VCMREF metal4 -1.0 [dict get $yh VCMREF] \
     VBP metal3 -64.5 [expr {$nwA1 + 1.0}]  VBPC metal3 -63.8 [expr {$nwA1 + 1.0}]]
-foreach net {P1 P1B P2 P2B PRE PREB PD} { lappend pl $net metal4 0 [dict get $yh $net] }
+foreach net {P1 P1B P2 P2B PRE PREB PD} { lappend pl $net metal4 -1.0 [dict get $yh $net] }
 foreach k {0 1 2 3 4 5 6} {
     set tag [expr {$k < 4 ? "BL" : "BR"}]
     lassign [lindex $TRK($tag,xs,T$k) 0] x y
     lappend pl T$k metal3 $x $y
 }
-lappend pl TS metal4 0 [dict get $yh TS]
+lappend pl TS metal4 -1.0 [dict get $yh TS]
 lassign [lindex $TRK(MSL,xs,IREF) 0] x y; lappend pl IREF metal3 $x $y
 set i 0
 foreach {net layer x y} $pl { port_at $net $layer $x $y [incr i] }
