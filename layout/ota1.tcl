@@ -310,17 +310,6 @@ proc rowlen {L gates} {
     foreach g $gates { set n [expr {$n + [fp [expr {[llength $g] > 2 ? [lindex $g 2] : $L}]]}] }
     return $n
 }
-# a row centred on the axis
-proc cfet {kind W L y0 strips gates} {
-    fet $kind $W $L [expr {-[rowlen $L $gates] / 2.0}] $y0 $strips $gates
-}
-# a left diffusion ending at x = -xin and its mirror starting at +xin
-proc mfet {kind W L y0 xin strips gates} {
-    set n [rowlen $L $gates]
-    set a [fet $kind $W $L [expr {-$xin - $n}] $y0 $strips $gates]
-    set b [fet $kind $W $L $xin $y0 [lmap s [lreverse $strips] {sw $s}] [lmap g [lreverse $gates] {swg $g}]]
-    return [list [lindex $a 0] [lindex $b end]]
-}
 # shorted end dummy: gate pad to its outer strip in li (gate index i of the strip list sx, side t or b)
 proc dumtie {sx i side y0 W {L 0}} {
     set xs [lindex $sx [expr {$i == 0 ? 0 : $i + 1}]]
@@ -408,8 +397,6 @@ proc vm3 {x ya yb {va 1} {vb 1}} {
     if {$va} { v2 $x $ya }
     if {$vb} { v2 $x $yb }
 }
-# supply tap gap: diffusion edge to the tap strip's centre line
-proc tgap {kind} { expr {[string match n* $kind] ? 0.72 : 0.78} }
 
 # supply strips of a row carried in met1 to the tap strips at ya and yb
 proc tie {name net ya yb} {
@@ -724,7 +711,7 @@ rtrk M6C YR 0
 rtrk MQA OUTP 3; rtrk MQB OUTN 3
 ztrk M6C CMC t $xa $xb
 ztrk M6C VPR b -43.5 43.5
-trk VSS [expr {$y0 - 0.72}] $xa $xb
+trk VSS [expr {$y0 - 0.72}] $xa $xb; rtrk M6C VSS -9 $xa $xb
 lassign [rx MQA] a b; ztrk MQA VCN t $a $b
 lassign [rx MQB] a b; ztrk MQB VCN t $a $b
 tie M6C VSS $y [expr {$y0 + 8 + 0.72}]
@@ -1032,8 +1019,6 @@ proc h3 {net y xa xb} {
     lappend H3 [list $net $y $xa $xb]
 }
 # a met3 line down onto met4 at y (via3)
-proc v34 {x y} { v3 $x $y v }
-proc trkspan {tag net} { global TRK; return $TRK($tag,$net) }
 
 set yP [lindex $ROWS(PR) 3]; set yL [lindex $ROWS(LDL) 3]; set yM [lindex $ROWS(M6) 3]; set yC [lindex $ROWS(M6C) 3]
 set yQ [lindex $ROWS(MQA) 3]; set yM7L [lindex $ROWS(M7L) 3]; set yM7U [lindex $ROWS(M7U) 3]
@@ -1061,8 +1046,10 @@ foreach m {1 -1} {
     set A [expr {$m > 0 ? "X1" : "X2"}]
     vc $A [expr {-29.0 * $m}] [slot $yP $pw [expr {-$m}]] [zone nl 1 $yM 4 t]
     vc $A [expr {27.0 * $m}] [slot $yL 2 [expr {-$m}]] [zone nl 1 $yM 4 b]
-    vc $A [expr {[lindex [span MCP X1 0] 0] * $m}] [slot $yL 2 [expr {-$m}]] [slot $yM 4 -1]
 }
+# the trim sign cascodes' drains onto the loads' drain tracks
+vc X1 [lindex $ROWS(MCP) 5 1] [slot $yL 2 -1] [slot $yM 4 -1]
+vc X2 [lindex $ROWS(MCN) 5 0] [slot $yL 2 1] [slot $yM 4 -1]
 # ---- second-stage nodes YA, YB, YR; the stacks' middles S7A, S7B, SRP
 vc YA -22.0 [slot $yM 4 -1] [slot $yC 8 0]; vc YB 22.0 [slot $yM 4 1] [slot $yC 8 0]
 vc YR -4.0 [slot $yM 4 3] [slot $yC 8 0]; vc YR 4.0 [slot $yM 4 3] [slot $yC 8 0]
@@ -1072,7 +1059,7 @@ foreach m {1 -1} {
 }
 
 # ---- global lines in met4: clocks and control across the amplifier, each side's switches to both
-set yh [dict create VCMREF 77.6 P1B 78.3 P2B 79.0 PREB 79.7 VPR 80.4 CMC 81.1 VCN 95.0 P1 96.2 P2 96.9 PRE 97.6 \
+set yh [dict create VCMREF 77.6 P1B 78.3 P2B 79.0 VPR 80.4 PREB 81.8 CMC 82.5 VCN 95.0 P1 96.2 P2 96.9 PRE 97.6 \
     TS 104.6 TSB 105.3 VCASN 106.0 PD 106.7 INP 121.0 INN 121.7]
 foreach net {VCMREF P1B P2B PREB VPR CMC P1 P2 PRE} {
     foreach tag {SWA SWB} { ext $tag $net [dict get $yh $net] }
@@ -1107,6 +1094,9 @@ foreach m {1 -1} {
     vc VPR [expr {43.0 * $m}] [zone n 2 $yC 8 b] [slot $yM 4 -2]
 }
 ext MSL VPR [dict get $yh VPR]
+# VPR's line across between two VDD lines, tied to the lower stack row's VDD tracks
+foreach m {1 -1} { vc VDD [expr {20.0 * $m}] [slot $yM7L 4 -1] [expr {[dict get $yh VPR] + 0.7}] }
+foreach d {-0.7 0.7} { h4 VDD [expr {[dict get $yh VPR] + $d}] -108.9 108.9 }
 # ---- CMFB control CMC: M6C gates, sense capacitors, switches, pull-down
 foreach m {1 -1} { vc CMC [expr {36.5 * $m}] [zone n 2 $yC 8 t] [dict get $yh CMC] }
 ext MSR CMC [dict get $yh CMC]
