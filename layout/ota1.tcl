@@ -34,7 +34,7 @@ proc v2 {x y {m2dir h}} {
     if {$m2dir eq "h"} { R m2 [expr {$a - 0.05}] $b [expr {$c + 0.05}] $d } else { R m2 $a [expr {$b - 0.05}] $c [expr {$d + 0.05}] }
     R m3 [expr {$a - 0.025}] [expr {$b - 0.025}] [expr {$c + 0.025}] [expr {$d + 0.025}]
 }
-# via3 at (x, y): m3 0.03 past it along m3dir
+# via3 at (x, y): m3 0.04 past it along m3dir, m4 all round
 proc v3 {x y {m3dir h}} {
     set a [expr {$x - 0.16}]; set b [expr {$y - 0.16}]; set c [expr {$x + 0.16}]; set d [expr {$y + 0.16}]
     R via3 $a $b $c $d
@@ -44,7 +44,7 @@ proc v3 {x y {m3dir h}} {
 
 # finger pitch: L and one contact strip; short gates wider apart for their contact heads
 proc fp {l} { expr {$l + ($l < 0.33 ? 0.41 : 0.29)} }
-# one diffusion of fingers: strip centres x0 + j (L + 0.29), diffusion y0 .. y0 + W; strips: nf + 1 nets;
+# one diffusion of fingers: strip centres a finger pitch apart from x0, diffusion y0 .. y0 + W; strips: nf + 1 nets;
 # gates: nf {net side}, side t (contact above), b (below) or - (none); kind n, nl, p, pl (l: low Vt);
 # sm1 0: strips in li only. Pins go to the global lists STRIPS {x y1 y2 net} and PADS {x1 x2 yc net}.
 proc fet {kind W L x0 y0 strips gates {sm1 1}} {
@@ -406,8 +406,8 @@ proc tie {name net ya yb} {
 }
 
 # ---------------- small devices ----------------
-# A cluster: NMOS and PMOS rows facing each other across a met2 channel of their strips at the well edge
-# yb; gate pads outward, each row's gates on a channel of its own beyond them, then a tap strip. d 1: N row
+# A cluster: NMOS and PMOS rows either side of a met2 channel of their strips at the well edge (the P row
+# beyond the N row's end) yb; gate pads outward, each row's gates on a channel of its own beyond them, then a tap strip. d 1: N row
 # above the edge, -1: below. devs: {kind W strips gates}, a gate {net L}. One track a net in each channel;
 # nets whose spans do not meet share a track. A cluster is planned once and drawn as is or mirrored
 # (x -> -x, each net for its partner), so mirrored clusters are alike to the last via.
@@ -762,7 +762,7 @@ set pN1 $y
 
 # ---- N1: loads, split into a diode half (M3A on X1, M4A on X2) and a cross half (M3B, M4B), W 2 L 4 units
 # in two diffusions about the axis; the diode halves' centroids coincide (sum of distances 2 + 9 = 1 + 4 + 6
-# pitches), the cross halves' are a quarter pitch apart. Miller nulling devices MZA, MZB beside them.
+# pitches), the cross halves' are half a pitch apart. Miller nulling devices MZA, MZB beside them.
 set y0 [expr {$y + 0.72}]
 set strips {VSS VSS}; set gates {{VSS t 4}}
 foreach u {3A 3B 4B 4A 4B 4A 3B 3A 4A} d {X1 - X2 - X2 - X1 - X2} {
