@@ -43,8 +43,7 @@ build/layout/ota1_merged.spice: build/layout/ota1.gds build/cells/ota1.spice lay
 	$(PYTHON) layout/merge.py build/layout/ota1_ext.spice $@ build/cells/ota1.spice
 
 # ---- mirrored nets of the extraction: junction area, total capacitance, couplings (review W2, W5) ----
-# limits: 2 % (junction area, total capacitance), 2 % or 1 fF (each coupling); standalone for now: the
-# drawn ota1 misses it (OUTN-VPR 31.6 fF against OUTP-VPR 0.4 fF); CI is to run it once a redraw passes
+# limits: 2 % (junction area, total capacitance), 2 % or 1 fF (each coupling); CI runs it before signoff
 symmetry: build/layout/ota1_merged.spice layout/symmetry.py
 	$(PYTHON) layout/symmetry.py build/layout/ota1_merged.spice
 
@@ -58,7 +57,7 @@ doc/plots/ota1_layout.png: build/layout/ota1.gds layout/plot.py
 unit: pydeps
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells pex
+signoff: cells pex symmetry
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; exit $$rc
 
