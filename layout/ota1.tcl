@@ -105,19 +105,10 @@ proc fet {kind W L x0 y0 strips gates {sm1 1}} {
 # metal 1 along it; ends: contacts stop 0.3 short, so strips can meet at corners
 proc tap {kind x1 y1 x2 y2} {
     set d [expr {$kind eq "p" ? "psd" : "nsd"}]; set c [expr {$kind eq "p" ? "psc" : "nsc"}]
-    if {$y1 == $y2} {
-        R $d [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        R li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
-        R $c [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        R mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
-        R m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y1 + 0.115}]
-    } else {
-        R $d [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
-        R li [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
-        R $c [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        R mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
-        R m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y2 + 0.115}]
-    }
+    lassign [expr {$y1 == $y2 ? {0.3 -0.085} : {-0.085 0.3}}] ex ey
+    foreach l [list $d li] { R $l [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}] }
+    foreach l [list $c mcon] { R $l [expr {$x1 + $ex}] [expr {$y1 + $ey}] [expr {$x2 - $ex}] [expr {$y2 - $ey}] }
+    R m1 [expr {$x1 - 0.115}] [expr {$y1 - 0.115}] [expr {$x2 + 0.115}] [expr {$y2 + 0.115}]
 }
 proc ring {kind x1 y1 x2 y2} {
     tap $kind $x1 $y1 $x2 $y1; tap $kind $x1 $y2 $x2 $y2; tap $kind $x1 $y1 $x1 $y2; tap $kind $x2 $y1 $x2 $y2
@@ -127,7 +118,7 @@ drc off
 cellname create ota1
 load ota1
 box values 0 0 0 0
-set STRIPS {}; set PADS {}; set TRACKS {}; set V3 {}; set H4 {}; set V4 {}; set H3 {}
+set STRIPS {}; set PADS {}; set TRACKS {}; set V3 {}; set V4 {}; set H3 {}
 if {![info exists DEBUG]} { set DEBUG 0 }
 
 # ---------------- trim DAC sink array ----------------
@@ -319,15 +310,16 @@ proc dumtie {sx i side y0 W {L 0}} {
 }
 
 # ---------------- tracks ----------------
-# met2 track at y from xa to xb, with a via to each strip of net it crosses and each pad of net it lies on
-proc trk {net y xa xb} {
+# label net at the point (x, y)
+proc lbl {net x y layer} { box values [um [sn $x]] [um [sn $y]] [um [sn $x]] [um [sn $y]]; label $net c $layer }
+# met2 track at y from xa to xb, labelled once a net; vias 1: a via to each strip of net it crosses and each
+# pad of net it lies on
+proc trk {net y xa xb {vias 1}} {
     global STRIPS PADS TRACKS
     R m2 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
     lappend TRACKS [list $net $y $xa $xb]
-    if {$::DEBUG || ![info exists ::LABELLED($net)]} {
-        box values [um [sn [expr {($xa + $xb) / 2.0}]]] [um [sn $y]] [um [sn [expr {($xa + $xb) / 2.0}]]] [um [sn $y]]
-        label $net c metal2; set ::LABELLED($net) 1
-    }
+    if {$::DEBUG || ![info exists ::LABELLED($net)]} { lbl $net [expr {($xa + $xb) / 2.0}] $y metal2; set ::LABELLED($net) 1 }
+    if {!$vias} return
     foreach s $STRIPS {
         lassign $s x y1 y2 n
         if {$n eq $net && $x >= $xa && $x <= $xb && $y >= $y1 + 0.18 && $y <= $y2 - 0.18} { v1 $x $y v }
@@ -406,36 +398,33 @@ proc tie {name net ya yb} {
 }
 
 # ---------------- small devices ----------------
-# A cluster: NMOS and PMOS rows either side of a met2 channel of their strips at the well edge (the P row
-# beyond the N row's end) yb; gate pads outward, each row's gates on a channel of its own beyond them, then a tap strip. d 1: N row
-# above the edge, -1: below. devs: {kind W strips gates}, a gate {net L}. One track a net in each channel;
-# nets whose spans do not meet share a track. A cluster is planned once and drawn as is or mirrored
-# (x -> -x, each net for its partner), so mirrored clusters are alike to the last via.
-proc pack {pins} {
-    set span [dict create]
-    foreach p $pins {
-        lassign $p net x
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] a b
-            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else { dict set span $net [list $x $x] }
-    }
-    set iv {}
-    dict for {net ab} $span { lappend iv [list $net {*}$ab] }
-    set last {}; set out {}
-    foreach i [lsort -real -index 1 [lsort -index 0 $iv]] {
-        lassign $i net a b
-        set a [expr {$a - 0.3}]; set b [expr {$b + 0.3}]
-        set k 0
-        while {$k < [llength $last] && [lindex $last $k] + 0.4 > $a} { incr k }
-        if {$k == [llength $last]} { lappend last $b } else { lset last $k $b }
+# a channel from its table: each net's track and its span over its pins, 0.3 past the outer ones; two nets
+# on one track 0.4 apart or more
+proc chan {tab pins} {
+    set out {}
+    foreach {net k} $tab {
+        set xs [lmap p $pins {expr {[lindex $p 0] eq $net ? [lindex $p 1] : [continue]}}]
+        if {$xs eq ""} { error "chan: $net has no pin" }
+        set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        foreach t $out {
+            lassign $t n j c e
+            if {$j == $k && $a < $e + 0.4 && $c < $b + 0.4} { error "chan: $net and $n meet on track $k" }
+        }
         lappend out [list $net $k $a $b]
     }
-    return [list [llength $last] $out]
+    foreach p $pins { if {[lsearch -exact -index 0 $out [lindex $p 0]] < 0} { error "chan: [lindex $p 0] has no track" } }
+    list [expr {[tcl::mathfunc::max {*}[lmap t $out {lindex $t 1}]] + 1}] $out
 }
+# A cluster: NMOS and PMOS rows either side of a met2 channel of their strips at the well edge (the P row
+# beyond the N row's end) yb; gate pads outward, each row's gates on a channel of its own beyond them, then a tap strip. d 1: N row
+# above the edge, -1: below. devs: {kind W strips gates}, a gate {net L}. tracks: the channels' tables
+# (s: the strips' channel, track 0 at its top; n, p: each row's gate channel, track 0 nearest its
+# pads), each {net track ...} with the nets in order of their left ends; one track a net in each channel,
+# nets whose spans do not meet may share one. A cluster is planned once and drawn as is or mirrored
+# (x -> -x, each net for its partner), so mirrored clusters are alike to the last via.
 # exits {net side}: a met3 vertical from the net's track out past the tap on side n or p
 # taps: {n|p {y xa xb}} puts a row's tap at y from xa to xb (clusters side by side share one strip)
-proc cluster {x0 yb d ndevs pdevs {exits {}} {taps {}}} {
+proc cluster {x0 yb d ndevs pdevs tracks {exits {}} {taps {}}} {
     set plan {}
     set sp {}; set gp(n) {}; set gp(p) {}; set gt(n) {}; set gt(p) {}; set xr $x0
     set x $x0
@@ -469,7 +458,7 @@ proc cluster {x0 yb d ndevs pdevs {exits {}} {taps {}}} {
     # supplies reach past the rows' ends, where their verticals to the taps go
     if {[lsearch -exact -index 0 $sp VSS] >= 0} { lappend sp [list VSS [expr {$x0 - 0.7}] n] }
     if {[lsearch -exact -index 0 $sp VDD] >= 0} { lappend sp [list VDD [expr {$xr - 0.2}] p] }
-    lassign [pack $sp] ns st
+    lassign [chan [dict get $tracks s] $sp] ns st
     # a net on both rows' gates but no strip: its N gate track runs on over the P pins
     set snets [lsort -unique [lmap p $sp {lindex $p 0}]]
     set pg [lsort -unique [lmap p $gp(p) {lindex $p 0}]]
@@ -493,7 +482,7 @@ proc cluster {x0 yb d ndevs pdevs {exits {}} {taps {}}} {
         set e [expr {$hs + 0.6}]
         # row edge nearest the channel
         set ye($kind) [expr {$yb + $up * $e}]
-        lassign [pack $gp($kind)] ng gt($kind)
+        lassign [chan [dict get $tracks $kind] $gp($kind)] ng gt($kind)
         set gc [expr {$kind eq "n" ? 0.275 : 0.33}]
         foreach g $gp($kind) { if {[lindex $g 2] < 0.49} { set gc 0.33 } }
         set yz($kind) [expr {$ye($kind) + $up * ($W($kind) + $gc)}]
@@ -622,13 +611,8 @@ proc render {plan m tag} {
             trk {
                 lassign $e - ch net y a b
                 if {$m < 0} { set net [sw $net]; lassign [list [expr {-$b}] [expr {-$a}]] a b }
-                R m2 $a [expr {$y - 0.13}] $b [expr {$y + 0.13}]
+                trk $net $y $a $b 0
                 set TRK($tag,$ch,$net) [list $y $a $b]
-                lappend ::TRACKS [list $net $y $a $b]
-                if {$::DEBUG || ![info exists ::LABELLED($net)]} {
-                    box values [um [sn [expr {($a + $b) / 2.0}]]] [um [sn $y]] [um [sn [expr {($a + $b) / 2.0}]]] [um [sn $y]]
-                    label $net c metal2; set ::LABELLED($net) 1
-                }
             }
             tap { lassign $e - kind a y b; if {$m < 0} { lassign [list [expr {-$b}] [expr {-$a}]] a b }; tap $kind $a $y $b $y }
             join { lassign $e - x ya yb; set x [expr {$m * $x}]; vm3 $x $ya $yb }
@@ -637,7 +621,6 @@ proc render {plan m tag} {
                 if {$m < 0} { set net [sw $net] }
                 R m3 [expr {$x - 0.165}] [expr {min($ya, $yb) - 0.165}] [expr {$x + 0.165}] [expr {max($ya, $yb) + 0.165}]
                 v2 $x $ya
-                set TRK($tag,x,$net) [list $x $yb]
                 lappend TRK($tag,xs,$net) [list $x $yb]
                 lappend ::V3 [list $net $x [expr {min($ya, $yb)}] [expr {max($ya, $yb)}]]
             }
@@ -684,7 +667,6 @@ foreach r {M7L M7U} {
     tap n [expr {$xa - 1.0}] $y [expr {$xb + 1.0}] $y
 }
 set nwB2 $y
-set xm7 [expr {$xb + 1.0}]
 
 # ---- N3: CMFB devices M6CA left, M6CB right, replica M6RC at the centre; NMOS cascodes MQA, MQB beside them
 set y [expr {$y + 0.5}]
@@ -879,6 +861,16 @@ proc bitdevs {ks} {
 lassign [bitdevs {0 1 2 3}] bln blp
 lassign [bitdevs {4 5 6}] brn brp
 lappend brn {n 0.5 {TSB VSS} {{TS 0.15}}}; lappend brp {p 1 {TSB VDD} {{TS 0.15}}}
+# CMFB switches: every net on a track of its own (SWB their mirror)
+set TT(SWA) {s {VCMREF 0 RBP 1 OUTP 2 VPR 3 RTP 4 CMC 5} n {P2 0 P1 1 PRE 2} p {P2B 0 P1B 1 PREB 2}}
+# SP1: one track each
+set TT(SP1) {s {CMC 0 VPR 1} n {PRE 0} p {PREB 0}}
+# bits 0-3: VSS and VDD share track 0 at the two ends, G0 with G2 and G1 with G3 (left and right pairs)
+set TT(BL) {s {VSS 0 G0 1 T0B 2 VN 3 G1 4 T1B 5 G2 1 T2B 6 G3 4 T3B 7 VDD 0}
+    n {T0 0 T0B 1 T1 2 T1B 3 T2 4 T2B 5 T3 6 T3B 7} p {T0 0 T1 1 T2 2 T3 3}}
+# bits 4-6 and the sign inverter: VSS with VDD, G4 with G6, G5 with TSB
+set TT(BR) {s {VSS 0 G4 1 T4B 2 VN 3 G5 4 T5B 5 G6 1 T6B 6 TSB 4 VDD 0}
+    n {T4 0 T4B 1 T5 2 T5B 3 T6 4 T6B 5 TS 6} p {T4 0 T5 1 T6 2 TS 3}}
 set groups [list \
     SWA [list -111.0 $swn $swp {{OUTP p} {RBP p} {RTP p} {CMC p} {VPR p} {VCMREF p} {P1 n} {P2 n} {PRE n} {P1B p} {P2B p} {PREB p}}] \
     SP1 [list -98.8 [list {nl 1 {CMC VPR} {{PRE 0.15}}}] [list {pl 0.42 {CMC VPR} {{PREB 0.35}}}] {{CMC p} {VPR p} {PRE n} {PREB p}}] \
@@ -887,7 +879,7 @@ set groups [list \
 set ytn -1e9; set ytp 1e9
 foreach {tag g} $groups {
     lassign $g x0 n p ex
-    foreach t [planTaps [cluster $x0 $yb 1 $n $p $ex]] {
+    foreach t [planTaps [cluster $x0 $yb 1 $n $p $TT($tag) $ex]] {
         lassign $t k y
         if {$k eq "p"} { set ytn [expr {max($ytn, $y)}] } else { set ytp [expr {min($ytp, $y)}] }
     }
@@ -899,33 +891,34 @@ foreach {tag g} $groups {
     lassign $g x0 n p ex
     set taps [dict create n [list $ytn -$xe $xg] p [list $ytp -$xe $xg]]
     if {$tag eq "BR"} { set taps [dict create n [list $ytn [expr {-$xg}] $xe] p [list $ytp [expr {-$xg}] $xe]] }
-    set plan [cluster $x0 $yb 1 $n $p $ex $taps]
+    set plan [cluster $x0 $yb 1 $n $p $TT($tag) $ex $taps]
     render $plan 1 $tag
     if {$tag eq "SWA"} { render $plan -1 SWB }
 }
 # trim sign steering gates beside MCP and MCN, tap on N2's upper one
 set yb [expr {$pN1 - 3.6}]
-set plan [cluster -58 $yb 1 [list {n 0.5 {VCASN GCP VSS} {{TSB 0.15} {TS 0.15}}}] {} {{GCP p} {VCASN p} {TS n} {TSB n}} \
+set TT(SGA) {s {VCASN 0 GCP 1 VSS 2} n {TSB 0 TS 1}}   ;# one track each (SGB their mirror)
+set plan [cluster -58 $yb 1 [list {n 0.5 {VCASN GCP VSS} {{TSB 0.15} {TS 0.15}}}] {} $TT(SGA) {{GCP p} {VCASN p} {TS n} {TSB n}} \
     [dict create n [list $pN1 -60.0 [expr {-$xn2 + 0.5}]]]]
 render $plan 1 SGA; render $plan -1 SGB
 # trim reference cascode, power-down keeper and pull-downs, cascode bias diodes (left); VCN diode and
 # pull-downs (right); taps on N1's upper one, out to the ring
 set yb [expr {$pN1 - 4.0}]
+set TT(MSL) {s {VN 0 RSR 1 VSS 2 IREF 3 VCASN 4 VPR 0} n {VCASN 0 PD 1}}   ;# VPR on VN's track, right of it
+set TT(MSR) {s {VCN 0 VSS 1 CMC 2} n {VCN 0 PD 1}}   ;# one track each
 render [cluster -80.0 $yb 1 [list {n 4 {VN RSR} {{VCASN 0.5}}} {n 1 {IREF VN RSR} {{PD 1} {PD 1}}} \
-    {n 0.6 {VCASN VSS} {{VCASN 4}}} {n 1 {VCASN VSS VPR} {{PD 0.15} {PD 0.15}}}] {} \
+    {n 0.6 {VCASN VSS} {{VCASN 4}}} {n 1 {VCASN VSS VPR} {{PD 0.15} {PD 0.15}}}] {} $TT(MSL) \
     {{VN n} {VN p r} {RSR p} {IREF p} {VCASN n} {PD n} {VPR p}} [dict create n [list $pN2 -$xe -66.0]]] 1 MSL
-render [cluster 67.0 $yb 1 [list {nl 1 {VCN VSS} {{VCN 6}}} {n 1 {VCN VSS} {{PD 0.15}}} {n 0.42 {CMC VSS} {{PD 1}}}] {} \
+render [cluster 67.0 $yb 1 [list {nl 1 {VCN VSS} {{VCN 6}}} {n 1 {VCN VSS} {{PD 0.15}}} {n 0.42 {CMC VSS} {{PD 1}}}] {} $TT(MSR) \
     {{VCN p} {CMC p} {PD n}} [dict create n [list $pN2 66.0 $xe]]] 1 MSR
 
 # ---------------- capacitors over the trim array ----------------
 # MIM: plate lower-left (x, y); bottom plate met3 0.2 round, top plate met4
 proc mim {top bot W L x y} {
-    global CAPS
     R m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $W + 0.2}] [expr {$y + $L + 0.2}]
     R mimcap $x $y [expr {$x + $W}] [expr {$y + $L}]
     R mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $W - 0.2}] [expr {$y + $L - 0.2}]
     R m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $W - 0.195}] [expr {$y + $L - 0.195}]
-    lappend CAPS [list $top $bot $x $y $W $L]
 }
 set cy [expr {[dict get $DAC yb] + 3.0}]
 # CSP (CMC on OUTP) outermost under the switches, CRP (refresh) next, CCA (Miller) under MZA; mirrored
@@ -981,19 +974,18 @@ proc vc {net x ya yb} {
         if {$n eq $net && $y > $lo - 0.01 && $y < $hi + 0.01 && $x > $a + 0.15 && $x < $b - 0.15} { v2 $x $y }
     }
     lappend V3 [list $net $x $lo $hi]
-    if {$::DEBUG} { box values [um [sn $x]] [um [sn $lo]] [um [sn $x]] [um [sn $lo]]; label $net c metal3 }
+    if {$::DEBUG} { lbl $net $x $lo metal3 }
 }
 # met4 horizontal at y from xa to xb, a via3 onto each met3 vertical of net it meets
 proc h4 {net y xa xb} {
-    global V3 H4
+    global V3
     lassign [lsort -real [list $xa $xb]] xa xb
     R m4 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     foreach v $V3 {
         lassign $v n x lo hi
         if {$n eq $net && $x > $xa - 0.01 && $x < $xb + 0.01 && $y > $lo - 0.01 && $y < $hi + 0.01} { v3 $x $y v }
     }
-    lappend H4 [list $net $y $xa $xb]
-    if {$::DEBUG} { box values [um [sn $xa]] [um [sn $y]] [um [sn $xa]] [um [sn $y]]; label $net c metal4 }
+    if {$::DEBUG} { lbl $net $xa $y metal4 }
 }
 # met4 vertical at x from ya to yb, a via3 onto each met3 vertical end or horizontal of net it meets
 proc v4 {net x ya yb} {
@@ -1005,7 +997,7 @@ proc v4 {net x ya yb} {
         if {$n eq $net && $y > $lo - 0.01 && $y < $hi + 0.01 && $x > $a - 0.01 && $x < $b + 0.01} { v3 $x $y h }
     }
     lappend V4 [list $net $x $lo $hi]
-    if {$::DEBUG} { box values [um [sn $x]] [um [sn $lo]] [um [sn $x]] [um [sn $lo]]; label $net c metal4 }
+    if {$::DEBUG} { lbl $net $x $lo metal4 }
 }
 # met3 horizontal at y from xa to xb, a via3 onto each met4 vertical of net it meets
 proc h3 {net y xa xb} {
@@ -1018,7 +1010,6 @@ proc h3 {net y xa xb} {
     }
     lappend H3 [list $net $y $xa $xb]
 }
-# a met3 line down onto met4 at y (via3)
 
 set yP [lindex $ROWS(PR) 3]; set yL [lindex $ROWS(LDL) 3]; set yM [lindex $ROWS(M6) 3]; set yC [lindex $ROWS(M6C) 3]
 set yQ [lindex $ROWS(MQA) 3]; set yM7L [lindex $ROWS(M7L) 3]; set yM7U [lindex $ROWS(M7U) 3]
@@ -1039,7 +1030,6 @@ proc drop {net x y0 y} {
     v3 $x $ytr v
     v4 $net $x $ytr $y
 }
-set dnr [llength $dacrows]
 
 # ---- first-stage outputs X1, X2: pair, loads' drains and gates, M6 gates, MCP/MCN, MZA/MZB
 foreach m {1 -1} {
@@ -1101,7 +1091,6 @@ foreach d {-0.7 0.7} { h4 VDD [expr {[dict get $yh VPR] + $d}] -108.9 108.9 }
 foreach m {1 -1} { vc CMC [expr {36.5 * $m}] [zone n 2 $yC 8 t] [dict get $yh CMC] }
 ext MSR CMC [dict get $yh CMC]
 # ---- NMOS cascode bias VCN
-lassign [span MCS VCN] - b
 vc VCN -42.0 [zone nl 0.5 $yM 4 t] [dict get $yh VCN]; vc VCN 42.0 [slot $ty0 4 1] [dict get $yh VCN]
 ext MSR VCN [dict get $yh VCN]
 # ---- PMOS bias VBP, VBPC: the stacks' rows to the tail and bias stacks, either side; MCB1's gate
