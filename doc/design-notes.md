@@ -35,6 +35,10 @@ run that made them; all are schematic simulations unless marked.
   In the whole-macro decks (reltol 1e-3) a decision on a sub-mV y2 is therefore numerical; inside the
   loop it acts as a comparator offset or hysteresis of about a millivolt, which the loop's noise shaping
   suppresses (the comparator's own offset over mismatch is several mV, below).
+- With the trim DAC and the bias redrawn for W1 and W3 (628bbba), the comparator's SR latch did not
+  settle one way in the dc bench at ss, -40 C; its nodes D, DB, SP and SN had no load but the
+  devices'. Fix: estimated wire loads, 5 fF on D and DB, 2 fF on SP and SN, until the comparator is
+  drawn.
 
 ## Switched-capacitor networks (cells/scnet1.sch, scnet2.sch)
 - scnet2's transmission gates at 1.3/2.6 um gave Ron·C of 4.15 ns at ss, -40 C (R2 allows 5). Cause:
@@ -131,6 +135,51 @@ run that made them; all are schematic simulations unless marked.
   The least ota1 is sample 195 at every corner; the least ota2 is sample 160 at tt and ff_hot and 110
   at ss_cold.
 
+- The trim DAC's carries were not binary under mismatch (design review W1): over 20 samples at tt the
+  63-64 carry stepped -0.12 to 2.00 LSB, one sample backwards. Cause: 0.9/5 unit sinks at about 16 nA
+  run in weak inversion (gm/Id about 27/V), so each unit's current varied by about 4 %. Fix: unit 1.5/20
+  (gm/Id about 18/V, 30 um2 a unit, about 1.5 % a unit), the reference MR 152 such units for 2.5 uA;
+  the bits, sign switch, cascode and tail scaling as before. The trimdac bench (ota1 at unity gain by a
+  DC servo, codes 0 and each carry 2^k - 1 -> 2^k of both signs) judges the least and largest carry
+  step over 20 samples (rows trim_step_min, trim_step_max). Record, `make trim200` (`signoff sim
+  signoff/saccade.toml trimdac --corner tt --samples 200 -j 2`, ota1 extracted, 2026-12-26): every
+  step of all 200 samples between 0.075 mV (sample 199, -63 -> -64: 0.45 LSB) and 0.2474 mV (sample 34,
+  63 -> 64: 1.47 LSB); the least step falls at +/-63 -> 64 in 67 samples and at +/-31 -> 32 in 48;
+  monotonic in every sample, none over the 0.30 mV row. About 5 min of wall time on two threads.
+- The trim reference added 2.4 uV of ota1's noise at code 127 (W4): one 2/2 PMOS unit, its noise
+  current scaled to the DAC. Fix: the reference unit as four 4/2 units in series (a 16/8 device, the
+  same current), for about 1 uV at code 127; the noise row's figures are under Integration and benches.
+- The PMOS unit stacks' lower devices sat at or below the edge of saturation (W3: tail 0 mV of
+  Vds - Vdsat at tt, -10 mV at ss, -40 C; the half unit MCB1 -30 mV). Cause: 2/2 units at 2.5 uA have a
+  Vdsat close to the cascode's gate drop. Fix: 4/2 units (Vdsat about 0.1 V lower at the same current)
+  in ota1, ota2 and bias, 2/2 for the half unit MCB1, and the bias cell's VBPC diode MP3 2/2 against
+  them. The opmargin bench prints the least |Vds| - |Vdsat| of every mirror, cascode and signal device
+  of bias, ota1 and ota2 at codes 0 and +/-127 and outputs 0 and +/-0.7 V (own row op_margin, at
+  least 50 mV, every corner, -40 and 85 C): least 63.1 mV, xo2.xm6cb at ff_hot, -40 C, output
+  +0.7 V (`signoff sim signoff/saccade.toml opmargin --corner C --at temp=-40,85`, ota1 extracted);
+  with MP3 drawn as the 4/2 unit (fault vbpc_diode_copied_unit) ota1's MCB1 falls to -4.4-17.9 mV
+  (schematic, every corner). The first cut of the bench judged outputs about 0.45 V, the input common
+  mode: there a 0.7 V differential swing put OUTN at 0.1 V and the output cascode at -203 mV; the
+  bench now holds VCMREF at 0.85 V, as the macro does.
+- With the trim reference's gate VN pulled to VSS in power-down, the trim would come back with the
+  reference's gate capacitance (152 units of 1.5/20) charged from 2.5 uA after PD's release. Fix:
+  IREF flows into MR (MPK, MPV) in power-down, so VN stays near its level (a new port IREF on ota1,
+  joined to the macro's IREF; the bias cell's mirrors take IREF through MSW, open in PD). From a deck
+  written for the purpose and not kept (the wake bench's start a at code 127, ss_cold 85 C, schematic,
+  v(xdut.xi1.xota.vn) saved; `ngspice -b` on signoff's run.sp): VN's cycle mean comes within 0.3 mV
+  (about 0.1 mV of offset at code 127, at gm/Id 18/V) of its level before RDY about 6 us after PD's
+  release, before RDY at 7.6 us; when conversion starts at RDY it steps by 6 mV and is back within
+  0.3 mV about 2.5 us (5 clock cycles) later, against the 384 cycles a sinc3 decimator at OSR 128
+  takes to its first settled output. No row judges the trim at wake.
+- The trim search never crossed a major carry (its codes stayed at 23 or under). Fix (deck): after the
+  native search and its held points the deck adds an input offset (vadd) that puts Vos at code 0 at
+  63.5 LSBs and searches again, so the code lands at the 63-64 carry (-63 or -64 in every sample of
+  the run below); the residual row judges the worse of the two searches. The first cut's added
+  offset did not take: an alter before the deck's reset was undone by it; it is now set after the
+  reset. Figures, 4 samples at tt, schematic (`signoff sim signoff/saccade.toml trimsearch --corner tt
+  --schematic --samples 4 -j 2`): code at the carry -64..-63, residual there 0.021-0.071 mV, native
+  0.018-0.030 mV.
+
 ## Second OTA (cells/ota2.sch)
 - ota2 is ota1's topology scaled to its load (the same 10 uA tail, a sixth of the second stage) and
   had the same 1:1 cross-coupled loads in the first cut: the same fix as ota1 (V3), split low-Vt 2/4
@@ -156,8 +205,41 @@ run that made them; all are schematic simulations unless marked.
   mean.
 - Area: the first full drawing took 49,566 um2; rows ordered by their nets, capacitors in two strips
   and shared spine columns gave 34,377 um2; after the redesign (split loads, M6 with its replica,
-  40 PMOS stacks, CMFB devices 8/2, 14x14 refresh caps) ota1 is 54,391 um2 (`signoff run
-  signoff/ota1.toml`, figure ota1.area_um2).
+  40 PMOS stacks, CMFB devices 8/2, 14x14 refresh caps) ota1 was 54,391 um2 (`signoff run
+  signoff/ota1.toml`, figure ota1.area_um2); redrawn, 28,098 um2 (below).
+- The extraction of the generators' subcells, not flattened, counted junction areas unequally between
+  mirrored nodes (W2: OUTP 37.8 against OUTN 19.5 um2, YB 63.8 against YA 36.0 um2), and two builds of
+  one commit wrote it in different orders (W13: the generators name their subcells at random, Magic
+  writes in its own order), which the chaotic loop turned into other bit patterns. Fix: extract.tcl
+  flattens before extracting; merge.py writes one canonical order, each device under its schematic
+  name (or XU1... by its nodes), capacitors C1... by their nodes; tests/test_layout_build.py builds
+  twice from clean folders and compares the bytes (about 6 s). On the old drawing, flat, every pair's
+  junction areas agreed within 0.8 % and the total capacitances moved under 1 % but OUTN's (+3.4 %).
+- The old drawing missed the mirrored-net check (layout/symmetry.py, `make symmetry`: junction area and
+  total capacitance within 2 %, each coupling within 2 % or 1 fF): 0 of 9 pairs, OUTN-VPR 31.62 fF
+  against OUTP-VPR 0.44 fF, OUTP/OUTN total 15.3 % apart (W5). Fix: ota1 redrawn (below).
+- The redraw (W5), layout/ota1.tcl drawing every device itself, flat: the right half is the left half
+  mirrored with each net for its partner; the loads' diode and cross halves, the pair and M6
+  common-centroid (each pair of devices' centroids coincide); the trim array 31 rows of 9 units 1.5/20
+  with dummy fingers at both row ends and dummy rows top and bottom, each bit and MR point-symmetric
+  about the centre unit (bit 0 the centre, bit 1 above and below it, bit 2 the centre column, bit 3
+  round them); tracks mirrored about a supply (X1/VSS/X2 in the loads, X1/VDD/X2 over the pair,
+  YA/VSS/YB in M6); VPR between VDD lines along its length; guard rings strapped in metal 1; the
+  capacitors over the trim array. ota1.area_um2 = 28,098 um2 (227.7 x 123.4 um; 54,391 before).
+  Failures on the way, each found by LVS or the symmetry check: a cluster's lowest track on N2's tap
+  line (VSS shorted to VCASN; the cluster raised 0.4 um); the SK riser's via on the stack row's VBPC
+  line (riser ended 0.5 um lower); ports dropped from the extraction as point labels (each on a
+  0.2 um box); the VDD shield over the pair drawn before the tail stacks got no vias (drawing order);
+  first cut 5 of 9 pairs: INP-VSS 3.63 against INN-VSS 4.68 fF (a VDD line either side of the input
+  lines), OUTP/OUTN, RBP/RBN and RTP/RTN couplings to VSS and RSR 1.3-3.7 fF apart, since the
+  point-symmetric array is not mirror-symmetric under the capacitors (a VSS metal-2 shield over the
+  array), VPR-PREB 9.9 fF (full-length VDD lines beside VPR: 0.48 fF). Now 9 of 9 pairs (`make
+  symmetry`, extracted): worst total capacitance X1/X2 142.60/143.12 fF (0.4 %), worst coupling X1-TS
+  1.44 against X2-TSB 0.61 fF; OUTP-VPR 2.00 against OUTN-VPR 1.90 fF.
+- The small devices' wiring tracks were first assigned by packing each net's span onto the fewest
+  tracks in the script, a channel router in all but name. Fix: each cluster's tracks are a hand-written
+  table in the script; the drawing is the same to the byte (the merged extraction compared with
+  `cmp`, the GDS record by record apart from its dates).
 
 ## Clock generator and wake (cells/clkgen.sch)
 - The hd library's delay cells are too fast for a 3 ns gap at ff (dlygate4sd3_1: 0.34 ns; about 8 a
