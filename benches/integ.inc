@@ -1,7 +1,8 @@
 * ==========================================================================
 * integ.inc: both integrators and the comparator, loops probed
 * ==========================================================================
-* set by the deck: ph, trim, ksrv, vfc1, vfc2, dsum1, dsum2, dmt1, dmt2, refdm, uin, dskip, tclk
+* set by the deck: ph, trim, ksrv, vfc1, vfc2, dsum1, dsum2, dmt1, dmt2, refdm, uin, dskip, tclk, and
+* gdc, the conductance of the operating point's DC paths (1n; 0 where the deck gives its own)
 
 * ---- supply and bench references (20 Ohm and 1 nF at each pin, as in benches/macro.inc) ----
 Vdd    vdd     0     {vdd}
@@ -107,8 +108,8 @@ Iin2 0 yn2 dc 0 ac 0 pulse(0 30u {8*tclk + 50n} 1n 1n 9n 1)
 Icm1 0 xo1.cmc dc 0 ac 0
 Icm2 0 xo2.cmc dc 0 ac 0
 
-* ---- DC paths for the operating point only (1 GOhm, a corner below 100 Hz; off in the transient:
-* ---- the switched-capacitor CMFB acts alone) ----
+* ---- DC paths for the operating point only (1/gdc: 1 GOhm, a corner below 100 Hz; off in the
+* ---- transient: the switched-capacitor CMFB acts alone) ----
 * the servo (ksrv = 1): CMC rises while the output common mode is above VCM (less PMOS current), the
 * inverting input rises while the output difference is above its target; held (ksrv = 0): fixed levels
 Bsc1  sc1     0 V = ksrv > 0.5 ? vfc1 + 1000 * ((v(op1) + v(on1)) / 2 - v(vcm)) : vfc1
@@ -117,10 +118,10 @@ Bss1p ss1p    0 V = ksrv > 0.5 ? v(vcmi) - 50 * (v(op1) - v(on1) - dmt1) : v(vcm
 Bss1n ss1n    0 V = ksrv > 0.5 ? v(vcmi) + 50 * (v(op1) - v(on1) - dmt1) : v(vcmi) + dsum1 / 2
 Bss2p ss2p    0 V = ksrv > 0.5 ? v(vcmi) - 50 * (v(op2) - v(on2) - dmt2) : v(vcmi) - dsum2 / 2
 Bss2n ss2n    0 V = ksrv > 0.5 ? v(vcmi) + 50 * (v(op2) - v(on2) - dmt2) : v(vcmi) + dsum2 / 2
-Bgc1  xo1.cmc 0 I = time > 0 ? 0 : (v(xo1.cmc) - v(sc1)) * 1n
-Bgc2  xo2.cmc 0 I = time > 0 ? 0 : (v(xo2.cmc) - v(sc2)) * 1n
-Bgs1p s1p     0 I = time > 0 ? 0 : (v(s1p) - v(ss1p)) * 1n
-Bgs1n s1n     0 I = time > 0 ? 0 : (v(s1n) - v(ss1n)) * 1n
-Bgs2p s2p     0 I = time > 0 ? 0 : (v(s2p) - v(ss2p)) * 1n
-Bgs2n s2n     0 I = time > 0 ? 0 : (v(s2n) - v(ss2n)) * 1n
+Bgc1  xo1.cmc 0 I = time > 0 ? 0 : (v(xo1.cmc) - v(sc1)) * gdc
+Bgc2  xo2.cmc 0 I = time > 0 ? 0 : (v(xo2.cmc) - v(sc2)) * gdc
+Bgs1p s1p     0 I = time > 0 ? 0 : (v(s1p) - v(ss1p)) * gdc
+Bgs1n s1n     0 I = time > 0 ? 0 : (v(s1n) - v(ss1n)) * gdc
+Bgs2p s2p     0 I = time > 0 ? 0 : (v(s2p) - v(ss2p)) * gdc
+Bgs2n s2n     0 I = time > 0 ? 0 : (v(s2n) - v(ss2n)) * gdc
 

@@ -1,81 +1,111 @@
 * ==========================================================================
-* noise.sp: ota1's in-band input noise, 10 Hz-7.8 kHz, .noise
+* noise.sp: ota1's in-band input noise in its integrator, trim codes 0, +127, -127, .noise
 * ==========================================================================
 * default sparse solver: .noise does not run on KLU, the configuration's solver
 .option sparse
-.csparam vddc = {vdd}
-vvdd vdd 0    {vdd}
-vss  vss 0    0
-iref vdd iref 10u
-xbias vdd vss iref pd vbp vbpc bias
-vcm  vcm  0 0.85
-vcmi vcmi 0 0.45
-* clocks held: phase 1 (P1 high), P2 low; PRE low, PD low; trim code 0
-vp1   p1   0 {vdd}
-vp1b  p1b  0 0
-vp2   p2   0 0
-vp2b  p2b  0 {vdd}
-vpre  pre  0 0
-vpreb preb 0 {vdd}
-vpd   pd   0 0
-vt0   t0   0 0
-vt1   t1   0 0
-vt2   t2   0 0
-vt3   t3   0 0
-vt4   t4   0 0
-vt5   t5   0 0
-vt6   t6   0 0
-vts   ts   0 0
-* differential input: the AC source (vac) and the servo's correction, around VCMI
-vac vac 0 dc 0 ac 1
-* operating point only: noiseless 1 GOhm, 1000x the 1 pS gmin on every node
-* servo: 1e12 s, nulls the output difference at DC only
-einp  inp  vcmi vol = '0.5*v(vac) - 0.5*v(srv)'
-einn  inn  vcmi vol = '-0.5*v(vac) + 0.5*v(srv)'
-esrvi srvi 0    outp outn 1
-rsrv  srvi srv  1e9 noisy=0
-csrv  srv  0    1e3
-* CMC: no DC path of its own; operating-point path at the CMFB's steady state, common mode alone
-ecmc cmcdc 0        vol = 'v(xota.vpr) + 0.5*(v(outp) + v(outn)) - v(vcm)'
-rcmc cmcdc xota.cmc 1e9 noisy=0
-xota vdd vss inp inn outp outn vcm vbp vbpc p1 p1b p2 p2b pre preb pd t0 t1 t2 t3 t4 t5 t6 ts iref ota1
 
-* noise.raw for meas/noise.py; pair_headroom_mv: Vsd - |Vdsat| of M1, M2
+* ---- bench parameters (integ.inc): phase 2, Cs1 on the summing nodes (ota1's largest noise gain) ----
+* gdc = 0: integ.inc's DC paths are off (at 10 Hz its 1 nS is twice Ci1's admittance, and the servo
+* acts through it, so the noise gain would grow below 100 Hz); this deck's own paths take their place
+.param ph=2 trim=0 ksrv=1 tclk=500n uin=0 dskip=0 refdm=0.9
+.param vfc1=0.9 vfc2=0.9 dsum1=0 dsum2=0 dmt1=0 dmt2=0.02 gdc=0
+.include $ROOT/benches/integ.inc
+
+* ---- DC paths: integ.inc's 1 GOhm to the servo's levels (noiseless), each behind 1e18 H: at DC the
+* ---- operating point of integ.inc's servo, in the band open (6e19 Ohm at 10 Hz against Ci1's 2e9) ----
+Ldc1p s1p     ls1p 1e18
+Rdc1p ls1p    ss1p 1e9 noisy=0
+Ldc1n s1n     ls1n 1e18
+Rdc1n ls1n    ss1n 1e9 noisy=0
+Ldc2p s2p     ls2p 1e18
+Rdc2p ls2p    ss2p 1e9 noisy=0
+Ldc2n s2n     ls2n 1e18
+Rdc2n ls2n    ss2n 1e9 noisy=0
+Ldcc1 xo1.cmc lsc1 1e18
+Rdcc1 lsc1    sc1  1e9 noisy=0
+Ldcc2 xo2.cmc lsc2 1e18
+Rdcc2 lsc2    sc2  1e9 noisy=0
+
+* output: ota1's outputs (y1); .noise's input: VREFP's bench source, which reaches y1 through Cs1/Ci1
+* (a1 = 0.25) while ota1's loop is closed. meas/noise.py refers ota1's generators at y1 to its input
+* through the ideal noise gain 1 + Cs1/Ci1 = 1.25: the summing nodes' parasitics and the pair's own
+* input capacitance, which raise the real noise gain, count against ota1 (W4).
+* noise_gain_TAG: the real one, |y1 / (INP - INN)| for a current into ota1's outputs (Iip1, Iin1)
+* records for meas/noise.py: noise-0.raw, noise-p127.raw, noise-m127.raw
 .control
 set num_threads=1
-op
-let vcmo = (v(outp) + v(outn))/2
-let vdo = v(outp) - v(outn)
-echo "noise: operating point: output CM $&vcmo V, output difference $&vdo V, X1 $&v(xota.x1) V"
-let h1 = abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let h2 = abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hw = h1
-if h2 < h1
-  let hw = h2
-end
-let hw = hw*1000
-let vgsl = v(xota.x1)*1000
-set hws = "$&hw"
-set vgsls = "$&vgsl"
-let bad = 0
-if abs(vcmo - 0.85) > 0.05
-  echo "noise: output CM $&vcmo V is not at VCMREF: no operating point of the loop"
-  let bad = 1
-end
-if abs(vdo) > 0.05
-  echo "noise: output difference $&vdo V: the servo did not hold the operating point"
-  let bad = 1
-end
-if bad = 1
-  quit 1
-end
-echo "pair_headroom_mv = $hws"
-echo "load_vgs_mv = $vgsls"
-noise v(outp,outn) vac dec 40 10 7.8k 1
-* every generator's output-referred density, with the spectra, for meas/noise.py
-setplot noise1
 set filetype=ascii
-write noise.raw
+* the codes by their pins' sources (integ.inc, sign-magnitude), not alterparam and reset: the
+* netlist is read once. Code 0 as the deck sets it; +127: T0-T6 at VDD; -127: TS at VDD too
+foreach code 0 127 -127
+  if $code = 0
+    set tag = "0"
+    set nb = 0
+    set ns = 0
+  end
+  if $code = 127
+    set tag = "p127"
+    set nb = 7
+    set ns = 0
+    foreach pin vt0 vt1 vt2 vt3 vt4 vt5 vt6
+      alter @$pin[dc] = $vdds
+    end
+  end
+  if $code = -127
+    set tag = "m127"
+    set nb = 7
+    set ns = 1
+    alter @vts[dc] = $vdds
+  end
+  op
+  set vdds = "$&v(vdd)"
+  let tb = v(t0) + v(t1) + v(t2) + v(t3) + v(t4) + v(t5) + v(t6)
+  let ts = v(ts)
+  echo "noise: code $code: trim pins T0-T6 sum $&tb V, TS $&ts V"
+  if (abs(tb - $nb * v(vdd)) > 0.01) | (abs(ts - $ns * v(vdd)) > 0.01)
+    echo "noise: code $code: the trim pins are not at the code; no figure"
+    quit 1
+  end
+  let e1 = (v(op1) + v(on1)) / 2 - v(vcm)
+  let d1 = v(op1) - v(on1)
+  echo "noise: code $code: ota1 output CM error $&e1 V, difference $&d1 V, X1 $&v(xo1.x1) V"
+  if (abs(e1) > 2e-3) | (abs(d1) > 5e-3)
+    echo "noise: code $code: the servo did not hold ota1's operating point; no figure"
+    quit 1
+  end
+  * pair_headroom_mv: Vsd - |Vdsat| of M1, M2, the less; load_vgs_mv: X1; at code 0
+  if $code = 0
+    let h1 = abs(@m.xo1.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo1.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let h2 = abs(@m.xo1.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xo1.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let hw = h1
+    if h2 < h1
+      let hw = h2
+    end
+    let hw = hw * 1000
+    let vgsl = v(xo1.x1) * 1000
+    echo "pair_headroom_mv = $&hw"
+    echo "load_vgs_mv = $&vgsl"
+  end
+  destroy all
+  * the real noise gain, 1 + (Cs1 + Cp + Cin)/Ci1
+  alter @iip1[acmag] = 1
+  alter @iin1[acmag] = 1
+  alter @iin1[acphase] = 180
+  ac lin 1 1k 1k
+  let ng = abs(v(op1) - v(on1)) / abs(v(s1p) - v(s1n))
+  echo "noise_gain_{$tag} = $&ng"
+  destroy all
+  alter @iip1[acmag] = 0
+  alter @iin1[acmag] = 0
+  alter @iin1[acphase] = 0
+  * every generator's density at ota1's outputs, with the spectra
+  alter @vrp_s[acmag] = 1
+  noise v(op1, on1) vrp_s dec 40 10 10k 1
+  setplot noise1
+  write noise-{$tag}.raw
+  destroy all
+  alter @vrp_s[acmag] = 0
+end
 quit 0
 .endc
 .end

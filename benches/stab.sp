@@ -4,7 +4,7 @@
 
 * ---- bench parameters (integ.inc) ----
 .param ph=2 trim=0 ksrv=1 tclk=500n uin=0 dskip=0
-.param vfc1=0.9 vfc2=0.9 dsum1=0 dsum2=0
+.param vfc1=0.9 vfc2=0.9 dsum1=0 dsum2=0 gdc=1n
 * output difference targets of the servo: y2 at +20 mV, so that the comparator decides at DC
 .param dmt1=0 dmt2=0.02
 * refdm = VREFP - VREFN: 0.9 V for .op and .ac; 0 in the transient, so that the DAC adds no

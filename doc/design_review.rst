@@ -6,7 +6,8 @@ Design review table
 ===================
 
 Every finding of the design reviews of Saccade-Sigma: the review of the plan (R1-R12), the second
-review of the plan (C1, C2) and the review of the first circuit (V1-V14). Each row gives the failing
+review of the plan (C1, C2), the review of the first circuit (V1-V14) and the review of the drawn
+core and the model (W1-W13, each as its fix lands). Each row gives the failing
 case, its severity, the fix in the design (or the reason for none), and the run that covers it with its
 result. Figures are from runs that simulate ota1's extraction (capacitance only) with every other
 block from its schematic, where ota1 is in the bench, and schematic elsewhere; "signoff run" is
@@ -162,3 +163,13 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - serious
      - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md; a 20 ns largest step in the whole-macro decks saved a fifth of the Newton iterations but made the wake counter miscount at ff, -40 C, so the 5 ns step stays (doc/design-notes.md, attempt 4); device bypass rejected, as it moved the offset figures (attempt 5); clkgen steps by its truncation error and trim and trimsearch take a 5 ns step, each reading the same figures as a finer run (attempt 6)
      - whole run with the model, agree, logic and flow benches 43.9 min, 305 CPU-minutes on this machine (SIGNOFF PASS; 63.3 min and 423 CPU-minutes before attempt 6); the whole-macro decks alone need 207 CPU-minutes at 3.3 s a clock cycle: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+   * - W4
+     - the noise row ran ota1 alone at trim code 0 with ideal sources at its inputs; at code 127 the trim reference added 2.4 uV, and in its integrator's network ota1 read 5 % more
+     - moderate
+     - the noise bench runs ota1 in its integrator (integ.inc, phase 2) at codes 0, +127 and -127, its output noise referred through the ideal 1 + Cs1/Ci1, so the pair's capacitance and the summing nodes' parasitics count; the worst code is the figure; a quieter trim reference (628bbba)
+     - ota1_noise at every corner, -40 and 85 C, schematic (``signoff sim signoff/saccade.toml noise --schematic``): 5.29-6.21 uV, worst 6.21 uV at ss_cold 85 C, code 0 (±127: 6.06 uV); real noise gain 1.306-1.325; trim reference 1.06-1.34 uV at +127; met (at most 10 uV); tests/test_noise.py
+   * - W10
+     - the settle measure took the end of phase 2 as the final value: a slow tail up to about 1 % of the step passed
+     - moderate
+     - settle.sp stops the clock in the step's phi2, found from RDY's rise, and settle_trim.sp holds its phase lines: the phase lasts 0.75 us past its normal end; the 0.1 % band is about that held final value; a record without the hold is refused
+     - settle at every corner, -40 and 85 C, schematic (``signoff sim signoff/saccade.toml settle --schematic``): 100.67-164.21 ns, worst at ss_cold 85 C (tt 103.95 / 130.50 ns); settle_trim 170.94 ns; met (at most 200 ns); error at phi2's normal end at most 20 ppm; a 0.5 % tail at 1 us, which the old measure read as 69 ns, reads the whole held phase (tests/test_meas.py, tests/test_windows.py)

@@ -93,22 +93,75 @@ def test_headroom_both_rails():
     assert bsm.headroom_v(t, [a, c], 1.8, 0, 1) == pytest.approx(0.2, abs=1e-9)
 
 
+# a held record: the step at t = 0 in a phase whose normal end is T_END; the record runs to T_REC
+T_END = 237e-9
+T_REC = 1e-6
+
+
+def held(tau=10e-9, step=0.45, tail=0.0, tau_tail=1e-6, t_rec=T_REC, dt=0.01e-9):
+    """A step at t = 0, first order with time constant tau, plus a slow tail: `tail` of the step
+    still to come with time constant tau_tail; the final value is `step`."""
+    t = np.arange(0.0, t_rec + dt / 2, dt)
+    return t, step * (1 - (1 - tail) * np.exp(-t / tau) - tail * np.exp(-t / tau_tail))
+
+
+def old_settle_time(t, v, t0, t_end, tol, tail=10e-9):
+    """The measure before W10 (design review): the final value taken at phi2's normal end t_end, and
+    settled if v moved by at most half the band over its last 10 ns."""
+    keep = (t >= t0) & (t <= t_end)
+    tw, vw = t[keep], v[keep]
+    vf = float(np.interp(t_end, t, v))
+    band = tol * abs(vf - float(np.interp(t0, t, v)))
+    if np.ptp(vw[tw >= t_end - tail]) > band / 2:
+        return t_end - t0
+    k = np.nonzero(np.abs(vw - vf) > band)[0][-1]
+    e0, e1 = abs(vw[k] - vf), abs(vw[k + 1] - vf)
+    return float(tw[k] + (e0 - band) / (e0 - e1) * (tw[k + 1] - tw[k]) - t0)
+
+
 def test_settle_first_order():
     tau = 10e-9
-    t = np.linspace(0, 300e-9, 30001)
-    v = 0.45 * (1 - np.exp(-t / tau))
-    ts = st.settle_time(t, v, 0.0, 300e-9, 1e-3)
+    t, v = held(tau)
+    ts, err = st.settle_to_final(t, v, 0.0, T_END, 1e-3)
     assert ts == pytest.approx(tau * math.log(1000), rel=0.01)  # 69 ns
+    assert abs(err) < 1e-9  # settled long before the phase's normal end
     # a falling step settles the same
-    assert st.settle_time(t, -v, 0.0, 300e-9, 1e-3) == pytest.approx(ts, rel=1e-6)
-    # not settled in the window: the whole window is returned
-    assert st.settle_time(t, v, 0.0, 40e-9, 1e-3) == pytest.approx(40e-9)
+    ts2, err2 = st.settle_to_final(t, -v, 0.0, T_END, 1e-3)
+    assert ts2 == pytest.approx(ts, rel=1e-6) and err2 == pytest.approx(err, abs=1e-12)
+    # 40 ns of time constant: still 0.27 % short at the normal end, 276 ns into the band
+    t, v = held(40e-9)
+    ts, err = st.settle_to_final(t, v, 0.0, T_END, 1e-3)
+    assert ts == pytest.approx(40e-9 * math.log(1000), rel=0.01)
+    assert err == pytest.approx(math.exp(-T_END / 40e-9), rel=0.01)
 
 
+def test_settle_slow_tail_fails_that_the_old_measure_passed():
+    # 10 ns of main settling and 0.5 % of the step still to come with 1 us: at the normal end of the
+    # phase y1 is 0.40 % short, and over its last 10 ns it moves 0.002 % (the old rule's band/2: 0.05 %)
+    t, v = held(10e-9, tail=0.005, tau_tail=1e-6)
+    old = old_settle_time(t, v, 0.0, T_END, 1e-3)
+    assert old < 100e-9  # passed the 200 ns row
+    ts, err = st.settle_to_final(t, v, 0.0, T_END, 1e-3)
+    assert ts > 200e-9  # fails it: still moving at the record's end, the whole record
+    assert ts == pytest.approx(T_REC, rel=1e-6)
+    assert err == pytest.approx(0.005 * (math.exp(-T_END / 1e-6) - math.exp(-T_REC / 1e-6)), rel=0.01)
+    # a falling step, the same
+    assert st.settle_to_final(t, -v, 0.0, T_END, 1e-3)[0] == pytest.approx(T_REC, rel=1e-6)
+    # the same tail with 150 ns: it has died out by the record's end, and leaves the 0.1 % band at
+    # 150 ns x ln 5 = 241 ns (the main step's part is below the band's width by then)
+    t, v = held(10e-9, tail=0.005, tau_tail=150e-9)
+    assert old_settle_time(t, v, 0.0, T_END, 1e-3) < 200e-9
+    ts, _ = st.settle_to_final(t, v, 0.0, T_END, 1e-3)
+    assert ts == pytest.approx(150e-9 * math.log(5), rel=0.02)
 
 
-
-
+def test_settle_to_final_refuses_bad_windows():
+    t, v = held()
+    for t0, t_end in ((-1e-9, T_END), (0.0, T_REC), (0.0, 2 * T_REC), (T_END, 0.0)):
+        with pytest.raises(ValueError):
+            st.settle_to_final(t, v, t0, t_end, 1e-3)
+    with pytest.raises(ValueError):
+        st.settle_to_final(t, 0 * v, 0.0, T_END, 1e-3)  # no step
 
 
 def write(tmp_path, text):
@@ -207,17 +260,11 @@ def test_wake_settle_picks_the_last_exit():
 
 def test_settle_step_taken_before_a_kick():
     tau = 10e-9
-    t = np.linspace(-50e-9, 300e-9, 35001)
+    t = np.arange(-50e-9, T_REC, 0.01e-9)
     v = np.where(t < 0, 0.0, 0.45 * (1 - np.exp(-t / tau)) - 0.5 * np.exp(-t / 2e-9))
     # the kick at t = 0 makes v(0) = -0.5; the step is still 0.45 from the value before it
-    ts = st.settle_time(t, v, 0.0, 300e-9, 1e-3, before=2e-9)
+    ts, _ = st.settle_to_final(t, v, 0.0, T_END, 1e-3, before=2e-9)
     assert ts == pytest.approx(tau * math.log(1000), rel=0.02)
-
-
-
-
-
-
 
 
 def quiet_wake_record():

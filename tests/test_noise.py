@@ -83,7 +83,15 @@ def test_band_limits(tmp_path):
     raw = noise.read_raw(write_raw(tmp_path / "n.raw", record(F, 10.0, 0.0 + 1e-30, 1e-16)))
     full = noise.split(raw)[0]
     half = noise.split(raw, fmin=10, fmax=3905)[0]
-    assert half == pytest.approx(full * math.sqrt((3905 - 10) / (7800 - 10)), rel=0.02)
+    assert half == pytest.approx(full * math.sqrt((3905 - 10) / (7800 - 10)), rel=1e-3)
+    # a band edge between two points is interpolated, not dropped (20 points a decade)
+    f = np.logspace(1, 4, 61)
+    raw = noise.read_raw(write_raw(tmp_path / "w.raw", record(f, 10.0, 1e-30, 1e-16)))
+    assert noise.split(raw, 10, 7.8e3)[2] == pytest.approx(math.sqrt(1e-16 * (7.8e3 - 10)), rel=1e-4)
+    # a record that stops short of the band, or starts after it, is refused
+    for lo, hi in ((10, 2e4), (5, 7.8e3), (100, 100)):
+        with pytest.raises(WaveError):
+            noise.split(raw, lo, hi)
 
 
 def test_refuses_missing_and_garbled(tmp_path):
@@ -113,10 +121,121 @@ def test_refuses_missing_and_garbled(tmp_path):
         noise.split(noise.read_raw(write_raw(tmp_path / "noout.raw", bad)))
 
 
+# ---- the bench's records: ota1 in its integrator, three trim codes ----
+FB = np.logspace(1, 4, 121)  # as benches/noise.sp: dec 40 10 10k
+BAND_HZ = 7.8e3 - 10.0
+BAND_LN = math.log(7.8e3 / 10.0)
+
+
+def bench_record(fl_ota, th_bias, th_rest=1e-14, ref_gain=0.2506, refer=noise.NOISE_GAIN):
+    """A record of benches/noise.sp: ota1's pair with 1/f PSD fl_ota/f and the bias with white
+    th_bias (V^2/Hz at ota1's input, referred through `refer`), the switches of scnet1 white th_rest
+    (not ota1's); the output spectrum is their sum, and .noise's input (VREFP) reaches the output
+    with ref_gain (inoise = onoise/ref_gain; a1 = 0.25 in the integrator)."""
+    a = np.sqrt(fl_ota / FB) * refer
+    b = np.sqrt(np.full_like(FB, th_bias)) * refer
+    c = np.sqrt(np.full_like(FB, th_rest)) * refer
+    out = np.sqrt(a ** 2 + b ** 2 + c ** 2)
+    m1 = "onoise.m.xo1.xm1.msky130_fd_pr__pfet_01v8_lvt"
+    mb = "onoise.m.xbias.xmi1.msky130_fd_pr__pfet_01v8"
+    ms = "onoise.m.xs1.xmt2p.msky130_fd_pr__nfet_01v8"
+    return {"frequency": FB, "inoise_spectrum": out / ref_gain,
+            m1: a, m1 + ".1overf": a, mb: b, mb + ".id": b, ms: c, ms + ".id": c,
+            "onoise_spectrum": out}
+
+
+def known(fl_ota, th_bias):
+    return math.sqrt(fl_ota * BAND_LN + th_bias * BAND_HZ)
+
+
+def write_codes(folder, recs):
+    for tag, rec in zip(("0", "p127", "m127"), recs):
+        write_raw(folder / f"noise-{tag}.raw", rec)
+
+
+def figures(r):
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines() if " = " in ln)}
+
+
+def run_noise(folder):
+    return subprocess.run([sys.executable, "-m", "meas.noise", str(folder)], capture_output=True, text=True)
+
+
+def test_bench_refers_ota1_alone_through_the_ideal_noise_gain(tmp_path):
+    raw = noise.read_raw(write_raw(tmp_path / "n.raw", bench_record(1e-11, 4e-16)))
+    tot, fl, th, g, rest, ranked = noise.code_figures(raw, 0)
+    # ota1 and its bias only, referred through 1.25, over 10 Hz-7.8 kHz
+    assert fl == pytest.approx(math.sqrt(1e-11 * BAND_LN), rel=1e-3)
+    assert th == pytest.approx(math.sqrt(4e-16 * BAND_HZ), rel=1e-3)
+    assert tot == pytest.approx(known(1e-11, 4e-16), rel=1e-3)
+    assert g == pytest.approx(0.2506, rel=1e-9)
+    assert rest == pytest.approx(math.sqrt(1e-14 * BAND_HZ), rel=1e-3)
+    assert [n.split(".")[1] for _, n in ranked] == ["xo1", "xbias"]
+    # the same ota1 in a network with more parasitic capacitance reads more: a 5 % larger noise
+    # gain for the same input-referred densities is 5 % more against the ideal 1.25
+    raw = noise.read_raw(write_raw(tmp_path / "m.raw", bench_record(1e-11, 4e-16, refer=1.3125)))
+    assert noise.code_figures(raw, 0)[0] == pytest.approx(1.05 * tot, rel=1e-6)
+
+
+def test_bench_worst_of_three_codes_in_each_order(tmp_path):
+    lo = bench_record(1e-11, 4e-16)
+    hi = bench_record(1e-11, 2e-15)  # the trim reference's thermal noise at one code
+    for k in range(3):
+        recs = [lo, lo, lo]
+        recs[k] = hi
+        write_codes(tmp_path, recs)
+        r = run_noise(tmp_path)
+        assert r.returncode == 0, r.stderr
+        fig = figures(r)
+        # (the trapezoid over 40 points a decade reads 1/f noise 0.03 % high)
+        assert fig["vn_uv"] == pytest.approx(known(1e-11, 2e-15) * 1e6, rel=1e-3)
+        assert fig["vn_thermal_uv"] == pytest.approx(math.sqrt(2e-15 * BAND_HZ) * 1e6, rel=1e-4)
+        for j, tag in enumerate(("0", "p127", "m127")):
+            want = known(1e-11, 2e-15 if j == k else 4e-16) * 1e6
+            assert fig[f"vn_{tag}_uv"] == pytest.approx(want, rel=1e-3)
+        assert f"worst trim code is {(0, 127, -127)[k]}" in r.stdout
+
+
+def test_bench_refuses_bad_records_and_prints_nothing(tmp_path):
+    good = bench_record(1e-11, 4e-16)
+    cases = {
+        "a record of the noise gain, not of a1": bench_record(1e-11, 4e-16, ref_gain=1.25),
+        "an open loop": bench_record(1e-11, 4e-16, ref_gain=300.0),
+        "a dead path": bench_record(1e-11, 4e-16, ref_gain=0.01),
+        "no bias generator": {k: v for k, v in good.items() if "xbias" not in k},
+    }
+    short = dict(good)
+    for k in short:
+        short[k] = short[k][FB <= 7.5e3]  # stops at 7.5 kHz, short of the band
+    cases["a record short of the band"] = short
+    for why, bad in cases.items():
+        if why == "no bias generator":
+            bad["onoise_spectrum"] = np.sqrt(sum(v ** 2 for k, v in bad.items()
+                                                 if k.startswith("onoise.") and k.count(".") > 4))
+        for k in range(3):
+            recs = [good, good, good]
+            recs[k] = bad
+            write_codes(tmp_path, recs)
+            r = run_noise(tmp_path)
+            assert r.returncode != 0 and " = " not in r.stdout, why
+    # a code's record missing, or garbled
+    write_codes(tmp_path, [good, good, good])
+    assert run_noise(tmp_path).returncode == 0
+    (tmp_path / "noise-m127.raw").unlink()
+    r = run_noise(tmp_path)
+    assert r.returncode != 0 and " = " not in r.stdout
+    write_codes(tmp_path, [good, good, good])
+    p = tmp_path / "noise-p127.raw"
+    head, vals = p.read_text().split("Values:\n")
+    p.write_text(head + "Values:\n" + vals.replace("e-", "x-", 1))  # a value that is no number
+    r = run_noise(tmp_path)
+    assert r.returncode != 0 and " = " not in r.stdout
+
+
 def test_main_exits_nonzero_without_a_record(tmp_path):
-    r = subprocess.run([sys.executable, "-m", "meas.noise", str(tmp_path / "none.raw")],
-                       capture_output=True, text=True)
-    assert r.returncode != 0 and "=" not in r.stdout
-    ok = write_raw(tmp_path / "ok.raw", record(F, 10.0, 1e-12, 1e-16))
-    r = subprocess.run([sys.executable, "-m", "meas.noise", str(ok)], capture_output=True, text=True)
-    assert r.returncode == 0 and "vn_uv = " in r.stdout
+    env = {k: v for k, v in __import__("os").environ.items() if k != "SIGNOFF_DIR"}
+    r = subprocess.run([sys.executable, "-m", "meas.noise"], capture_output=True, text=True, env=env,
+                       cwd=str(tmp_path))
+    assert r.returncode != 0 and " = " not in r.stdout
+    r = run_noise(tmp_path / "none")
+    assert r.returncode != 0 and " = " not in r.stdout

@@ -322,6 +322,62 @@ run that made them; all are schematic simulations unless marked.
   The 1.2 s a cycle is not met: pending row runtime_per_cycle, with its best figure.
 - The noise deck failed under KLU: ngspice's .noise does not run on that solver. Fix: the deck sets
   the default sparse solver back after the configuration's options (.option sparse), and says so.
+- The settle measure took y1 at the normal end of phi2 as the final value and called a step settled
+  once it moved by under half the band over the window's last 10 ns, so a slow tail of up to about 1 %
+  of the step passed (design review W10). Fix (decks and measurement): settle.sp runs to RDY's rise,
+  then on to a quarter cycle into the next clock's high half (the step's phi2), and there sets CLK's
+  source to its high level (ngspice's stop, alter and resume: the netlist is the one before), so that
+  phase lasts to the run's end, 0.75 us past its normal end; the run ends 18.25 cycles after PD instead
+  of 21. A stop at a fixed time failed at ff, -40 C on the schematic, where RDY rises on the 15th
+  clock, not the 16th (the step's phi2 there is held 1.25 us). settle_trim.sp holds every phase line
+  at its phase-2 level from 900 ns, inside that phi2 (0.01 Ohm against the line's 100 Ohm, no current
+  before). meas/settling.py takes
+  the held record's end as the final value and the 0.1 % band about it from phi2's rise; it returns
+  the whole held phase when y1 still moves by more than a tenth of the band over the hold's last
+  third, and meas/settle.py refuses a record whose phi2 falls or whose phi1 rises after the step, or
+  whose hold is under 500 ns past the normal end. Each prints the error at the normal end as
+  p2end_err_ppm. A step of 10 ns with 0.5 % of it still to come at 1 us (0.40 % short at the normal
+  end; the old rule read 69 ns) now reads the whole phase, and the same tail at 150 ns reads 241 ns
+  (tests/test_meas.py, tests/test_windows.py). Figures, schematic (`signoff sim signoff/saccade.toml
+  settle --schematic`, and `settle_trim --corner ss_cold --at temp=85 --schematic`): settle 103.95
+  and 130.50 ns at tt, -40 and 85 C (103.95 and 130.51 ns by the old deck and measure), 138.02 and
+  164.21 ns at ss_cold (163.94 ns at 85 C), 109.82 and 100.67 ns at ff_hot (109.81 and 100.69 ns);
+  settle_trim 170.94 ns (170.87 ns); the error at the normal end of phi2 is at most 20 ppm of the
+  step in every run.
+- A 0 V source in series with ota1's INP and phase lines driven through B sources in integ.inc (the
+  first attempt at W4 and W10), each harmless alone, together made stab's held operating point fail
+  at ss_cold, 85 C (gmin and source stepping both failed; `signoff sim signoff/saccade.toml stab
+  --corner ss_cold --at temp=85 --schematic`): that point is fragile to the netlist's order. integ.inc
+  keeps its elements as they were for stab (only the DC paths' conductance became a parameter, gdc);
+  the hold lives in settle_trim.sp and the noise deck's input is VREFP's bench source. stab reads the
+  same figures as before to the last digit.
+- ota1's noise row ran .noise on ota1 alone at trim code 0 with ideal sources at its inputs (design
+  review W4: at code 127 the trim reference added 2.4 uV, and in the integrator's capacitive network
+  ota1 read 5 % more). Fix (bench): benches/noise.sp runs ota1 in its integrator (integ.inc, both
+  integrators and the comparator) at phase 2, where Cs1 is on the summing nodes, at codes 0, +127 and
+  -127; ota1's and the bias's generators at y1 are referred to ota1's input through the ideal noise
+  gain 1 + Cs1/Ci1 = 1.25, so that the pair's input capacitance and the summing nodes' parasitics in
+  the feedback factor count against ota1 (the real noise gain, |y1/(INP - INN)| for a current into
+  the outputs, 1.306-1.325, printed as noise_gain_TAG); the worst code is the row's figure, each
+  code's printed too. integ.inc's 1 GOhm DC paths are off in this deck (gdc = 0): at 10 Hz their 1 nS
+  is twice Ci1's admittance and the servo acts through them; the deck puts 1 GOhm behind 1e18 H in
+  their place (bare 1e18 H, shorts at DC, failed the operating point at ss_cold, -40 C). The record's
+  gain from VREFP, a1 = 0.2497-0.2500 flat over 10 Hz-10 kHz, shows the loop closed; the band now ends
+  at 7.8 kHz (the old record stopped at 7.5 kHz, its last point at 40 a decade). Figures, schematic,
+  every corner at -40 and 85 C (`signoff sim signoff/saccade.toml noise --schematic`): 5.29-6.21 uV,
+  worst 6.21 uV at ss_cold 85 C (1/f 5.48, thermal 2.92), at code 0 at every corner (5.01-5.91 uV by
+  the old bench: +5 %, from the noise gain); codes +/-127 read 2.5 % less: their 1/f is 7 % lower
+  (the diode loads XM3A and XM4A 2.42-2.44 against 2.83 uV each at tt, 85 C), more than the trim path adds
+  in quadrature at +127: the trim reference 1.06-1.34 uV, the DAC's sinks 1.04-1.33 uV (-40 to 85 C).
+- Run time of the benches changed for W4 and W10, each against 628bbba's deck side by side on one
+  machine, one run at ss_cold, 85 C, schematic (`signoff sim signoff/saccade.toml BENCH --corner
+  ss_cold --at temp=85 --schematic -j 1`, whole-process CPU time, medians of runs taken in turn): noise
+  8.3 s against 3.3 s (the netlist read once, the codes set at the trim pins' sources; its post
+  script finds the generators in one pass, 1.5 s instead of 9.5 s); settle_trim 26.8 s against 20.3 s;
+  settle 84.0 s against 107.3 s (ratios 0.78-1.00 in two sessions on a noisy machine; 20.25 clock
+  cycles instead of 23); stab 44.3 s against 47.4 s (the same circuit, identical figures). In CI
+  (noise, settle and stab 6 runs each, settle_trim 1) about +0.6 CPU-minutes at most, and less where
+  settle's shorter run counts.
 
 ## Behavioural model (model/)
 
