@@ -31,8 +31,8 @@ Command for every row: `signoff run signoff/saccade.toml` (the whole table, each
 it names: tt is 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, res and cap high; ff_hot is ff, 1.9 V,
 85 C, res and cap low; rows with "-40 and 85 C" run both at each corner); one row while working:
 `signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run of 2026-12-26 on
-this commit's circuits (build/signoff/saccade/spec/table.md): SPEC PASS, every one of the 34 rows
-met, the stretch SNDR row printed and missed.
+this commit's circuits (`make test`, build/signoff/saccade/spec/table.md): SPEC PASS, every one of the
+37 rows met, the stretch SNDR row printed and missed.
 
 Kind: "model" is the behavioural model with its parameters from block runs at the same corner (ota1
 extracted in those runs); "extracted" is a run with ota1's extraction (Magic, capacitance only) and every other block from
@@ -42,33 +42,36 @@ that are not drawn).
 
 | row (limit) | figure | worst, where | range over corners | kind |
 |---|---|---|---|---|
-| settle (at most 200 ns, -40 and 85 C) | settle.settle_ns | 166.9 ns, ss_cold 85 C | 100.4-166.9 ns | extracted |
-| settle_trim (own, V5: at most 200 ns, codes +/-127, ss_cold 85 C) | settle_trim.settle_trim_ns | 173.4 ns | ss_cold 85 C only | extracted |
-| trim_range (at least 15 mV, -40/27/85 C) | trim.range_mv | 19.86 mV, ff_hot -40 C | 19.86-24.69 mV | extracted |
-| offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.087 mV, sample 8 | 0.0015-0.087 mV | extracted |
-| offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.458 mV, sample 12 | 0.016-0.458 mV | extracted |
-| offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.458 mV: met | as above | extracted |
-| ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.0129 uA, ff_hot | 0.0041-0.0129 uA | extracted |
-| idd (at most 400 uA, tt) | idd.idd_ua | 348.1 uA | tt only | extracted |
-| convert (at most 2 %, tt) | conv.track_err_pct | 0.039 % | tt only | extracted |
-| convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.488 V | tt only | extracted |
-| dc_convert (at most 2 %) | dc.mean_err_pct | 0.3125 %, ss_cold and ff_hot | 0.000-0.3125 % (one count in 320) | extracted |
+| settle (at most 200 ns, -40 and 85 C) | settle.settle_ns | 166.2 ns, ss_cold 85 C | 100.1-166.2 ns; y1 at phi2's normal end within 24-51 ppm of the held value (W10) | extracted |
+| settle_trim (own, V5: at most 200 ns, codes +/-127, ss_cold 85 C) | settle_trim.settle_trim_ns | 170.9 ns | ss_cold 85 C only | extracted |
+| trim_range (at least 15 mV, -40/27/85 C) | trim.range_mv | 18.29 mV, ff_hot -40 C | 18.29-23.30 mV | extracted |
+| trim_step_min (own, W1: greater than 0, 20 samples, tt) | trimdac.step_min_mv | 0.119 mV, sample 4 | 0.119-0.163 mV | extracted |
+| trim_step_max (own, W1: at most 0.30 mV, 20 samples, tt) | trimdac.step_max_mv | 0.217 mV, sample 5 | 0.170-0.217 mV | extracted |
+| offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.085 mV, sample 20 | 0.0058-0.085 mV, the worse of the native search and the search at the 63-64 carry (codes -63 to -66) | extracted |
+| offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.411 mV, sample 9 | 0.017-0.411 mV | extracted |
+| offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.411 mV: met | as above | extracted |
+| ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.0126 uA, ff_hot | 0.0038-0.0126 uA | extracted |
+| idd (at most 400 uA, tt) | idd.idd_ua | 349.8 uA | tt only | extracted |
+| convert (at most 2 %, tt) | conv.track_err_pct | 0.051 % | tt only | extracted |
+| convert_swing (at least 0.25 V, tt) | conv.headroom_v | 0.454 V | tt only | extracted |
+| dc_convert (at most 2 %) | dc.mean_err_pct | 0.3125 %, tt | 0.000-0.3125 % (one count in 320) | extracted |
 | dac_hold (own, C1: 0) | dc.dac_moves | 0 | 0 at every corner | extracted |
-| stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 65.10 deg, ff_hot -40 C | 65.10-78.93 deg | extracted |
-| stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 96.90 deg, ff_hot 85 C | 96.90-101.36 deg | extracted |
-| stability_dm_trim (own, V5: at least 60 deg, codes +/-127) | stab.pm_dm_trim_deg | 60.87 deg, ff_hot -40 C | 60.87-74.76 deg | extracted |
-| stability_cm_trim (own, V5: at least 45 deg, codes +/-127) | stab.pm_cm_trim_deg | 100.46 deg, ff_hot 85 C | 100.46-105.78 deg | extracted |
+| stability_dm (at least 60 deg, -40 and 85 C) | stab.pm_dm_deg | 65.24 deg, ff_hot -40 C | 65.24-78.93 deg | extracted |
+| stability_cm (at least 45 deg, -40 and 85 C) | stab.pm_cm_deg | 95.77 deg, ff_hot 85 C | 95.77-99.83 deg | extracted |
+| stability_dm_trim (own, V5: at least 60 deg, codes +/-127) | stab.pm_dm_trim_deg | 61.33 deg, ff_hot -40 C | 61.33-75.00 deg | extracted |
+| stability_cm_trim (own, V5: at least 45 deg, codes +/-127) | stab.pm_cm_trim_deg | 98.53 deg, ff_hot 85 C | 98.53-103.53 deg | extracted |
 | startup (at most 10 us, -40 and 85 C) | wake.settle_us | 8.626 us, tt 85 C | 8.623-8.626 us; RDY on the 16th clock in every start | extracted |
-| ota1_noise (own, V2: at most 10 uV, -40 and 85 C) | noise.vn_uv | 5.91 uV, ss_cold 85 C | 5.01-5.91 uV (1/f 4.64-5.23, thermal 1.89-2.75); pair Vsd - Vdsat at least 353 mV | extracted |
-| ota1_gain (own, V3: at least 50 dB, 20 samples) | gain.ota1_db | 79.64 dB, sample 12 | 79.64-81.78 dB | extracted |
-| ota2_gain (own, V3: at least 50 dB, 20 samples) | gain.ota2_db | 77.48 dB, sample 16 | 77.48-78.93 dB | schematic |
+| op_margin (own, W3: at least 50 mV, -40 and 85 C) | opmargin.margin_mv | 63.14 mV, ff_hot -40 C (ota2's M6CB, output +0.7 V) | 63.14-100.54 mV | extracted (ota1; bias and ota2 schematic) |
+| ota1_noise (own, V2, W4: at most 10 uV, -40 and 85 C) | noise.vn_uv | 6.26 uV, ff_hot 85 C | 5.33-6.26 uV, worst at code 0 at every corner (codes +/-127: 5.18-6.11 uV); 1/f 4.93-5.52, thermal 2.03-2.97 uV | extracted |
+| ota1_gain (own, V3: at least 50 dB, 20 samples) | gain.ota1_db | 85.24 dB, sample 1 | 85.24-86.69 dB | extracted |
+| ota2_gain (own, V3: at least 50 dB, 20 samples) | gain.ota2_db | 82.51 dB, sample 11 | 82.51-84.54 dB | schematic |
 | ronc_tg, ronc_clamp, ronc_vcmi, ronc_vrefp, ronc_vrefn (own, R2, V10: at most 5 ns, ss_cold -40 and 85 C) | switch.ronc_*_ns | 3.77 ns (vrefp, 85 C) | 3.52, 3.52, 3.71, 3.77, 3.01 ns (worst of -40 and 85 C) | schematic |
-| comparator_decision (own, R3: at most 50 ns at 1 mV, ss_cold and ff_hot) | comparator.tdec_ns | 1.95 ns, ss_cold | 1.07-1.95 ns | schematic |
+| comparator_decision (own, R3: at most 50 ns at 1 mV, ss_cold and ff_hot) | comparator.tdec_ns | 2.13 ns, ss_cold | 1.18-2.13 ns | schematic |
 | comparator_offset (own, V9: at most 30 mV, 20 samples) | cmpoffset.offset_mv | 11.42 mV, sample 14 | 0.11-11.42 mV | schematic |
 | clk_gap (own: at least 3 ns, -40 and 85 C) | clkgen.gap_ns | 3.21 ns, ff_hot -40 C | 3.21-8.91 ns | hd cells extracted |
-| sndr (at least 78 dB, -40/27/85 C) | model.sndr_db | 82.49 dB, tt 27 C | 82.49-83.94 dB | model |
-| sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **missed**: 82.49 dB | as above | model |
-| model_agree (at most 2 %) | agree.diff_pct | 0 % | 0 at every corner (the model's 320 bits have the transistors' mean) | model and extracted |
+| sndr (at least 78 dB, -40/27/85 C) | model.sndr_db | 82.55 dB, ss_cold 27 C | 82.55-83.63 dB | model |
+| sndr_stretch (at least 84 dB; gates nothing) | model.sndr_db | **missed**: 82.55 dB | as above | model |
+| model_agree (at most 2 %) | agree.diff_pct | 0.3125 %, ss_cold and ff_hot | 0-0.3125 % (one count in 320) | model and extracted |
 | logic_bench (0) | logic.failures | 0 | no corner (Icarus) | RTL |
 | logic_reset (0) | logic.unknown_outputs | 0 | no corner (Icarus) | RTL |
 | flow_routed (0) | flow.route_violations | 0 | stock OpenROAD flow | routed |
@@ -77,30 +80,39 @@ that are not drawn).
 
 ![conv at tt, ota1 extracted: sinc3-filtered bitstream against the same filter on the input](doc/plots/convert.png)
 
-*conv at tt (ota1 extracted), from `make convert`: the filtered bitstream lies on the filtered input
-(0.028 % rms of the 1.8 V span in that run, 19.6 min on one thread; the same circuits read 0.029 %,
-0.039 % and 0.038 % in later runs, see doc/design-notes.md).*
+*conv at tt (ota1 extracted), from the conv run of `make test` above (plotted by `python3 -m
+meas.plot_conv build/signoff/saccade/spec/conv/tt/conv.dat doc/plots/convert.png`, as `make convert`
+does): the filtered bitstream lies on the filtered input (0.051 % rms of the 1.8 V span in that run;
+the chaotic loop gives another bit pattern for each netlist: 0.028-0.039 % on the drawing before the
+redraw, see doc/design-notes.md).*
 
 Planted faults, each a patch that signoff applies to a copy (tests/faults/): trim_sign_both_views (the
 trim DAC's sign switch steering both signs to one load node, in the schematic cells/ota1.sch and
 the layout script together, so that LVS still matches) fails trim_range; cd2_copied_from_ci2 (scnet2's
-DAC capacitors given Ci2's multiplier, b2 = 1) moves the model's SNDR to 70.3-71.7 dB and fails sndr;
+DAC capacitors given Ci2's multiplier, b2 = 1) moves the model's SNDR to 70.5-71.8 dB and fails sndr;
 logic_count_up_both (the offset reader's sample counter counting up on both bit values) fails
-logic_bench; pair_finger_swapped (one input pair finger's drain strapped to the other side's load node
-in layout/ota1.tcl) fails LVS. In the run above each fault failed its row (faults check: 3 of 3;
-trim_range -19.86 to -24.69 mV, sndr 70.3-71.7 dB, logic.failures 105,828); the layout fault failed
-LVS in `signoff run signoff/ota1.toml`.
+logic_bench; vbpc_diode_copied_unit (the bias cell's VBPC diode drawn as the mirrors' 4/2 unit) fails
+op_margin; pair_finger_swapped (one input pair finger's drain strapped to the other side's load node
+in layout/ota1.tcl) fails LVS. In the run above each fault failed its row (faults check: 4 of 4;
+trim_range -18.29 to -23.30 mV, sndr 70.5-71.8 dB, logic.failures 105,828, op_margin -4.19 to
+18.14 mV, ota1's MCB1 the least at every point); the layout fault failed LVS in `signoff run
+signoff/ota1.toml`.
 
 ## ota1 layout
 
 ![ota1 layout](doc/plots/ota1_layout.png)
 
-ota1 (amplifier, CMFB and trim DAC) drawn by layout/ota1.tcl from the kit's device generators and
-routed by hand: **ota1.area_um2 = 54,391** (`signoff run signoff/ota1.toml`, which also gave zero DRC
-errors in KLayout and Magic, an LVS match against the schematic, and the trim row on the extraction:
-SIGNOFF PASS). `make layout` builds build/layout/ota1.gds, `make pex` its extraction (flat, in one
-canonical order: two builds give the same bytes), `make symmetry` compares its mirrored nets (junction
-area, capacitance, couplings; the drawn ota1 misses it), `make layout-png` the plot above.
+ota1 (amplifier, CMFB and trim DAC) drawn by layout/ota1.tcl, every device and wire in the script,
+flat, the right half the left mirrored net for net: loads, input pair and second stage
+common-centroid, the trim sinks point-symmetric about the array's centre with dummies, tracks mirrored
+about a supply, the capacitors over the trim array: **ota1.area_um2 = 28,098** (227.7 x 123.4 um;
+54,391 before the redraw), from `signoff run signoff/ota1.toml` in `make test`, which also gave zero
+DRC errors in KLayout and Magic, an LVS match against the schematic (116 devices, 25 ports), and the
+trim row on the extraction (18.29 mV at ff_hot, -40 C): SIGNOFF PASS. `make layout` builds
+build/layout/ota1.gds, `make pex` its extraction (flat, capacitance only, in one canonical order: two
+builds give the same bytes, tests/test_layout_build.py), `make symmetry` compares its mirrored nets
+(9 of 9 pairs within 2 % in junction area and total capacitance and 2 % or 1 fF in each coupling;
+worst X1/X2 142.60/143.12 fF; CI runs it), `make layout-png` the plot above.
 
 ## Set-up and commands
 
@@ -113,8 +125,9 @@ Python packages that the project imports (requirements.txt) itself:
   prints its figures and writes doc/plots/convert.png (the sinc3-filtered bitstream against the same
   filter on the input).
 - `make test`: what CI runs (.ci/run): netlists every cell from its xschem source, draws and
-  extracts ota1, runs the unit tests of the measurement and layout code (pytest), then `signoff run`
-  on each configuration in signoff/, and prints signoff/pending.
+  extracts ota1, runs the unit tests of the measurement and layout code (pytest), checks the
+  extraction's mirrored nets (`make symmetry`), then `signoff run` on each configuration in
+  signoff/, and prints signoff/pending.
 
 `signoff` is a tool this project needs: it is the project's tested sign-off command (read
 `signoff help`). The project writes no check of its own for what it judges. Only a last line of
@@ -132,6 +145,7 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 | `make area` | the whole macro's area, estimated from the drawn ota1 (doc/area.py) |
 | `make logic-bench`, `make logic-flow` | the offset reader's Icarus benches and its stock OpenROAD flow, as signoff runs them |
 | `make gain200`, `make cmpoffset200` | each OTA's open-loop gain and the comparator's offset over 200 mismatch seeds |
+| `make trim200` | the trim DAC's carry steps over 200 mismatch seeds at tt (trimdac bench) |
 | `make crossings` | each block's shortest bench at the crossing corners |
 
 ## Repository
@@ -142,7 +156,7 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 | layout/ | ota1.tcl (Magic script that draws ota1), extract.tcl (its flat extraction, capacitance only), merge.py (parallel fingers merged as the schematic writes them, one canonical order and device names), symmetry.py (mirrored nets' junction area and capacitance), plot.py |
 | spice/ | the levels above, hand-written SPICE: integ1, integ2, saccade (the top cell) |
 | benches/ | plain ngspice decks, one for each row, macro.inc (the bench around the whole macro), integ.inc (the short deck of integ1 loaded by integ2), crossings.toml (the crossing corners) |
-| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise), with tests in tests/ |
+| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise, trim DAC steps, trim search, operating-point margins), with tests in tests/ |
 | model/ | the behavioural model: the loop cycle by cycle (loop.py), its parameters (params.py) from the netlist's capacitors (netlist.py) and block runs at the corner (blocks.py), the spectrum and SNDR (spectrum.py), the model bench (bench.py), the agree bench (agree.py), the records outside CI (report.py) |
 | rtl/ | offset_reader.sv, the offset reader (synthesisable SystemVerilog) |
 | tb/ | its Icarus benches (stream and reset) on the model's bitstreams, the expected outputs, the logic bench's command |

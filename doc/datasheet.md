@@ -59,7 +59,7 @@ The macro's pins (top cell `saccade`):
 | VREFP, VREFN | analog in | reference, VCM ± 0.45 V |
 | VCM | analog in | 0.85 V: input, reference and OTA output common mode |
 | VCMI | analog in | 0.45 V: the OTAs' summing-node common mode |
-| IREF | analog in | 10 µA into the pin (not counted in the supply current) |
+| IREF | analog in | 10 µA into the pin (not counted in the supply current), also in power-down: it then holds the trim reference's gate at its level |
 | CLK | digital in | 2 MHz, 50 % duty |
 | PD | digital in | 1 = power-down; held at 1 while VDD ramps up |
 | TRIM[6:0], TRIM_S | digital in | trim magnitude (binary) and sign; see section 6 |
@@ -94,31 +94,39 @@ blocks that are not drawn (schematic; the clock generator's cells extracted from
 
 | parameter | limit | tt | ss_cold | ff_hot | unit | kind |
 |---|---|---|---|---|---|---|
-| first integrator settling, full-scale step to 0.1 % | ≤ 200 | 126.1 / 130.2 | 138.4 / 166.9 | 118.6 / 100.4 | ns | extracted |
-| the same at trim codes ±127 (own) | ≤ 200 | - | 173.4 | - | ns | extracted |
-| phase margin, differential loops, least (both OTAs, both phases) | ≥ 60 | 69.5 / 73.1 | 77.5 / 78.9 | 65.1 / 68.9 | deg | extracted |
-| phase margin, common-mode loops, least | ≥ 45 | 99.6 / 97.8 | 101.4 / 99.0 | 98.4 / 96.9 | deg | extracted |
-| phase margin, differential, trim codes ±127 (own) | ≥ 60 | 65.1 / 69.1 | 72.8 / 74.8 | 60.9 / 65.0 | deg | extracted |
-| phase margin, common mode, trim codes ±127 (own) | ≥ 45 | 103.5 / 101.8 | 105.8 / 103.3 | 101.9 / 100.5 | deg | extracted |
-| trim range, the smaller sign | ≥ 15 | 20.01 / 22.93 / 24.64 | 20.19 / 22.94 / 24.62 | 19.86 / 22.94 / 24.69 | mV | extracted |
-| DC at +FS/2, 320 cycles from RDY: bitstream mean error, % of span | ≤ 2 | 0.0000 | 0.3125 | 0.3125 | % | extracted |
+| first integrator settling, full-scale step to 0.1 % of the held final value | ≤ 200 | 125.5 / 129.8 | 137.5 / 166.2 | 118.3 / 100.0 | ns | extracted |
+| the same at trim codes ±127 (own) | ≤ 200 | - | 170.9 | - | ns | extracted |
+| phase margin, differential loops, least (both OTAs, both phases) | ≥ 60 | 69.6 / 73.1 | 77.6 / 78.9 | 65.2 / 69.0 | deg | extracted |
+| phase margin, common-mode loops, least | ≥ 45 | 98.2 / 96.7 | 99.8 / 97.8 | 97.0 / 95.8 | deg | extracted |
+| phase margin, differential, trim codes ±127 (own) | ≥ 60 | 65.5 / 69.4 | 73.2 / 75.0 | 61.3 / 65.4 | deg | extracted |
+| phase margin, common mode, trim codes ±127 (own) | ≥ 45 | 101.2 / 99.8 | 103.5 / 101.3 | 99.7 / 98.5 | deg | extracted |
+| trim range, the smaller sign | ≥ 15 | 18.41 / 21.41 / 23.22 | 18.56 / 21.40 / 23.18 | 18.29 / 21.44 / 23.30 | mV | extracted |
+| DC at +FS/2, 320 cycles from RDY: bitstream mean error, % of span | ≤ 2 | 0.3125 | 0.0000 | 0.0000 | % | extracted |
 | DAC input changes while its gate is on (own) | 0 | 0 | 0 | 0 |  | extracted |
-| power-down supply current, 85 C | ≤ 2 | 0.0049 | 0.0041 | 0.0129 | uA | extracted |
+| power-down supply current, 85 C | ≤ 2 | 0.0046 | 0.0038 | 0.0126 | uA | extracted |
 | wake-up: PD's release to bias within 1 % and output CM within 10 mV | ≤ 10 | 8.626 / 8.626 | 8.625 / 8.623 | 8.624 / 8.625 | us | extracted |
-| ota1 in-band input-referred noise, 10 Hz-7.8 kHz (own, .noise) | ≤ 10 | 5.09 / 5.87 | 5.16 / 5.91 | 5.01 / 5.85 | uV | extracted |
+| least \|Vds\| - \|Vdsat\| of every mirror, cascode and signal device of bias, ota1, ota2, codes 0 and ±127, outputs 0 and ±0.7 V (own) | ≥ 50 | 64.0 / 99.2 | 64.3 / 68.3 | 63.1 / 100.5 | mV | extracted (ota1) |
+| ota1 in-band input-referred noise, 10 Hz-7.8 kHz, in its integrator, worst of codes 0 and ±127 (own, .noise) | ≤ 10 | 5.38 / 6.25 | 5.43 / 6.25 | 5.33 / 6.26 | uV | extracted |
 | least non-overlap gap between the phases (own) | ≥ 3 | 5.11 / 5.46 | 8.44 / 8.91 | 3.21 / 3.47 | ns | hd cells extracted |
-| comparator decision time at ±1 mV (own) | ≤ 50 | - | 1.95 | 1.07 | ns | schematic |
+| comparator decision time at ±1 mV (own) | ≤ 50 | - | 2.13 | 1.18 | ns | schematic |
 | worst switch Ron·C, VREFP switches (own; all switch groups ≤ 3.8 ns) | ≤ 5 | - | 3.44 / 3.77 | - | ns | schematic |
 
 Converting, tt, whole macro (extracted): a -6 dBFS sine through 1 kΩ, the sinc3-filtered bitstream
-against the same filter on the input: 0.039 % rms of the 1.8 V span (limit 2 %), the integrator
-outputs at least 0.488 V from either rail (limit 0.25 V). The integrators' output common mode is held
+against the same filter on the input: 0.051 % rms of the 1.8 V span (limit 2 %), the integrator
+outputs at least 0.454 V from either rail (limit 0.25 V). The integrators' output common mode is held
 by each OTA's switched-capacitor CMFB.
 
-Open-loop DC gain over 20 mismatch samples at tt (own rows, limit 50 dB, signed): ota1 79.64-81.78 dB
-(extracted), ota2 77.48-78.93 dB (schematic). Over 200 samples at each corner (`make gain200`): ota1
-at least 75.91 dB, ota2 at least 73.70 dB, none negative. Comparator input offset over 20 samples: at
-most 11.42 mV (own row, limit 30 mV); over 200 samples at tt (`make cmpoffset200`): sigma 8.64 mV
+ota1's noise in its integrator: the worst code is 0 at every corner; at ±127 it reads 5.18-6.11 uV
+(the diode loads' 1/f falls by more than the trim path adds: at +127 the trim reference 1.06-1.34 uV
+and the DAC's sinks 1.04-1.33 uV, -40 to 85 C, schematic, from the noise bench's contributions in
+`signoff sim signoff/saccade.toml noise --schematic`).
+
+Open-loop DC gain over 20 mismatch samples at tt (own rows, limit 50 dB, signed): ota1 85.24-86.69 dB
+(extracted), ota2 82.51-84.54 dB (schematic). Over 200 samples at each corner (`make gain200`, run on
+the circuits before the 4/2 PMOS units of 628bbba, not rerun since): ota1 at least 75.91 dB, ota2 at
+least 73.70 dB, none negative. Comparator input offset over 20 samples: at most 11.42 mV (own row,
+limit 30 mV); over 200 samples at tt (`make cmpoffset200`, before the comparator's wire loads of
+628bbba, not rerun since): sigma 8.64 mV
 (schematic). Both are suppressed by the loop; the model takes them (section 5).
 
 ## 5. Linearity and SNDR
@@ -176,18 +184,26 @@ holds to the limits below.
 
 | parameter | condition | value | limit | kind |
 |---|---|---|---|---|
-| trim range, the smaller sign | every corner, -40/27/85 C | 19.86 mV (ff_hot, -40 C) to 24.69 mV | ≥ 15 mV | extracted |
-| trim step (LSB) | tt, 27 C | 0.181 mV | | extracted |
-| step at each carry | tt, 27 C, codes 0/1 to 63/64 and -16 | 0.992-1.006 LSB | | extracted |
-| offset before trim, 20 mismatch samples | tt, 27 C | up to 4.06 mV (sample 12); median 1.0 mV | | extracted |
-| offset after trim, 20 samples | tt, 27 C | at most 0.087 mV (sample 8) | ≤ 0.15 mV | extracted |
-| offset with the 27 C code held, 20 samples | -40 and 85 C, 1.7 and 1.9 V | at most 0.458 mV (sample 12) | ≤ 2 mV (stretch ≤ 1 mV) | extracted |
+| trim range, the smaller sign | every corner, -40/27/85 C | 18.29 mV (ff_hot, -40 C) to 23.30 mV | ≥ 15 mV | extracted |
+| trim step (LSB) | tt, 27 C | 0.1686 mV | | extracted |
+| step at each carry, no mismatch | tt, 27 C, codes 0/1 to 63/64 and -16 | 0.992-1.002 LSB | | extracted |
+| least carry step, every bit's carry, both signs, 20 mismatch samples (own) | tt, 27 C | 0.119 mV (0.71 LSB; sample 4) | > 0 | extracted |
+| largest carry step, the same (own) | tt, 27 C | 0.217 mV (1.29 LSB; sample 5) | ≤ 0.30 mV | extracted |
+| carry steps over 200 mismatch samples (`make trim200`) | tt, 27 C | 0.075 mV (0.45 LSB, -63/-64) to 0.247 mV (1.47 LSB, 63/64); monotonic in every sample | | extracted |
+| offset before trim, 20 mismatch samples | tt, 27 C | up to 2.24 mV (sample 9); median 0.88 mV | | extracted |
+| offset after trim, 20 samples, the worse of two searches | tt, 27 C | at most 0.085 mV (sample 20) | ≤ 0.15 mV | extracted |
+| offset after trim at the 63-64 carry (an added 10.7 mV), 20 samples | tt, 27 C | at most 0.074 mV; codes -63 to -66 | ≤ 0.15 mV | extracted |
+| offset with the 27 C code held, 20 samples | -40 and 85 C, 1.7 and 1.9 V | at most 0.411 mV (sample 9) | ≤ 2 mV (stretch ≤ 1 mV) | extracted |
 
 Figures from the trim bench (`signoff sim signoff/saccade.toml trim --corner CORNER`, ota1 in
-unity gain, codes 0, ±127, each carry and -16) and the trimsearch bench (ota1 in unity gain, 20
-mismatch samples: a sign-magnitude search of the code at 27 C, 1.8 V, then the held code at -40 and
-85 C, 1.7 and 1.9 V). The worst sample's held code (22, correcting 4.06 mV) reads -0.44 mV at -40 C,
-1.7 V, -0.46 mV at -40 C, 1.9 V, +0.40 mV at 85 C, 1.7 V and +0.37 mV at 85 C, 1.9 V.
+unity gain, codes 0, ±127, each carry and -16), the trimdac bench (ota1 held at unity gain at DC by a
+servo, codes 0 and each carry 2^k - 1 -> 2^k of both signs, 20 mismatch samples) and the trimsearch
+bench (ota1 in unity gain, 20 mismatch samples: a sign-magnitude search of the code at 27 C, 1.8 V,
+then the held code at -40 and 85 C, 1.7 and 1.9 V, then a second search with an input offset added
+that puts the code at the 63-64 carry, where the DAC is weakest), all in `make test`'s run of
+`signoff run signoff/saccade.toml`; the 200-sample record from `make trim200`. The worst sample's
+held code (13, correcting 2.24 mV) reads -0.41 mV at -40 C, 1.7 and 1.9 V, and +0.15 mV at 85 C, 1.7
+and 1.9 V.
 
 Trim procedure, in production, with the offset reader (section 9):
 1. Short the input (VINP = VINN = VCM), PD = 0, TRIM_S = 0, TRIM = 0; wait for RDY.
@@ -208,13 +224,16 @@ The supply current converting and in power-down, and the time to wake:
 
 | parameter | condition | value | limit | kind |
 |---|---|---|---|---|
-| supply current, converting | tt, 1.8 V, 27 C, 2 MHz, input shorted | 348.1 µA | ≤ 400 µA | extracted |
-| power-down current | 85 C, clock stopped, every corner | 0.0041-0.0129 µA (ff_hot) | ≤ 2 µA | extracted |
+| supply current, converting | tt, 1.8 V, 27 C, 2 MHz, input shorted | 349.8 µA | ≤ 400 µA | extracted |
+| power-down current | 85 C, clock stopped, every corner | 0.0038-0.0126 µA (ff_hot) | ≤ 2 µA | extracted |
 | wake-up time, PD's release to RDY | every corner, -40 and 85 C | 16 clock cycles: 8.62-8.63 µs | ≤ 10 µs | extracted |
 
 IREF's 10 µA and the bench references are not counted. In power-down (PD = 1) the clock is stopped,
 BS is held low, the comparator and its latch are reset, the integrator outputs are switched to VCM and
-their summing nodes to VCMI, and the bias and trim gate lines go to their off rails. On PD's release
+their summing nodes to VCMI, and the bias lines go to their off rails; IREF keeps flowing into the trim
+reference's sink, so its gate stays near its level and the trim is back before RDY (a deck of the
+wake bench at code 127, ss_cold 85 C, schematic, recorded in doc/design-notes.md: within about 0.1 mV
+of offset some 6 µs after PD's release). On PD's release
 the bias comes up, each CMFB capacitor is preset in cycles 1-8, the clamps hold for 16 cycles and RDY
 rises with the 16th clock (in every start of the wake bench: from a VDD ramp with PD high, and from a
 power-down entered while converting, at trim codes 0 and ±127); the wake-up figure is the time at
@@ -227,13 +246,16 @@ The drawn core's area and an estimate for the whole macro:
 
 | part | area | kind |
 |---|---|---|
-| ota1 (amplifier, CMFB, trim DAC), drawn | 54,391 µm² | layout (`signoff run signoff/ota1.toml`, figure ota1.area_um2) |
-| whole macro | about 103,000 µm² (0.10 mm²) | estimate (`make area`) |
+| ota1 (amplifier, CMFB, trim DAC), drawn | 28,098 µm² (227.7 x 123.4 µm) | layout (`signoff run signoff/ota1.toml`, figure ota1.area_um2) |
+| whole macro | about 58,000 µm² (0.06 mm²) | estimate (`make area`) |
 
 The estimate (doc/area.py) adds to the drawn ota1 the other blocks' MIM area times 1.3, their gate
-area times ota1's ratio of drawn area (beside its MIM) to gate area (16.0), and the clock generator's
-hd cells at 1.5 times their LEF area, then 1.2 times the whole for the level above. scnet1's
-capacitors (9,866 µm² of MIM) and ota1 make up most of it.
+area times ota1's ratio of drawn area (beside its MIM) to gate area, and the clock generator's hd
+cells at 1.5 times their LEF area, then 1.2 times the whole for the level above. scnet1's capacitors
+(9,866 µm² of MIM) and ota1 make up most of it. Since the redraw most of ota1's gate area is the trim
+array's long sinks (279 units of 1.5/20), so its ratio fell from 16.0 to 2.33 µm² of layout per µm²
+of gate and the estimate of the other blocks' transistors (ota2, comparator, bias: about 3,800 µm²)
+is low; 103,000 µm² was the estimate with the old ratio.
 
 ## 9. Offset reader (rtl/offset_reader.sv)
 
