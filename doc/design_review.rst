@@ -83,7 +83,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time (budgets)
      - serious
      - clkgen of hd cells; conv 512 cycles with a coherent fs/512 sine; only measured nodes saved; long decks first
-     - README, Run times: whole run 43.9 min on 8 cores, 305 CPU-minutes (2026-12-26); the whole macro 3.3 s a clock cycle alone: over the aims (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
+     - README, Run times: whole run 25.8 min on 8 cores, 180 CPU-minutes (2026-12-26, after issue 12; 43.9 min and 305 CPU-minutes on an earlier machine before it); the whole macro 3.3 s a clock cycle alone on that earlier machine: over the aims on a machine of two cores (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
    * - C1
      - the strobe at the fall of the early phase could change d while phi2 and the d·phi2 gates are on: a bottom plate moves by 0.9 V mid-transfer, a pattern-dependent error the dc_convert row would not see (second review of the plan)
      - serious
@@ -163,7 +163,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
      - serious
      - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md; a 20 ns largest step in the whole-macro decks saved a fifth of the Newton iterations but made the wake counter miscount at ff, -40 C, so the 5 ns step stays (doc/design-notes.md, attempt 4); device bypass rejected, as it moved the offset figures (attempt 5); clkgen steps by its truncation error and trim and trimsearch take a 5 ns step, each reading the same figures as a finer run (attempt 6)
-     - whole run with the model, agree, logic and flow benches 43.9 min, 305 CPU-minutes on this machine (SIGNOFF PASS; 63.3 min and 423 CPU-minutes before attempt 6); the whole-macro decks alone need 207 CPU-minutes at 3.3 s a clock cycle: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+     - whole run with the model, agree, logic and flow benches 43.9 min, 305 CPU-minutes on the machine of that review (SIGNOFF PASS; 63.3 min and 423 CPU-minutes before attempt 6; 25.8 min and 180 CPU-minutes on the machine of issue 12, README); the whole-macro decks alone need 207 CPU-minutes at 3.3 s a clock cycle: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
    * - W1
      - over 20 mismatch samples at tt the trim DAC's 63-64 carry stepped -0.12 to 2.00 LSB (one backwards); 0.9/5 unit sinks in weak inversion, about 4 % a unit; the trim search never crossed a major carry
      - serious

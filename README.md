@@ -167,54 +167,54 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 
 ## Run times
 
-Design review R12 and V14. From `time make test` on 2026-12-26, on 8 cores, one ngspice thread a run,
-with the model, agree, logic and flow benches and nothing else running: 34.3 min of wall time and 239
-CPU-minutes for both signoff runs, the unit tests and the builds (SIGNOFF PASS twice). On the same
-machine just after, the commit before issue 12 (d7ae2b2, on a clean clone) took 28.6 min and 198
-CPU-minutes for the same parts (`time signoff run signoff/saccade.toml`: 27.3 min, 193 CPU-minutes;
-ota1's run and the unit tests: 1.3 min, 5.4 CPU-minutes): issue 12 added about 41 CPU-minutes, over
-its bound of 15 (signoff/pending: ci_wall_minutes). The table comes from `python3 doc/runtimes.py
-build/signoff/saccade` after that run, the old column from the same script on d7ae2b2's run (a run's
-time is from its deck's or command's start to the last file it wrote, under the load of the runs beside
-it, so it stands for CPU-minutes; the faults from their own folders), with the budget for each bench
-beside it:
+Design review R12 and V14. Measured side by side on one 8-core machine on 2026-12-26, one ngspice thread
+a run, with the model, agree, logic and flow benches and nothing else running: `time signoff run
+signoff/saccade.toml` on a clean clone of d7ae2b2 (before issue 12), then at once on a clean clone of
+this tree: 24.1 min of wall time and 170 CPU-minutes, then 25.8 min and 180 CPU-minutes (SIGNOFF PASS
+both): issue 12 added about 9 CPU-minutes (its bound: 15). The machine's speed drifts between runs: an
+earlier pair read 193 CPU-minutes for d7ae2b2 and 231 for this tree, and the whole of CI (.ci/run) on a
+clean clone of this tree, with an empty HOME, took 28.5 min of wall time and 191 CPU-minutes, green,
+both configurations SIGNOFF PASS (`time bash .ci/run`). The table comes from `python3 doc/runtimes.py
+build/signoff/saccade` after each run of the adjacent pair (a run's time is from its deck's or
+command's start to the last file it wrote, under the load of the runs beside it, so it stands for
+CPU-minutes; the faults from their own folders), with the budget for each bench beside it:
 
 | bench | runs | longest run | at | all runs together (CPU-min) | d7ae2b2 (CPU-min) | budget (CPU-min) |
 |---|---|---|---|---|---|---|
-| agree | 3 | 18.2 min | ff_hot | 47.8 | 40.8 | 21 |
-| clkgen | 6 | 1.4 min | ss_cold_temp_-40 | 6.7 | 6.3 | 15 |
-| cmpoffset | 20 | 0.2 min | tt_sample_12 | 3.1 | 3.4 | 3 |
-| comparator | 2 | 0.3 min | ff_hot | 0.6 | 0.6 | 1 |
-| conv | 1 | 12.0 min | tt | 12.0 | 12.4 | 6 |
-| dc | 3 | 16.8 min | ff_hot | 47.1 | 43.1 | 21 |
-| flow | 1 | 1.8 min | tt | 1.8 | 1.7 | 3 |
-| gain | 20 | 0.0 min | tt_sample_17 | 0.5 | 0.5 | 1 |
-| idd | 1 | 2.6 min | tt | 2.6 | 3.3 | 2 |
-| logic | 1 | 0.1 min | tt | 0.1 | 0.0 | 1 |
-| model | 9 | 0.6 min | tt_temp_85 | 4.9 | 4.2 | 18 |
+| agree | 3 | 12.0 min | ss_cold | 35.5 | 33.8 | 21 |
+| clkgen | 6 | 0.9 min | ss_cold_temp_85 | 5.2 | 6.0 | 15 |
+| cmpoffset | 20 | 0.2 min | tt_sample_3 | 3.1 | 2.9 | 3 |
+| comparator | 2 | 0.3 min | ss_cold | 0.5 | 0.5 | 1 |
+| conv | 1 | 10.0 min | tt | 10.0 | 10.6 | 6 |
+| dc | 3 | 13.1 min | tt | 37.0 | 35.0 | 21 |
+| flow | 1 | 1.5 min | tt | 1.5 | 1.6 | 3 |
+| gain | 20 | 0.0 min | tt_sample_8 | 0.4 | 0.4 | 1 |
+| idd | 1 | 2.3 min | tt | 2.3 | 2.1 | 2 |
+| logic | 1 | 0.0 min | tt | 0.0 | 0.0 | 1 |
+| model | 9 | 0.5 min | ss_cold_temp_27 | 3.9 | 3.9 | 18 |
 | noise | 6 | 0.2 min | ss_cold_temp_85 | 0.8 | 0.2 | 1 |
-| opmargin | 6 | 0.1 min | ff_hot_temp_-40 | 0.7 | - | 1 |
-| pd | 3 | 0.5 min | ff_hot_temp_85 | 1.5 | 1.3 | 2 |
-| settle | 6 | 2.8 min | ff_hot_temp_-40 | 15.4 | 13.6 | 12 |
-| settle_trim | 1 | 0.5 min | ss_cold_temp_85 | 0.5 | 0.4 | 1 |
-| stab | 6 | 0.9 min | ff_hot_temp_-40 | 4.6 | 4.8 | 8 |
+| opmargin | 6 | 0.1 min | tt_temp_-40 | 0.6 | - | 1 |
+| pd | 3 | 0.5 min | ff_hot_temp_85 | 1.4 | 1.1 | 2 |
+| settle | 6 | 1.9 min | ss_cold_temp_85 | 10.4 | 12.4 | 12 |
+| settle_trim | 1 | 0.4 min | ss_cold_temp_85 | 0.4 | 0.3 | 1 |
+| stab | 6 | 0.7 min | ss_cold_temp_85 | 4.2 | 4.1 | 8 |
 | switch | 2 | 0.0 min | ss_cold_temp_85 | 0.0 | 0.0 | 1 |
-| trim | 9 | 0.6 min | tt_temp_-40 | 4.6 | 3.7 | 10 |
-| trimdac | 20 | 0.1 min | tt_sample_18 | 2.1 | - | 3 |
-| trimsearch | 20 | 1.1 min | tt_sample_4 | 19.1 | 10.8 | 30 |
-| wake | 6 | 8.6 min | ff_hot_temp_-40 | 43.5 | 35.6 | 25 |
-| faults: trim_sign_both_views (trim again) | 9 | 0.6 min | tt_temp_85 | 4.1 | | 10 |
-| faults: cd2_copied_from_ci2 (model again) | 9 | 0.6 min | ss_cold_temp_85 | 4.7 | | 18 |
-| faults: logic_count_up_both (logic again) | 1 | 0.1 min | tt | 0.1 | | 1 |
-| faults: vbpc_diode_copied_unit (opmargin again) | 6 | 0.2 min | tt_temp_85 | 0.8 | - | 1 |
-| whole run | | | | 229.7 | 186.7 without its faults | 216 (of 240: 24 held back) |
+| trim | 9 | 0.5 min | ss_cold_temp_27 | 3.6 | 3.5 | 10 |
+| trimdac | 20 | 0.1 min | tt_sample_5 | 1.7 | - | 3 |
+| trimsearch | 20 | 1.0 min | tt_sample_18 | 16.1 | 9.3 | 30 |
+| wake | 6 | 6.8 min | ff_hot_temp_-40 | 33.2 | 35.9 | 25 |
+| faults: cd2_copied_from_ci2 (model again) | 9 | 0.4 min | ff_hot_temp_85 | 3.4 | 3.5 | 18 |
+| faults: logic_count_up_both (logic again) | 1 | 0.0 min | tt | 0.0 | 0.0 | 1 |
+| faults: trim_sign_both_views (trim again) | 9 | 0.4 min | ff_hot_temp_85 | 3.3 | 2.8 | 10 |
+| faults: vbpc_diode_copied_unit (opmargin again) | 6 | 0.1 min | tt_temp_-40 | 0.5 | - | 1 |
+| whole run | | | | 179.0 | 169.9 | 216 (of 240: 24 held back) |
 
 Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc and agree 3 x 342
 cycles each, conv 280, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
 its figure with a fixed 0.2 ns step, the other block benches at about half. The block benches are
 within their budgets but cmpoffset (3.1 against 3); the whole-macro decks (settle among them) are
 not. They hold about 3,770 clock cycles a run (dc and agree 3 x 344 each, wake 6 x 194, conv 280,
-settle 6 x 20, idd 72, pd 3 x 16). Whole macro on transistors (conv at tt): 280 clock cycles in 12.0
-min, 2.57 s per clock cycle of wall time under the run's load; 3.3 s alone on an earlier machine (idd
-at tt, `signoff sim signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s
+settle 6 x 20, idd 72, pd 3 x 16). Whole macro on transistors (conv at tt): 280 clock cycles in 10.0
+min, 2.14 s per clock cycle of wall time under the run's load; 3.3 s alone on an earlier machine
+(idd at tt, `signoff sim signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s
 (signoff/pending: runtime_per_cycle; attempts in doc/design-notes.md).
