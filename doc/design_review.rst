@@ -12,7 +12,7 @@ case, its severity, the fix in the design (or the reason for none), and the run 
 result. Figures are from runs that simulate ota1's extraction (capacitance only) with every other
 block from its schematic, where ota1 is in the bench, and schematic elsewhere; "signoff run" is
 ``signoff run signoff/saccade.toml``, its figures from the run in ``make test`` of 2026-12-26 on the
-circuits of issue 12 (where a row names another run, that run's); corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap
+circuits of rows W1-W5, W10 and W13 (where a row names another run, that run's); corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap
 high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -40 and 85 C at each.
 
 .. list-table::
@@ -83,7 +83,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time (budgets)
      - serious
      - clkgen of hd cells; conv 512 cycles with a coherent fs/512 sine; only measured nodes saved; long decks first
-     - README, Run times: whole run 25.8 min on 8 cores, 180 CPU-minutes (2026-12-26, after issue 12; 43.9 min and 305 CPU-minutes on an earlier machine before it); the whole macro 3.3 s a clock cycle alone on that earlier machine: over the aims on a machine of two cores (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
+     - README, Run times: whole run 25.8 min on 8 cores, 180 CPU-minutes (2026-12-26, after W1-W5; 43.9 min and 305 CPU-minutes on an earlier machine before them); the whole macro 3.3 s a clock cycle alone on that earlier machine: over the aims on a machine of two cores (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
    * - C1
      - the strobe at the fall of the early phase could change d while phi2 and the d·phi2 gates are on: a bottom plate moves by 0.9 V mid-transfer, a pattern-dependent error the dc_convert row would not see (second review of the plan)
      - serious
@@ -163,7 +163,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time with the extracted core and hd cells: 49 min on another machine, past the 30 min aim
      - serious
      - trapezoidal integration with KLU (Gear was 2x slower), conv one period of 256 cycles, time-outs at twice the longest run; the budget table in README.md; a 20 ns largest step in the whole-macro decks saved a fifth of the Newton iterations but made the wake counter miscount at ff, -40 C, so the 5 ns step stays (doc/design-notes.md, attempt 4); device bypass rejected, as it moved the offset figures (attempt 5); clkgen steps by its truncation error and trim and trimsearch take a 5 ns step, each reading the same figures as a finer run (attempt 6)
-     - whole run with the model, agree, logic and flow benches 43.9 min, 305 CPU-minutes on the machine of that review (SIGNOFF PASS; 63.3 min and 423 CPU-minutes before attempt 6; 25.8 min and 180 CPU-minutes on the machine of issue 12, README); the whole-macro decks alone need 207 CPU-minutes at 3.3 s a clock cycle: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
+     - whole run with the model, agree, logic and flow benches 43.9 min, 305 CPU-minutes on the machine of that review (SIGNOFF PASS; 63.3 min and 423 CPU-minutes before attempt 6; 25.8 min and 180 CPU-minutes on the machine of W1-W5, README); the whole-macro decks alone need 207 CPU-minutes at 3.3 s a clock cycle: unmet, pending rows runtime_per_cycle and ci_wall_minutes with these figures
    * - W1
      - over 20 mismatch samples at tt the trim DAC's 63-64 carry stepped -0.12 to 2.00 LSB (one backwards); 0.9/5 unit sinks in weak inversion, about 4 % a unit; the trim search never crossed a major carry
      - serious
@@ -189,11 +189,41 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - serious
      - ota1 redrawn (layout/ota1.tcl, one Magic script, every device drawn in it, the right half the left mirrored): loads, pair and M6 common-centroid; trim array point-symmetric about its centre unit with dummy fingers and rows; tracks mirrored about a supply; VPR between VDD lines; guard rings strapped in metal 1; capacitors over the trim array; each small-device cluster's tracks a hand-written table
      - ``signoff run signoff/ota1.toml``: SIGNOFF PASS (DRC clean in KLayout and Magic, LVS match, trim_range 18.29 mV at ff_hot -40 C); ota1.area_um2 = 28,098; ``make symmetry`` 9 of 9 (W2); the layout fault pair_finger_swapped fails LVS
+   * - W6
+     - the model-agreement row cannot tell a wrong model from a right one: the mean of 320 bits at DC is fixed by charge balance (b2 = 1, a 100 mV comparator offset or ota1 at 26 dB all stay within 0-0.31 % of 2 %)
+     - serious
+     - open: no fix built yet; planned: own rows comparing the model's one-cycle update with the transistors' next states on the agree and conv records, failed by the cd2 fault
+     - none yet: the locked row model_agree still runs (0-0.3125 %, ``signoff run``, model and extracted), and cannot fail on these cases
+   * - W7
+     - the model's block runs (OTA decks kept as Python strings) load each OTA with Ci in series with Cs only, without its integrator network or its input capacitance in the feedback factor
+     - moderate
+     - open: no fix built yet; planned: plain decks in benches/ loading each OTA with its integrator network, as the settle deck does
+     - none yet
+   * - W8
+     - nothing checks linearity on transistors; the model has no gain over swing, so its harmonics are no prediction
+     - moderate
+     - open: no fix built yet; planned: each OTA's gain over its output swing into the model, THD printed beside SNDR
+     - none yet
+   * - W9
+     - every bench gives the reference 20 ohm and 1 nF, so no run shows the error of a weaker reference
+     - moderate
+     - open: no fix built yet; planned: the dc and sine decks with a weaker reference, and the datasheet's reference requirement from that run
+     - none yet
    * - W10
      - the settle measure took the end of phase 2 as the final value: a slow tail up to about 1 % of the step passed
      - moderate
      - settle.sp stops the clock in the step's phi2, found from RDY's rise, and settle_trim.sp holds its phase lines: the phase lasts 0.75 us past its normal end; the 0.1 % band is about that held final value; a record without the hold is refused
      - settle at every corner, -40 and 85 C (``signoff run``, extracted): 100.0-166.2 ns, worst at ss_cold 85 C; settle_trim 170.9 ns; met (at most 200 ns); error at phi2's normal end at most 51 ppm of the step (settle) and 55 ppm (settle_trim); a 0.5 % tail at 1 us, which the old measure read as 69 ns, reads the whole held phase (tests/test_meas.py, tests/test_windows.py)
+   * - W11
+     - CI's CPU-minutes differ by 2.2 times between machines of one kind; a two-core machine would pass CI's 120 minutes
+     - serious
+     - open: no fix built yet; planned: at most 60 % of the CPU-minutes, measured side by side
+     - the run times in README (25.8 min, 180 CPU-minutes on 8 cores, side by side with d7ae2b2's 170); pending rows runtime_per_cycle and ci_wall_minutes
+   * - W12
+     - house slips: a test input held machine paths; review rows R6 and R12 stale; the trim deck prints volts under mV names; figures typed into four documents by hand
+     - minor
+     - partly: tests/cases/logic_flow_route.log names the flow's folders relative to the repository; the rest open (the tables' generator, trim.sp's units, R6)
+     - tests/test_flow_report.py reads the mended input and passes (``make unit``); the rest none yet
    * - W13
      - two builds of one commit gave ota1's extraction in different orders (random subcell names, Magic's own order), and the chaotic loop turned the roundoff into other bit patterns (conv 0.0369 % against 0.0419 %)
      - serious

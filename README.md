@@ -169,9 +169,9 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 
 Design review R12 and V14. Measured side by side on one 8-core machine on 2026-12-26, one ngspice thread
 a run, with the model, agree, logic and flow benches and nothing else running: `time signoff run
-signoff/saccade.toml` on a clean clone of d7ae2b2 (before issue 12), then at once on a clean clone of
+signoff/saccade.toml` on a clean clone of d7ae2b2 (before the trim DAC, headroom and layout work), then at once on a clean clone of
 this tree: 24.1 min of wall time and 170 CPU-minutes, then 25.8 min and 180 CPU-minutes (SIGNOFF PASS
-both): issue 12 added about 9 CPU-minutes (its bound: 15). The machine's speed drifts between runs: an
+both): that work added about 9 CPU-minutes (its bound: 15). The machine's speed drifts between runs: an
 earlier pair read 193 CPU-minutes for d7ae2b2 and 231 for this tree, and the whole of CI (.ci/run) on a
 clean clone of this tree, with an empty HOME, took 28.5 min of wall time and 191 CPU-minutes, green,
 both configurations SIGNOFF PASS (`time bash .ci/run`). The table comes from `python3 doc/runtimes.py
