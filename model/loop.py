@@ -78,9 +78,12 @@ def ota_noise(n, th, kf, beta, gbw, fs, rng):
 
 
 # ---- the loop ----
-def simulate(u, p=None, rng=None, trace=None):
+def simulate(u, p=None, rng=None, trace=None, state=None):
     """Bits (0/1, int8) of the modulator for the differential input u (V, one value a cycle),
-    from y1 = y2 = 0 and d = 0. trace, a dict, receives y1 and y2 (V) if given."""
+    from y1 = y2 = 0 and d = 0. trace, a dict, receives y1 and y2 (V) if given. state, a dict,
+    carries the loop from one call to the next: the run starts from its y1, y2 and v (V, V, +/-1)
+    where it holds them, and leaves them there as the run ends (the noise sequences start anew in
+    each call)."""
     p = Params.nominal() if p is None else p
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
@@ -127,6 +130,10 @@ def simulate(u, p=None, rng=None, trace=None):
     hh = 0.5 * p.cmp_hyst
     y1 = y2 = 0.0
     v = -1.0
+    if state is not None and state:
+        y1, y2, v = float(state["y1"]), float(state["y2"]), float(state["v"])
+        if not (math.isfinite(y1) and math.isfinite(y2)) or v not in (1.0, -1.0):
+            raise ValueError(f"state must hold finite y1, y2 and v = +/-1, not {state}")
     bits = np.zeros(n, dtype=np.int8)
     t1 = np.zeros(n) if trace is not None else None
     t2 = np.zeros(n) if trace is not None else None
@@ -147,4 +154,6 @@ def simulate(u, p=None, rng=None, trace=None):
     if trace is not None:
         trace["y1"] = t1
         trace["y2"] = t2
+    if state is not None:
+        state.update(y1=y1, y2=y2, v=v)
     return bits
