@@ -7,7 +7,8 @@ Design review table
 
 Every finding of the design reviews of Saccade-Sigma: the review of the plan (R1-R12), the second
 review of the plan (C1, C2), the review of the first circuit (V1-V14) and the review of the drawn
-core and the model (W1-W13, each as its fix lands). Each row gives the failing
+core and the model (W1-W13, each as its fix lands), and findings of the project's own runs (P1).
+Each row gives the failing
 case, its severity, the fix in the design (or the reason for none), and the run that covers it with its
 result. Figures are from runs that simulate ota1's extraction (capacitance only) with every other
 block from its schematic, where ota1 is in the bench, and schematic elsewhere; "signoff run" is
@@ -229,3 +230,8 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - serious
      - the redrawn ota1 has no subcells; merge.py writes one canonical order, devices under their schematic names or XU1... by their nodes, capacitors C1... by their nodes
      - tests/test_layout_build.py builds the layout and its extraction twice from clean folders and compares the bytes (identical; it failed with the old merge.py swapped back in)
+   * - P1
+     - production trim ranked neighbouring codes on one read each, whose loop-state error spans an LSB: 0.167 mV
+     - serious
+     - final ranking on sums of 8 back-to-back reads (datasheet, section 6)
+     - row offset_trimcal: 0.103 mV at most; met

@@ -52,7 +52,7 @@ module offset_reader_session_tb;
             ch = $fgetc(fd);
             if (ch < 0) break;
             if (ch == "\n") begin
-                if ((^{count, cycles, done}) === 1'bx)
+                if ($isunknown(count) || $isunknown(cycles) || $isunknown(done))
                     $display("read %0d x x x %0d", edges, done_edge);
                 else
                     $display("read %0d %0d %0d %0d %0d", edges, $signed(count), cycles, done, done_edge);
@@ -60,18 +60,16 @@ module offset_reader_session_tb;
             end else begin
                 if (ch != "0" && ch != "1" && ch != "s" && ch != "S" && ch != "r")
                     $fatal(1, "edge %0d: garbled character %0d in the stream", edges + 1, ch);
-                #(HALF);
+                clk   = 1'b0;
                 rst_n = (ch != "r");
                 start = (ch == "s" || ch == "S");
                 bs    = (ch == "1" || ch == "S");
                 #(HALF);
                 clk   = 1'b1;
                 edges = edges + 1;
-                #1;
+                #(HALF);
                 if (done === 1'b1 && done_was !== 1'b1) done_edge = edges;
                 done_was = done;
-                #(HALF - 1);
-                clk   = 1'b0;
             end
         end
         $display("edges = %0d", edges);

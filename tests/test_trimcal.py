@@ -136,3 +136,62 @@ def test_procedure_finds_the_best_code(vvp, v0, best):
     with reader_session.ReaderSession(vvp) as s:
         for seed in range(2):
             assert trim_procedure.calibrate(trimcal.Tester(vos, s, seed)) == best
+
+
+# ---- the procedure's ranking on summed reads, with a scripted dut ----
+class Scripted:
+    """Counts from true offsets in counts (o[code]) plus a scripted error for each read in turn,
+    rounded to the nearest count."""
+
+    def __init__(self, o, errors=()):
+        self.o, self.errors, self.code, self.log = o, list(errors), 0, []
+
+    def write(self, code):
+        self.code = code
+
+    def read(self):
+        c = int(round(self.o[self.code] + (self.errors.pop(0) if self.errors else 0)))
+        self.log.append((self.code, c))
+        return c
+
+
+def counts(v0, lsb=3.1):
+    return {c: v0 + lsb * c for c in range(-127, 128)}
+
+
+def test_sums_rank_what_one_read_cannot():
+    # offsets at codes 3, 4, 5: -3.3, -0.2, +2.9 counts; the bit search reads code 4 at +1 (bit
+    # rejected, m = 3); the first read of each summed candidate is 2 counts off, the rest are true
+    o = counts(-12.6)
+    errors = [0] * 5 + [+1.2] + [0, 0] + [+2.0] + [0] * 7 + [-2.0] + [0] * 7 + [+2.0] + [0] * 7
+    dut = Scripted(o, errors)
+    assert trim_procedure.calibrate(dut) == 4
+    assert [c for c, _ in dut.log[:8]] == [0, 64, 32, 16, 8, 4, 2, 3]
+    assert [c for c, _ in dut.log[8:]] == [3] * 8 + [4] * 8 + [5] * 8
+
+
+def test_walk_goes_down_as_well_as_up():
+    # the bit search ends past the crossing, at 5: the walk comes back to 4, whose sum is 0
+    dut = Scripted(counts(-12.6), [0] * 5 + [-2.0, 0, -3.5])
+    assert trim_procedure.calibrate(dut) == 4
+    assert [c for c, _ in dut.log[7:]] == [5] + [5] * 8 + [4] * 8
+
+
+def test_a_tie_keeps_the_smaller_magnitude():
+    assert trim_procedure.rank({-4: 6, -5: -6}, -4, -5) == -4
+    assert trim_procedure.rank({-5: -6, -4: 6}, -5, -4) == -4
+    assert trim_procedure.rank({2: -8, 3: 6}, 2, 3) == 3
+    assert trim_procedure.rank({3: 6, 2: -8}, 3, 2) == 3
+
+
+def test_positive_count_takes_negative_codes():
+    # +2.33 mV in counts, LSB 3.1 counts: code -14 leaves -0.9 counts, -13 +2.2
+    dut = Scripted(counts(42.5))
+    assert trim_procedure.calibrate(dut) == -14
+    assert all(c <= 0 for c, _ in dut.log)
+
+
+def test_offset_past_the_range_keeps_the_end_code():
+    dut = Scripted(counts(-500.0))
+    assert trim_procedure.calibrate(dut) == 127
+    assert [c for c, _ in dut.log[8:]] == [127] * 8

@@ -22,7 +22,8 @@ is sky130_fd_sc_hd cells, simulated from the kit's layout extracted with capacit
 (ota1: amplifier, output CMFB and trim DAC) is drawn in Magic (layout/ota1.tcl) and every whole-macro
 row and both offset rows simulate its extraction. The behavioural model (model/) gives SNDR from block
 runs at each corner and agrees with the transistors; the offset reader (rtl/offset_reader.sv) passes
-its Icarus benches and the stock OpenROAD flow. The datasheet is doc/datasheet.md. Open: the run time
+its Icarus benches and the stock OpenROAD flow, and makes the datasheet's production trim on the
+model's loop with ota1's extracted offsets (trimcal). The datasheet is doc/datasheet.md. Open: the run time
 (signoff/pending).
 
 ## Results
@@ -48,6 +49,7 @@ that are not drawn).
 | trim_step_min (own, W1: greater than 0, 20 samples, tt) | trimdac.step_min_mv | 0.119 mV, sample 4 | 0.119-0.163 mV | extracted |
 | trim_step_max (own, W1: at most 0.30 mV, 20 samples, tt) | trimdac.step_max_mv | 0.217 mV, sample 5 | 0.170-0.217 mV | extracted |
 | offset_trimmed (at most 0.15 mV, 20 samples, tt) | trimsearch.resid_mv | 0.085 mV, sample 20 | 0.0058-0.085 mV, the worse of the native search and the search at the 63-64 carry (codes -63 to -66) | extracted |
+| offset_trimcal (own: at most 0.15 mV, 20 samples, 9 start states each, tt) | trimcal.resid_mv | 0.103 mV, sample 15 | 0.0010-0.103 mV: the code that the datasheet's production procedure keeps, each count made by the offset reader's RTL on the model's loop; 16-32 reads a calibration | extracted ota1, model loop, RTL |
 | offset_held (at most 2 mV, 20 samples) | trimsearch.held_mv | 0.411 mV, sample 9 | 0.017-0.411 mV | extracted |
 | offset_held_stretch (at most 1 mV; gates nothing) | trimsearch.held_mv | 0.411 mV: met | as above | extracted |
 | ipd (at most 2 uA, 85 C) | pd.ipd_ua | 0.0126 uA, ff_hot | 0.0038-0.0126 uA | extracted |
@@ -156,10 +158,10 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 | layout/ | ota1.tcl (Magic script that draws ota1), extract.tcl (its flat extraction, capacitance only), merge.py (parallel fingers merged as the schematic writes them, one canonical order and device names), symmetry.py (mirrored nets' junction area and capacitance), plot.py |
 | spice/ | the levels above, hand-written SPICE: integ1, integ2, saccade (the top cell) |
 | benches/ | plain ngspice decks, one for each row, macro.inc (the bench around the whole macro), integ.inc (the short deck of integ1 loaded by integ2), crossings.toml (the crossing corners) |
-| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise, trim DAC steps, trim search, operating-point margins), with tests in tests/ |
+| meas/ | measurement code that the benches' post scripts run (sinc filter, tracking error, settling, ringing, loop margins, wake, noise, trim DAC steps, trim search, production trim, operating-point margins), with tests in tests/ |
 | model/ | the behavioural model: the loop cycle by cycle (loop.py), its parameters (params.py) from the netlist's capacitors (netlist.py) and block runs at the corner (blocks.py), the spectrum and SNDR (spectrum.py), the model bench (bench.py), the agree bench (agree.py), the records outside CI (report.py) |
 | rtl/ | offset_reader.sv, the offset reader (synthesisable SystemVerilog) |
-| tb/ | its Icarus benches (stream and reset) on the model's bitstreams, the expected outputs, the logic bench's command |
+| tb/ | its Icarus benches (stream and reset) on the model's bitstreams, the expected outputs, the logic bench's command; the production trim procedure (trim_procedure.py), the tester that makes it on the model's loop (trimcal.py) and the reader in Icarus fed edge by edge (reader_session.py, offset_reader_session_tb.sv) |
 | flow/ | the offset reader through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh, the per-corner report and its reader |
 | signoff/ | saccade.limits.toml and ota1.limits.toml (the locked limits, copied unchanged), saccade.toml, ota1.toml, pending |
 | tests/ | unit tests of the measurement, model, logic, flow and layout code; cases/ (the project's own test inputs); faults/ (planted faults, as patches that signoff applies to a copy) |

@@ -191,32 +191,51 @@ holds to the limits below.
 | largest carry step, the same (own) | tt, 27 C | 0.217 mV (1.29 LSB; sample 5) | ≤ 0.30 mV | extracted |
 | carry steps over 200 mismatch samples (`make trim200`) | tt, 27 C | 0.075 mV (0.45 LSB, -63/-64) to 0.247 mV (1.47 LSB, 63/64); monotonic in every sample | | extracted |
 | offset before trim, 20 mismatch samples | tt, 27 C | up to 2.24 mV (sample 9); median 0.88 mV | | extracted |
-| offset after trim, 20 samples, the worse of two searches | tt, 27 C | at most 0.085 mV (sample 20) | ≤ 0.15 mV | extracted |
-| offset after trim at the 63-64 carry (an added 10.7 mV), 20 samples | tt, 27 C | at most 0.074 mV; codes -63 to -66 | ≤ 0.15 mV | extracted |
+| offset after trim, the production procedure below, 20 mismatch samples, 9 start states each | tt, 27 C | at most 0.103 mV (sample 15, code 0; its best code -1 leaves 0.071 mV) | ≤ 0.15 mV | extracted ota1, model loop, RTL reader |
+| offset at the best code, the worse of two searches on the offset read directly, 20 samples | tt, 27 C | at most 0.085 mV (sample 20) | ≤ 0.15 mV | extracted |
+| the same at the 63-64 carry (an added 10.7 mV), 20 samples | tt, 27 C | at most 0.074 mV; codes -63 to -66 | ≤ 0.15 mV | extracted |
 | offset with the 27 C code held, 20 samples | -40 and 85 C, 1.7 and 1.9 V | at most 0.411 mV (sample 9) | ≤ 2 mV (stretch ≤ 1 mV) | extracted |
 
 Figures from the trim bench (`signoff sim signoff/saccade.toml trim --corner CORNER`, ota1 in
 unity gain, codes 0, ±127, each carry and -16), the trimdac bench (ota1 held at unity gain at DC by a
-servo, codes 0 and each carry 2^k - 1 -> 2^k of both signs, 20 mismatch samples) and the trimsearch
+servo, codes 0 and each carry 2^k - 1 -> 2^k of both signs, 20 mismatch samples), the trimsearch
 bench (ota1 in unity gain, 20 mismatch samples: a sign-magnitude search of the code at 27 C, 1.8 V,
-then the held code at -40 and 85 C, 1.7 and 1.9 V, then a second search with an input offset added
-that puts the code at the 63-64 carry, where the DAC is weakest), all in `make test`'s run of
-`signoff run signoff/saccade.toml`; the 200-sample record from `make trim200`. The worst sample's
-held code (13, correcting 2.24 mV) reads -0.41 mV at -40 C, 1.7 and 1.9 V, and +0.15 mV at 85 C, 1.7
-and 1.9 V.
+on the offset read directly, then the held code at -40 and 85 C, 1.7 and 1.9 V, then a second search
+with an input offset added that puts the code at the 63-64 carry, where the DAC is weakest) and the
+trimcal bench (the procedure below), all in `make test`'s run of `signoff run
+signoff/saccade.toml`; the 200-sample record from `make trim200`. The worst sample's held code (13,
+correcting 2.24 mV) reads -0.41 mV at -40 C, 1.7 and 1.9 V, and +0.15 mV at 85 C, 1.7 and 1.9 V.
 
 Trim procedure, in production, with the offset reader (section 9):
-1. Short the input (VINP = VINN = VCM), PD = 0, TRIM_S = 0, TRIM = 0; wait for RDY.
-2. Start the reader; after 16,383 cycles (8.2 ms) it holds ups - downs, C. The offset reads
-   C/16,383 · 0.9 V (55 µV a count; the second-order loop's state bounds the error of a plain count
-   to a few counts).
-3. Search the sign-magnitude code for the smallest |C|: the sign from the first read, then the seven
-   magnitude bits from the MSB (eight reads, 66 ms), then the code's two neighbours; keep the smallest.
-4. Store the code in the microcontroller's non-volatile memory and drive TRIM and TRIM_S from it.
+1. Short the input (VINP = VINN = VCM), PD = 0, TRIM_S = 0, TRIM = 0; wait for RDY. The modulator
+   converts from RDY to the end of the procedure; it is not reset between reads.
+2. A read: write the code, wait 16 to 24 cycles, pulse START for one cycle; 16,383 cycles (8.2 ms)
+   later DONE rises and the reader holds C, ups - downs: the offset in units of 0.9 V / 16,383 =
+   55 µV. One read is off by up to a few counts, set by the loop's state, and always odd. A summed
+   read is 8 reads at one code, each START 1 to 4 cycles after the last DONE: their sum Σ carries
+   the loop state's error once, not eight times, besides the few bits of the cycles between reads,
+   which the reader does not count.
+3. The sign: read at code 0. A positive count (BS mostly high: the offset is positive) takes
+   TRIM_S = 1, the negative codes, which move the offset down; a negative count takes TRIM_S = 0.
+4. The magnitude: the seven bits from the MSB, one read each; a bit is kept while the count keeps
+   the sign of step 3's count.
+5. The final code: a summed read at step 4's code, then at its neighbour on the side that brings Σ
+   towards zero (a lower signed code for a positive Σ; the walk crosses code 0 into the other sign
+   where it must), one code at a time, until two neighbouring codes' sums have opposite signs or
+   one is zero. Keep the code whose |Σ| is smaller, or the zero; a tie keeps the smaller
+   magnitude, which holds less trim current. The walk stops at ±127, and after six steps.
+6. Store the code in the microcontroller's non-volatile memory and drive TRIM and TRIM_S from it.
 
-The trimsearch bench runs the same search on ota1 alone with its offset read directly, not through
-the modulator and the reader; a whole-macro run of the procedure (ten reads of 16,383 cycles)
-is beyond a transistor simulation and has not been made.
+The procedure takes 8 reads and one to three summed reads: 16 to 32 reads, 0.13 to 0.26 s, in the
+180 calibrations of the trimcal bench. That bench makes it on a model of the macro whose input is
+ota1's offset at the code in force, from a DC run of ota1's extraction at every code the procedure
+can visit (tt, 27 C, 20 mismatch samples). The loop is the ideal loop of section 1, running on from
+RDY through every code and read. Each count is made by rtl/offset_reader.sv in Icarus. Each sample
+is calibrated from 9 start states, which draw the waits of steps 2 and 5 from their ranges with
+seeds 0 to 8. A whole-macro run of the procedure, with up to 32 reads of 16,383 cycles, is beyond a
+transistor simulation and has not been made. The sign of step 3 was read on the whole macro at tt
+(ota1 extracted, input shorted): codes +127 and -127 counted +9 and -7 over 301 cycles, against
+±7.2 from their offsets of ±21.4 mV (doc/design-notes.md).
 
 ## 7. Supply current, power-down and wake-up
 
@@ -275,7 +294,8 @@ the modulator's CLK.
 | done | out | the count of 16,383 cycles is complete; counting stops |
 | stuck | out | with done: \|count\| within 4 of the cycle count, a railed loop (input or offset at full scale) |
 
-The count is the offset in units of 0.9 V / 16,383 = 55 µV. The stuck flag allows the first bit
+The count is the offset in units of 0.9 V / 16,383 = 55 µV; section 6 gives the trim procedure that
+uses it. The stuck flag allows the first bit
 (forced to d = 0 by the wake-up) and one flip of a railed loop leaving reset. Its checks:
 
 | check | condition | value | limit | kind |

@@ -560,6 +560,41 @@ bins 3-256, harmonics 2-9 as distortion).
   uncertainty (0.25 ns): the flow repairs hold with a 0.2 ns margin (flow/config.mk).
 - Fault logic_count_up_both (the sample counter counts up on both bit values): logic.failures
   105,828 (the faults check of that run).
+- The datasheet's production trim kept a code a whole LSB from the best. The trimcal bench (the
+  procedure from 9 start states of the tester's timing, each count made by this RTL in Icarus on the
+  model's ideal loop, whose input is ota1's extracted DC offset at the code in force and whose state
+  carries from read to read) read 0.167 mV at sample 10, 0.165 mV at sample 18 and 0.134-0.142 mV at
+  samples 1 and 14, against 0.15 mV (`signoff sim signoff/saccade.toml trimcal --corner tt --samples
+  20 -j 8`, 2026-12-27). The procedure then made one read a code and kept the smallest |count| of
+  the bit search's code and its two neighbours, a tie keeping the bit search's code. Cause: one read
+  cannot rank neighbouring codes. An LSB (0.1686 mV) is 3.07 counts of 55 uV; a count over 16,383
+  cycles is odd, so it resolves 2 counts, and it carries 4·Δy1/Vref (Δy1 the first integrator's
+  change over the read, a1 = 1/4), a few counts set by the loop's state, which production does not
+  choose. The trimsearch bench reads ota1's offset directly, so it never showed this. Fix: the final
+  code is ranked on sums of 8 back-to-back reads, whose sum carries the state's term once; from the
+  bit search's code a walk goes one code at a time until two neighbours' sums have opposite signs,
+  and keeps the smaller |sum| (a tie keeps the smaller magnitude); the datasheet's section 6 gives
+  the waits, the sign rule and the number of reads. Figures (the same command): at most 0.103 mV
+  (sample 15, which keeps code 0 from 2 of its 9 start states, its best code -1 leaving 0.071 mV),
+  16-32 reads a calibration. Sums of 4 reads gave up to 0.129 mV in a trial of the same procedure in
+  plain Python on the same tables, 600 calibrations with random waits (not kept); 8 reads up to
+  0.106 mV in 2,000.
+- The sign rule of the procedure (a positive count takes the negative codes) assumes that a positive
+  ota1 offset, read as the trim benches read it (OUTP - OUTN in unity gain), makes BS mostly high.
+  From a deck written for the purpose and not kept (dc.sp with the input shorted, trim +127 and
+  -127, 300 cycles after RDY, tt, ota1 extracted, BS sampled once a cycle): ups - downs over 301
+  cycles +9 at code +127 and -7 at -127, against ±7.2 from their DC offsets of ±21.4 mV.
+- Icarus 13's $isunknown on the 30-bit concatenation {count, cycles, done} returned 1 with every bit
+  0 or 1 (the session bench's first cut reported the reader's outputs unknown after its reset); the
+  same call over 31 bits with stuck, and on each output apart, returned 0. The session bench tests
+  each output apart.
+- The trimcal deck's DC operating point needs gmin stepping at every code (Newton alone did not
+  converge: 500 iterations tried on the extraction, the default count also on the schematic, without
+  the CMC servo and without the unity-gain sources): 0.15 s an operating point, about 40 s for all
+  255 codes. Fix: the deck
+  runs code 0, every code of the sign that corrects Vos(0) and, of the other sign, 1 to 8, 16, 32 and
+  64, where a first count of the wrong sign sends the bit search: 139 codes, 21 s; the post script
+  fails on a code that it needs and does not find.
 
 ## Findings not yet acted on
 - The tail device MT1 of both OTAs sits just below saturation at tt, -40 C: the stab bench prints
