@@ -7,7 +7,7 @@ Design review table
 
 Every finding of the design reviews of Saccade-Sigma: the review of the plan (R1-R12), the second
 review of the plan (C1, C2), the review of the first circuit (V1-V14) and the review of the drawn
-core and the model (W1-W13, each as its fix lands), and findings of the project's own runs (P1).
+core and the model (W1-W13, each as its fix lands), and findings of the project's own runs (P1, P2).
 Each row gives the failing
 case, its severity, the fix in the design (or the reason for none), and the run that covers it with its
 result. Figures are from runs that simulate ota1's extraction (capacitance only) with every other
@@ -235,3 +235,8 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - serious
      - final ranking on sums of 8 back-to-back reads (datasheet, section 6)
      - row offset_trimcal: 0.103 mV at most; met
+   * - P2
+     - datasheet omitted the trim reference's step at RDY: offset off by millivolts for about five cycles
+     - minor
+     - datasheet section 7 states it
+     - none: documents only (the wake deck in doc/design-notes.md)

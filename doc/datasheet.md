@@ -252,7 +252,10 @@ BS is held low, the comparator and its latch are reset, the integrator outputs a
 their summing nodes to VCMI, and the bias lines go to their off rails; IREF keeps flowing into the trim
 reference's sink, so its gate stays near its level and the trim is back before RDY (a deck of the
 wake bench at code 127, ss_cold 85 C, schematic, recorded in doc/design-notes.md: within about 0.1 mV
-of offset some 6 µs after PD's release). On PD's release
+of offset some 6 µs after PD's release). The start of conversion at RDY then steps that gate by about
+6 mV, so for about five cycles after RDY the offset is off its trimmed value by up to a few
+millivolts at code 127 (the same deck: 6 mV of gate, about 2 mV of offset, back within 0.3 mV of
+gate, about 0.1 mV of offset, 2.5 µs after RDY). On PD's release
 the bias comes up, each CMFB capacitor is preset in cycles 1-8, the clamps hold for 16 cycles and RDY
 rises with the 16th clock (in every start of the wake bench: from a VDD ramp with PD high, and from a
 power-down entered while converting, at trim codes 0 and ±127); the wake-up figure is the time at
