@@ -7,35 +7,15 @@ from tb import reader_session, trimcal
 from tb.trim_procedure import calibrate
 
 from .runfile import record_folder, run_main
+from .trimdac import read_points
 from .wave import WaveError, emit
 
 START_STATES = 9       # each a seed of the tester's waits (tb/trimcal.py): seeds 0 to 8
 
 
 def read_table(path):
-    """{code: Vos in V} from trimcal.txt (code, Vos in uV, CM error in uV a line); every code once,
-    an integer in -127..127, and code 0 among them."""
-    try:
-        with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip()]
-    except OSError as e:
-        raise WaveError(f"no offset table: {e}")
-    vos = {}
-    for parts in lines:
-        try:
-            if len(parts) != 3:
-                raise ValueError
-            code, v_uv, _ = float(parts[0]), float(parts[1]), float(parts[2])
-        except ValueError:
-            raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}") from None
-        if code != int(code) or abs(code) > trimcal.CODE_MAX or v_uv != v_uv:
-            raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}")
-        if int(code) in vos:
-            raise WaveError(f"code {int(code)} appears twice in {path}")
-        vos[int(code)] = v_uv * 1e-6
-    if 0 not in vos:
-        raise WaveError(f"no code 0 in {path}")
-    return vos
+    """{code: Vos in V} from trimcal.txt: the trim DAC bench's table, with code 0 among its codes."""
+    return read_points(path, need=(0,))
 
 
 def worst(results):

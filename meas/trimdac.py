@@ -1,6 +1,8 @@
 # ==========================================================================
 # trimdac.py: post script of benches/trimdac.sp
 # ==========================================================================
+import math
+
 from .runfile import record_path, run_main
 from .wave import WaveError, emit
 
@@ -9,25 +11,28 @@ CARRIES = tuple((2**k - 1, 2**k) for k in range(7))
 CODES = sorted({0} | {s * c for lo, hi in CARRIES for c in (lo, hi) for s in (1, -1)})
 
 
-def read_points(path):
-    """{code: Vos in V} from trimdac.txt (code, Vos in uV, CM error in uV a line); every code once."""
+def read_points(path, need=CODES):
+    """{code: Vos in V} from a DC offset table (code, Vos in uV, CM error in uV a line: trimdac.txt,
+    trimcal.txt); every code once, an integer in -127..127, every code of need among them."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
     except OSError as e:
-        raise WaveError(f"no trim DAC record: {e}")
+        raise WaveError(f"no offset table: {e}")
     vos = {}
     for parts in lines:
-        if len(parts) != 3:
-            raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}")
         try:
-            code, v_uv, _ = int(float(parts[0])), float(parts[1]), float(parts[2])
+            if len(parts) != 3:
+                raise ValueError
+            code, v_uv, _ = float(parts[0]), float(parts[1]), float(parts[2])
+            if code != int(code) or abs(code) > 127 or not math.isfinite(v_uv):
+                raise ValueError
         except ValueError:
-            raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}")
-        if code in vos:
-            raise WaveError(f"code {code} appears twice in {path}")
-        vos[code] = v_uv * 1e-6
-    missing = [c for c in CODES if c not in vos]
+            raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}") from None
+        if int(code) in vos:
+            raise WaveError(f"code {int(code)} appears twice in {path}")
+        vos[int(code)] = v_uv * 1e-6
+    missing = [c for c in need if c not in vos]
     if missing:
         raise WaveError(f"codes missing from {path}: {missing}")
     return vos
