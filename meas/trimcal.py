@@ -11,11 +11,13 @@ from .trimdac import read_points
 from .wave import WaveError, emit
 
 START_STATES = 9       # each a seed of the tester's waits (tb/trimcal.py): seeds 0 to 8
+CM_MAX       = 10e-3   # alive (R7): each point's output CM within 10 mV of VCM, V
 
 
 def read_table(path):
-    """{code: Vos in V} from trimcal.txt: the trim DAC bench's table, with code 0 among its codes."""
-    return read_points(path, need=(0,))
+    """{code: Vos in V} from trimcal.txt: the trim DAC bench's table, with code 0 among its codes
+    and every point alive."""
+    return read_points(path, need=(0,), cm_max=CM_MAX)
 
 
 def worst(results):

@@ -11,9 +11,10 @@ CARRIES = tuple((2**k - 1, 2**k) for k in range(7))
 CODES = sorted({0} | {s * c for lo, hi in CARRIES for c in (lo, hi) for s in (1, -1)})
 
 
-def read_points(path, need=CODES):
+def read_points(path, need=CODES, cm_max=None):
     """{code: Vos in V} from a DC offset table (code, Vos in uV, CM error in uV a line: trimdac.txt,
-    trimcal.txt); every code once, an integer in -127..127, every code of need among them."""
+    trimcal.txt); every code once, an integer in -127..127, every code of need among them; with
+    cm_max (V), every output CM error within it."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
@@ -24,13 +25,15 @@ def read_points(path, need=CODES):
         try:
             if len(parts) != 3:
                 raise ValueError
-            code, v_uv, _ = float(parts[0]), float(parts[1]), float(parts[2])
+            code, v_uv, cm_uv = float(parts[0]), float(parts[1]), float(parts[2])
             if code != int(code) or abs(code) > 127 or not math.isfinite(v_uv):
                 raise ValueError
         except ValueError:
             raise WaveError(f"unreadable line in {path}: {' '.join(parts)!r}") from None
         if int(code) in vos:
             raise WaveError(f"code {int(code)} appears twice in {path}")
+        if cm_max is not None and not abs(cm_uv) * 1e-6 <= cm_max:
+            raise WaveError(f"output CM error {cm_uv:.0f} uV at code {int(code)} in {path}: OTA not alive")
         vos[int(code)] = v_uv * 1e-6
     missing = [c for c in need if c not in vos]
     if missing:

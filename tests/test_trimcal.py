@@ -59,6 +59,14 @@ def test_table_refuses_garbled_lines(tmp_path, extra):
         post.read_table(write_table(tmp_path, {0: 1e-3, 1: 1.2e-3}, extra))
 
 
+def test_table_refuses_a_dead_ota(tmp_path):
+    post.read_table(write_table(tmp_path, {0: 1e-3}, "1 1170 -9990\n"))
+    with pytest.raises(WaveError, match="alive"):
+        post.read_table(write_table(tmp_path, {0: 1e-3}, "1 1170 -10010\n"))
+    with pytest.raises(WaveError, match="alive"):
+        post.read_table(write_table(tmp_path, {0: 1e-3}, "1 1170 10010\n"))
+
+
 def test_table_needs_code_0_and_a_file(tmp_path):
     with pytest.raises(WaveError):
         post.read_table(write_table(tmp_path, {1: 1e-3, 2: 1.2e-3}))
