@@ -15,7 +15,7 @@ def sign(x):
 
 
 def bit_search(dut):
-    """Steps 1-2: the sign from the count at code 0, then the seven magnitude bits from the MSB,
+    """Steps 3 and 4: the sign from the count at code 0, then the seven magnitude bits from the MSB,
     one read each: a bit is kept while the count keeps the first count's sign. Returns the code."""
     dut.write(0)
     c0 = dut.read()
@@ -44,7 +44,7 @@ def rank(totals, lo, hi):
 
 
 def calibrate(dut):
-    """The whole procedure; returns the code to store. Step 3: from the bit search's code, walk
+    """The whole procedure; returns the code to store. Step 5: from the bit search's code, walk
     one code at a time towards zero summed count until two neighbours' sums have opposite signs
     (or one is 0), and keep the one with the smaller |sum|."""
     code = bit_search(dut)
