@@ -84,7 +84,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI time (budgets)
      - serious
      - clkgen of hd cells; conv 512 cycles with a coherent fs/512 sine; only measured nodes saved; long decks first
-     - README, Run times: whole run 25.8 min on 8 cores, 180 CPU-minutes (2026-12-26, after W1-W5; 43.9 min and 305 CPU-minutes on an earlier machine before them); the whole macro 3.3 s a clock cycle alone on that earlier machine: over the aims on a machine of two cores (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
+     - README, Run times: whole run 19.0 min on 8 cores, 143.4 CPU-minutes (2026-12-27; 25.8 min and 180 CPU-minutes on 2026-12-26, after W1-W5; 43.9 min and 305 CPU-minutes on an earlier machine before them); the whole macro 3.3 s a clock cycle alone on that earlier machine: over the aims on a machine of two cores (signoff/pending: runtime_per_cycle, ci_wall_minutes; V14)
    * - C1
      - the strobe at the fall of the early phase could change d while phi2 and the d·phi2 gates are on: a bottom plate moves by 0.9 V mid-transfer, a pattern-dependent error the dc_convert row would not see (second review of the plan)
      - serious
@@ -219,7 +219,7 @@ high) and ff_hot (ff, 1.9 V, 85 C, res and cap low); rows with ``at temp`` run -
      - CI's CPU-minutes differ by 2.2 times between machines of one kind; a two-core machine would pass CI's 120 minutes
      - serious
      - open: no fix built yet; planned: at most 60 % of the CPU-minutes, measured side by side
-     - the run times in README (25.8 min, 180 CPU-minutes on 8 cores, side by side with d7ae2b2's 170); pending rows runtime_per_cycle and ci_wall_minutes
+     - the run times in README (19.0 min, 143.4 CPU-minutes on 8 cores on 2026-12-27, side by side with 521e8b0's 138.8; 180 and d7ae2b2's 170 on 2026-12-26); pending rows runtime_per_cycle and ci_wall_minutes
    * - W12
      - house slips: a test input held machine paths; review rows R6 and R12 stale; the trim deck prints volts under mV names; figures typed into four documents by hand
      - minor

@@ -31,9 +31,11 @@ model's loop with ota1's extracted offsets (trimcal). The datasheet is doc/datas
 Command for every row: `signoff run signoff/saccade.toml` (the whole table, each row at every corner
 it names: tt is 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, res and cap high; ff_hot is ff, 1.9 V,
 85 C, res and cap low; rows with "-40 and 85 C" run both at each corner); one row while working:
-`signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run of 2026-12-26 on
-this commit's circuits (`make test`, build/signoff/saccade/spec/table.md): SPEC PASS, every one of the
-37 rows met, the stretch SNDR row printed and missed.
+`signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run in CI's run of
+2026-12-27 (`.ci/run` on a clean clone of 1cf81bf, which runs `make test`;
+build/signoff/saccade/spec/table.md): SPEC PASS, every one of the 38 rows met, the stretch SNDR row
+printed and missed; each of the other 37 rows gave the figure of the run of 2026-12-26, to the digits
+printed here.
 
 Kind: "model" is the behavioural model with its parameters from block runs at the same corner (ota1
 extracted in those runs); "extracted" is a run with ota1's extraction (Magic, capacitance only) and every other block from
@@ -169,54 +171,59 @@ Outside CI, each recorded in doc/design-notes.md or doc/datasheet.md:
 
 ## Run times
 
-Design review R12 and V14. Measured side by side on one 8-core machine on 2026-12-26, one ngspice thread
-a run, with the model, agree, logic and flow benches and nothing else running: `time signoff run
-signoff/saccade.toml` on a clean clone of d7ae2b2 (before the trim DAC, headroom and layout work), then at once on a clean clone of
-this tree: 24.1 min of wall time and 170 CPU-minutes, then 25.8 min and 180 CPU-minutes (SIGNOFF PASS
-both): that work added about 9 CPU-minutes (its bound: 15). The machine's speed drifts between runs: an
-earlier pair read 193 CPU-minutes for d7ae2b2 and 231 for this tree, and the whole of CI (.ci/run) on a
-clean clone of this tree, with an empty HOME, took 28.5 min of wall time and 191 CPU-minutes, green,
-both configurations SIGNOFF PASS (`time bash .ci/run`). The table comes from `python3 doc/runtimes.py
-build/signoff/saccade` after each run of the adjacent pair (a run's time is from its deck's or
-command's start to the last file it wrote, under the load of the runs beside it, so it stands for
-CPU-minutes; the faults from their own folders), with the budget for each bench beside it:
+Design review R12 and V14. Measured side by side on one 8-core machine on 2026-12-27, one ngspice thread
+a run, with nothing else running: `time signoff run signoff/saccade.toml` on a clean clone of 521e8b0
+(before the production trim bench), then at once on a clean clone of this tree: 19.3 min of wall time
+and 138.8 CPU-minutes, then 19.0 min and 143.4 CPU-minutes (SIGNOFF PASS both). The trimcal bench's own
+runs took 10.5 CPU-minutes; the whole run grew by 4.6, the other benches' runs taking about 6 fewer in
+the second run (wake 4.2 fewer): the machine's speed drifts between runs, and it ran faster on this day
+than on 2026-12-26, when the same pair for d7ae2b2 and 521e8b0's circuits read 170 and 180
+CPU-minutes. The whole of CI (.ci/run) on a clean clone of 1cf81bf, with an empty HOME, was green,
+both configurations SIGNOFF PASS, in 53.6 min of wall time and 223 CPU-minutes, but for its first 45
+minutes an earlier CI run that had not been stopped ran beside it, so those two figures measure
+nothing. The table comes from `python3 doc/runtimes.py build/signoff/saccade` after each run of the
+pair (a run's time is from its deck's or command's start to the last file it wrote, under the load of
+the runs beside it, so it stands for CPU-minutes; the faults from their own folders), with the budget
+for each bench beside it:
 
-| bench | runs | longest run | at | all runs together (CPU-min) | d7ae2b2 (CPU-min) | budget (CPU-min) |
+| bench | runs | longest run | at | all runs together (CPU-min) | 521e8b0 (CPU-min) | budget (CPU-min) |
 |---|---|---|---|---|---|---|
-| agree | 3 | 12.0 min | ss_cold | 35.5 | 33.8 | 21 |
-| clkgen | 6 | 0.9 min | ss_cold_temp_85 | 5.2 | 6.0 | 15 |
-| cmpoffset | 20 | 0.2 min | tt_sample_3 | 3.1 | 2.9 | 3 |
-| comparator | 2 | 0.3 min | ss_cold | 0.5 | 0.5 | 1 |
-| conv | 1 | 10.0 min | tt | 10.0 | 10.6 | 6 |
-| dc | 3 | 13.1 min | tt | 37.0 | 35.0 | 21 |
-| flow | 1 | 1.5 min | tt | 1.5 | 1.6 | 3 |
-| gain | 20 | 0.0 min | tt_sample_8 | 0.4 | 0.4 | 1 |
-| idd | 1 | 2.3 min | tt | 2.3 | 2.1 | 2 |
+| agree | 3 | 10.3 min | ss_cold | 28.1 | 28.5 | 21 |
+| clkgen | 6 | 0.7 min | tt_temp_-40 | 4.2 | 4.3 | 15 |
+| cmpoffset | 20 | 0.1 min | tt_sample_12 | 2.3 | 2.3 | 3 |
+| comparator | 2 | 0.2 min | ss_cold | 0.4 | 0.4 | 1 |
+| conv | 1 | 7.2 min | tt | 7.2 | 7.6 | 6 |
+| dc | 3 | 9.0 min | ff_hot | 26.2 | 27.6 | 21 |
+| flow | 1 | 1.3 min | tt | 1.3 | 1.3 | 3 |
+| gain | 20 | 0.0 min | tt_sample_14 | 0.3 | 0.3 | 1 |
+| idd | 1 | 1.5 min | tt | 1.5 | 1.8 | 2 |
 | logic | 1 | 0.0 min | tt | 0.0 | 0.0 | 1 |
-| model | 9 | 0.5 min | ss_cold_temp_27 | 3.9 | 3.9 | 18 |
-| noise | 6 | 0.2 min | ss_cold_temp_85 | 0.8 | 0.2 | 1 |
-| opmargin | 6 | 0.1 min | tt_temp_-40 | 0.6 | - | 1 |
-| pd | 3 | 0.5 min | ff_hot_temp_85 | 1.4 | 1.1 | 2 |
-| settle | 6 | 1.9 min | ss_cold_temp_85 | 10.4 | 12.4 | 12 |
-| settle_trim | 1 | 0.4 min | ss_cold_temp_85 | 0.4 | 0.3 | 1 |
-| stab | 6 | 0.7 min | ss_cold_temp_85 | 4.2 | 4.1 | 8 |
+| model | 9 | 0.3 min | ss_cold_temp_27 | 2.8 | 2.5 | 18 |
+| noise | 6 | 0.1 min | tt_temp_-40 | 0.6 | 0.6 | 1 |
+| opmargin | 6 | 0.1 min | tt_temp_-40 | 0.4 | 0.5 | 1 |
+| pd | 3 | 0.2 min | ff_hot_temp_85 | 0.6 | 0.7 | 2 |
+| settle | 6 | 1.5 min | tt_temp_-40 | 8.4 | 7.0 | 12 |
+| settle_trim | 1 | 0.3 min | ss_cold_temp_85 | 0.3 | 0.4 | 1 |
+| stab | 6 | 0.6 min | tt_temp_-40 | 3.2 | 3.2 | 8 |
 | switch | 2 | 0.0 min | ss_cold_temp_85 | 0.0 | 0.0 | 1 |
-| trim | 9 | 0.5 min | ss_cold_temp_27 | 3.6 | 3.5 | 10 |
-| trimdac | 20 | 0.1 min | tt_sample_5 | 1.7 | - | 3 |
-| trimsearch | 20 | 1.0 min | tt_sample_18 | 16.1 | 9.3 | 30 |
-| wake | 6 | 6.8 min | ff_hot_temp_-40 | 33.2 | 35.9 | 25 |
-| faults: cd2_copied_from_ci2 (model again) | 9 | 0.4 min | ff_hot_temp_85 | 3.4 | 3.5 | 18 |
+| trim | 9 | 0.3 min | tt_temp_-40 | 2.5 | 2.5 | 10 |
+| trimcal | 20 | 0.6 min | tt_sample_12 | 10.5 | - | 12 |
+| trimdac | 20 | 0.1 min | tt_sample_4 | 1.4 | 1.4 | 3 |
+| trimsearch | 20 | 0.6 min | tt_sample_11 | 10.8 | 11.0 | 30 |
+| wake | 6 | 4.9 min | ff_hot_temp_-40 | 25.0 | 29.2 | 25 |
+| faults: cd2_copied_from_ci2 (model again) | 9 | 0.3 min | ff_hot_temp_27 | 2.3 | 2.4 | 18 |
 | faults: logic_count_up_both (logic again) | 1 | 0.0 min | tt | 0.0 | 0.0 | 1 |
-| faults: trim_sign_both_views (trim again) | 9 | 0.4 min | ff_hot_temp_85 | 3.3 | 2.8 | 10 |
-| faults: vbpc_diode_copied_unit (opmargin again) | 6 | 0.1 min | tt_temp_-40 | 0.5 | - | 1 |
-| whole run | | | | 179.0 | 169.9 | 216 (of 240: 24 held back) |
+| faults: trim_sign_both_views (trim again) | 9 | 0.3 min | ff_hot_temp_-40 | 2.3 | 2.4 | 10 |
+| faults: vbpc_diode_copied_unit (opmargin again) | 6 | 0.1 min | tt_temp_-40 | 0.4 | 0.4 | 1 |
+| whole run | | | | 143.0 | 138.3 | 228 (of 240: 12 held back) |
 
 Budget basis: whole-macro decks at the aim of 1.2 s a clock cycle on one thread (dc and agree 3 x 342
 cycles each, conv 280, idd 72; wake and pd in proportion to today's figures), clkgen at a third of
-its figure with a fixed 0.2 ns step, the other block benches at about half. The block benches are
-within their budgets but cmpoffset (3.1 against 3); the whole-macro decks (settle among them) are
-not. They hold about 3,770 clock cycles a run (dc and agree 3 x 344 each, wake 6 x 194, conv 280,
-settle 6 x 20, idd 72, pd 3 x 16). Whole macro on transistors (conv at tt): 280 clock cycles in 10.0
-min, 2.14 s per clock cycle of wall time under the run's load; 3.3 s alone on an earlier machine
-(idd at tt, `signoff sim signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s
-(signoff/pending: runtime_per_cycle; attempts in doc/design-notes.md).
+its figure with a fixed 0.2 ns step, trimcal at its figure, the other block benches at about half.
+The block benches are within their budgets, and so are the whole-macro decks settle, idd, pd and wake;
+agree, dc and conv are not. They
+hold about 3,770 clock cycles a run (dc and agree 3 x 344 each, wake 6 x 194, conv 280, settle 6 x 20,
+idd 72, pd 3 x 16). Whole macro on transistors (conv at tt): 280 clock cycles in 7.2 min, 1.55 s per
+clock cycle of wall time under the run's load; 3.3 s alone on an earlier machine (idd at tt, `signoff
+sim signoff/saccade.toml idd --corner tt -j 1`), against the aim of 1.2 s (signoff/pending:
+runtime_per_cycle; attempts in doc/design-notes.md).

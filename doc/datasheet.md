@@ -13,8 +13,9 @@ other blocks from their schematics and the clock generator's sky130_fd_sc_hd cel
 layout extracted with capacitance. The whole-macro rows are extracted in this sense.
 
 Runs. Unless a figure names another run, it comes from `signoff run signoff/saccade.toml`
-(the project's sign-off, every row at every corner it names), 2026-12-26, on this
-release's circuits: SIGNOFF PASS, every row of the specification met, the stretch SNDR row missed.
+(the project's sign-off, every row at every corner it names), in CI's run of 2026-12-27 on this
+release's circuits: SIGNOFF PASS, every row of the specification met, the stretch SNDR row missed;
+every figure that the run of 2026-12-26 also made is the same to the digits printed here.
 Corners: tt is tt, 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, resistors and capacitors high;
 ff_hot is ff, 1.9 V, 85 C, resistors and capacitors low. "-40 and 85 C" means that the row runs at
 both temperatures at each corner.
