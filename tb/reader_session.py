@@ -5,8 +5,10 @@ import os
 import re
 import subprocess
 
+from . import run_logic
+
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL   = os.path.join(ROOT, "rtl", "offset_reader.sv")
+RTL   = os.path.join(ROOT, run_logic.RTL)
 BENCH = os.path.join(ROOT, "tb", "offset_reader_session_tb.sv")
 
 RE_READ  = re.compile(r"^read (\d+) (-?\d+|x) (\d+|x) ([01x]) (\d+)$")
@@ -21,15 +23,10 @@ def build(work):
     """Compiles the session bench into work/session.vvp; returns its path."""
     os.makedirs(work, exist_ok=True)
     vvp = os.path.join(work, "session.vvp")
-    log = os.path.join(work, "session_build.log")
     try:
-        p = subprocess.run(["iverilog", "-g2012", "-o", vvp, RTL, BENCH], capture_output=True, text=True)
-    except OSError as e:
-        raise SessionError(f"iverilog: {e}") from None
-    with open(log, "w") as f:
-        f.write(p.stdout + p.stderr)
-    if p.returncode != 0 or not os.path.isfile(vvp):
-        raise SessionError(f"iverilog exited {p.returncode} ({log})")
+        run_logic.run(["iverilog", "-g2012", "-o", vvp, RTL, BENCH], os.path.join(work, "session_build.log"))
+    except run_logic.BenchError as e:
+        raise SessionError(str(e)) from None
     return vvp
 
 
