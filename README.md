@@ -32,7 +32,7 @@ Command for every row: `signoff run signoff/saccade.toml` (the whole table, each
 it names: tt is 1.8 V, 27 C; ss_cold is ss, 1.7 V, -40 C, res and cap high; ff_hot is ff, 1.9 V,
 85 C, res and cap low; rows with "-40 and 85 C" run both at each corner); one row while working:
 `signoff sim signoff/saccade.toml BENCH --corner CORNER`. Figures are from that run in CI's run of
-2026-12-27 (`.ci/run` on a clean clone of 1cf81bf, which runs `make test`;
+2026-12-27 (`.ci/run` on a clean clone of 92e3dfe, which runs `make test`;
 build/signoff/saccade/spec/table.md): SPEC PASS, every one of the 38 rows met, the stretch SNDR row
 printed and missed; each of the other 37 rows gave the figure of the run of 2026-12-26, to the digits
 printed here.
@@ -178,10 +178,9 @@ and 138.8 CPU-minutes, then 19.0 min and 143.4 CPU-minutes (SIGNOFF PASS both). 
 runs took 10.5 CPU-minutes; the whole run grew by 4.6, the other benches' runs taking about 6 fewer in
 the second run (wake 4.2 fewer): the machine's speed drifts between runs, and it ran faster on this day
 than on 2026-12-26, when the same pair for d7ae2b2 and 521e8b0's circuits read 170 and 180
-CPU-minutes. The whole of CI (.ci/run) on a clean clone of 1cf81bf, with an empty HOME, was green,
-both configurations SIGNOFF PASS, in 53.6 min of wall time and 223 CPU-minutes, but for its first 45
-minutes an earlier CI run that had not been stopped ran beside it, so those two figures measure
-nothing. The table comes from `python3 doc/runtimes.py build/signoff/saccade` after each run of the
+CPU-minutes. The whole of CI (.ci/run, `time bash .ci/run`) on a clean clone of 92e3dfe, with an empty
+HOME and nothing else running, was green, both configurations SIGNOFF PASS, in 22.0 min of wall time
+and 158.9 CPU-minutes. The table comes from `python3 doc/runtimes.py build/signoff/saccade` after each run of the
 pair (a run's time is from its deck's or command's start to the last file it wrote, under the load of
 the runs beside it, so it stands for CPU-minutes; the faults from their own folders), with the budget
 for each bench beside it:
